@@ -1,0 +1,55 @@
+# odeladder: build steps a designer can run one by one, from the project's root.
+#
+#   make            the main job: the dvcccta views (schematic, netlist, layout)
+#   make test       unit tests and bench cases; the last line is 'N passed, N failed'
+#   make signoff    signoff run on every configuration (only SIGNOFF PASS is signed off)
+#   make ports      the ports bench on the schematic netlist at tt, while designing
+#   make lock       copies the locked specification into signoff/ (developers only; CI never does)
+#   make setup      installs the Debian packages the build uses and makes $HOME/.xschem
+
+SHELL     := /bin/bash
+PDK_ROOT  ?= /opt/pdk
+PDK       ?= sky130A
+MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+SIZES     := sizes/dvcccta.tcl
+CONFIGS   := signoff/dvcccta.toml
+# One thread a simulation (architecture section 14).
+export OMP_NUM_THREADS := 1
+
+.PHONY: all netlist layout test signoff ports lock setup clean
+
+all: netlist layout
+
+# Schematic and symbol emitted from the sizes, netlisted by xschem.
+netlist: netlist/dvcccta.spice
+netlist/dvcccta.spice: $(SIZES) bin/odeladder tcl/odeladder/*.tcl xschem/xschemrc
+	bin/odeladder emit dvcccta --sizes $(SIZES)
+
+# Magic layout from the same sizes; writes build/layout/ only: dvcccta.{mag,gds} and the
+# kit generator's device cells (sky130_fd_pr__*.mag) that dvcccta.mag instantiates.
+layout: build/layout/dvcccta.gds
+build/layout/dvcccta.gds: $(SIZES) layout/*.tcl tcl/odeladder/*.tcl
+	mkdir -p build/layout
+	ODELADDER_SIZES=$(SIZES) ODELADDER_BUILD=build/layout \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/dvcccta.tcl </dev/null
+
+test:
+	tclsh tests/all.tcl
+
+signoff: all
+	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
+
+ports: netlist
+	signoff sim signoff/dvcccta.toml ports --corner tt --schematic
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+setup:
+	@if [ "$$(id -u)" = 0 ]; then \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl make rsync patch coreutils util-linux; \
+	else echo "setup: not root, skipping apt-get (needs tcl make rsync patch)"; fi
+	mkdir -p "$${HOME:-/root}/.xschem"
+
+clean:
+	rm -rf build spec

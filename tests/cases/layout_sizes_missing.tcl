@@ -1,0 +1,25 @@
+# Deliberate bad input for the layout generator test (tests/layout.test): the nmir_units line is removed.
+# Read by tcl/odeladder/sizes.tcl in a safe interpreter: only 'size NAME VALUE' lines and comments.
+# Units are in each name: um for widths and lengths, ua for currents; counts are plain integers.
+# A unit is one device of nf fingers; a device of the cell is a number of equal units.
+
+# Nominal bias at the typical corner (IB2 = 8 * IB1 by unit count, architecture section 2).
+size ib1_ua          15
+
+# Signal-path NMOS unit: input pairs (Y, X and O pairs) and the NMOS signal mirrors.
+size nsig_w_um       10   ;# width of one finger
+size nsig_l_um       1
+size nsig_nf         2
+size pair_units      4    ;# units on each side of every input pair (common-centroid ABBA)
+
+# Signal-path PMOS unit: the PMOS diodes and their copies.
+size psig_w_um       10
+size psig_l_um       1
+size psig_nf         2
+size pmir_units      4    ;# units of each PMOS mirror device
+
+# Bias NMOS unit: the ib1 diode is one unit; the ib2 diode is 8 units; each tail is tail_units.
+size nbias_w_um      10
+size nbias_l_um      2
+size nbias_nf        2
+size tail_units      8    ;# units of each tail (Y pair, X pair, O pair): equal tail currents
