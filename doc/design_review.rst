@@ -27,13 +27,16 @@ Pending row ``odeladder:wave_lp4:vcm_source``.
 about 0.12 V at ss, -40 degC, 3.0 V once the threshold (1.18 V), the signal and the 0.1 V margin
 are taken off.
 
-*Design answer:* the first cut has no translinear loop. X - vcm = Y1 - Y2 is forced by two equal
-NMOS pairs in feedback (the X pair's gate is X), so nothing stacks a gate-source drop from vcm to
-vdd, and between vcm and vss there is one input device and its tail, bulks on the rails. The
-operating points at ss -40 degC 3.0 V and ff -40 degC 3.6 V at both ends of the iref range with
-200 mV differential are in ``docs/dvcccta.md`` (section Headroom): the cell fits at nominal bias
-and below, and loses its margin near the top of the range. The whole-range check is the sizing
-engine's; pending row ``odeladder:dvcccta:headroom``.
+*Fixed in the cell:* the first cut has no translinear loop. X - vcm = Y1 - Y2 is forced by two
+equal NMOS pairs in feedback (the X pair's gate is X), so nothing stacks a gate-source drop from
+vcm to vdd, and between vcm and vss there is one input device and its tail, bulks on the rails.
+Operating points with 200 mV differential at both ends of the cell's 64:1 bias range
+(IB1 = 0.94 uA and 60 uA, nominal 15 uA) at ss -40 degC 3.0 V, ss 125 degC 3.0 V, ff -40 degC
+3.6 V and tt keep every device saturated with at least 147 mV of margin; at eight times the
+nominal bias the margin is lost at ss (table in ``docs/dvcccta.md``, section Headroom). The
+price is linearity: the input pairs work near 0.1 V of overdrive, and the per-stage HD3 target
+is missed (pending row ``odeladder:dvcccta:linearity``). The headroom report over the 13 tune
+points belongs to the sizing engine (pending row ``odeladder:size``).
 
 3. The dvcccta cell had no vcm pin
 ----------------------------------

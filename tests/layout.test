@@ -52,19 +52,32 @@ set good sizes/dvcccta.tcl
 set table [::odeladder::dvcccta::devices [::odeladder::sizes::read $good] $good]
 set rows [::odeladder::layout::rows $table]
 
-test floorplan-1 {each input pair is A B B A A B B A with a dummy at each end} -body {
-    set found {}
+test floorplan-1 {each input pair is A B B A repeated, common-centroid, with a dummy at each end} -body {
+    # The pattern for pair_units units a side: A B B A A B B A ..., 2*pair_units units in all.
+    set n [::odeladder::sizes::require [::odeladder::sizes::read $good] $good pair_units integer]
+    set bad {}
+    set seen 0
     foreach r $rows {
         set names {}
         foreach u [dict get $r units] { lappend names [expr {[dict get $u dev] eq "" ? "D" : [dict get $u dev]}] }
         foreach {a b} {my1 my2 mx1 mx2 mo1 mo2} {
             set i [lsearch $names $a]
             if {$i < 0} continue
-            lappend found [lrange $names [expr {$i - 1}] [expr {$i + 8}]]
+            incr seen
+            set segment [lrange $names [expr {$i - 1}] [expr {$i + 2 * $n}]]
+            set want D
+            for {set k 0} {$k < 2 * $n} {incr k} { lappend want [expr {$k % 4 in {0 3} ? $a : $b}] }
+            lappend want D
+            if {$segment ne $want} { lappend bad "$a/$b: $segment" }
+            # Common centroid: the mean place of A equals the mean place of B.
+            set sa 0; set sb 0
+            foreach k [lsearch -all $segment $a] { incr sa $k }
+            foreach k [lsearch -all $segment $b] { incr sb $k }
+            if {$sa != $sb} { lappend bad "$a/$b: centroids $sa/$n and $sb/$n differ" }
         }
     }
-    lsort $found
-} -result {{D mo1 mo2 mo2 mo1 mo1 mo2 mo2 mo1 D} {D mx1 mx2 mx2 mx1 mx1 mx2 mx2 mx1 D} {D my1 my2 my2 my1 my1 my2 my2 my1 D}}
+    list $seen $bad
+} -result {3 {}}
 
 test floorplan-2 {every row starts and ends with a dummy tied to its rail} -body {
     set bad {}

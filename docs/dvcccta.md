@@ -47,30 +47,68 @@ the plan allowed "or find another loop that fits").
 
 | unit | device | W per finger | L | fingers per unit | used in |
 |---|---|---|---|---|---|
-| nsig | nfet_g5v0d10v5 | 10 µm | 1 µm | 2 | pairs (4 units a side), NMOS mirrors (4 units) |
+| nsig | nfet_g5v0d10v5 | 10 µm | 1 µm | 2 | pairs (6 units a side), NMOS mirrors (4 units) |
 | psig | pfet_g5v0d10v5 | 10 µm | 1 µm | 2 | PMOS diodes and copies (4 units) |
-| nbias | nfet_g5v0d10v5 | 10 µm | 2 µm | 2 | ib1 diode (1), tails (8 each), ib2 diode (8) |
+| nbias | nfet_g5v0d10v5 | 20 µm | 2 µm | 2 | ib1 diode (1), tails (8 each), ib2 diode (8) |
 
-Nominal IB1 = 15 µA gives tails of about 120 µA, 60 µA in each input device.
+Nominal IB1 = 15 µA gives tails of about 120 µA, 60 µA in each input device. The bias control
+range of the cell is IB1 = 0.94 µA to 60 µA (nominal/16 to nominal·4, 64:1), IB2 = 8·IB1
+throughout: the range in which it keeps its saturation margin (section Headroom). The pairs
+(120 µm a side) and the 20 µm tail fingers were widened from a first try of 80 µm pairs and
+10 µm tail fingers, which lost the margin above twice the nominal bias at ss.
+
+## Figures after extraction (signoff)
+
+`signoff run signoff/dvcccta.toml` (signoff 1.6c, build step 1, this commit's sizes): the ports
+bench on Magic's extracted netlist (capacitance only) at every locked corner, nominal bias
+(IB1 = 15 µA, IB2 = 120 µA), X and O at vcm = vdd/2, Z loaded by three Y gates and 100 fF.
+Verdict SIGNOFF PASS: DRC (Magic full rules and the kit's KLayout deck), LVS (25 devices, 10
+ports, sizes), extraction (1442 fF of wiring), every spec row met. Cell 19586 µm².
+
+| figure | tt | ss_hot | ss_cold | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| fp_vx_mhz | 186.3 | 154.0 | 211.9 | 220.6 | 187.1 | 185.6 |
+| fp_xz_mhz | ≥ 10000 | ≥ 10000 | ≥ 10000 | ≥ 10000 | ≥ 10000 | ≥ 10000 |
+| fp_zo_mhz | 202.9 | 165.5 | 236.1 | 242.6 | 201.5 | 204.4 |
+| gm_rx | 1.003 | 1.001 | 1.002 | 1.006 | 1.003 | 1.003 |
+| rx_ohm | 953 | 1261 | 797 | 739 | 950 | 956 |
+| gm_gamma_us | 1053 | 794 | 1257 | 1361 | 1056 | 1049 |
+| alpha | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| beta1 | 0.989 | 0.985 | 0.990 | 0.992 | 0.989 | 0.989 |
+| beta2 | 0.989 | 0.985 | 0.990 | 0.992 | 0.989 | 0.989 |
+| k | 0.977 | 0.968 | 0.977 | 0.983 | 0.979 | 0.976 |
+| ph_vx_deg (5 MHz) | −2.01 | −2.44 | −1.74 | −1.69 | −2.01 | −2.00 |
+| ph_xz_deg (5 MHz) | −0.034 | −0.038 | −0.031 | −0.030 | −0.034 | −0.033 |
+| ph_zo_deg (5 MHz) | −2.03 | −2.49 | −1.75 | −1.69 | −2.03 | −2.02 |
+| idd_ua (vdd pin, without IB1 and IB2) | 856 | 853 | 836 | 862 | 855 | 857 |
+
+Read: gm·Rx holds within 0.6 % of 1 at every corner without trimming (the unit count of DR-2);
+the transconductance itself moves from 794 µS (ss_hot) to 1361 µS (ff_cold), which the tuning
+range must absorb. α is a mirror copy of the same currents as Ix, so the X→Z transfer has no
+pole below the sweep's end (10 GHz): the bench prints 10000 MHz, a floor. The stage gain k is
+2 to 3 % below 1 at every corner: the finite output resistance at z (Rz, not measured yet) and β
+below 1; the trim to k = 1 within 0.5 % is build step 5 (pending `odeladder:dvcccta:k_trim`).
 
 ## Headroom
 
 Least saturation margin |VDS| − |VDSAT| over the cell's 25 devices, from ngspice operating points
-of `netlist/dvcccta.spice` (by-hand runs of the deck below, build step 1), with a 200 mV
+of `netlist/dvcccta.spice` of this commit (by-hand runs of the deck below, build step 1), with a 200 mV
 differential: y1 = vcm − 0.1 V, y2 = vcm + 0.1 V, z = o = vcm − 0.1 V, x = vcm = vdd/2,
 IB2 = 8·IB1. The least margin is always the O pair's tail mt3. The plan asks at least 100 mV.
 
-| corner | IB1 = 1.875 µA (nominal/8) | 15 µA (nominal) | 30 µA | 60 µA | 120 µA (nominal·8) |
-|---|---|---|---|---|---|
-| ss, −40 °C, 3.0 V | 377 mV | 240 mV | 164 mV | 65 mV | −63 mV |
-| ss, 125 °C, 3.0 V | 509 mV | 293 mV | 177 mV | 21 mV | −174 mV |
-| ff, −40 °C, 3.6 V | 662 mV | 524 mV | 449 mV | 348 mV | 209 mV |
-| tt, 27 °C, 3.3 V | 572 mV | 402 mV | 310 mV | 186 mV | 18 mV |
+| corner | IB1 = 0.94 µA (nominal/16) | 1.875 µA | 15 µA (nominal) | 30 µA | 60 µA (nominal·4) | 120 µA (nominal·8) |
+|---|---|---|---|---|---|---|
+| ss, −40 °C, 3.0 V | 426 mV | 399 mV | 286 mV | 226 mV | 147 mV | 43 mV |
+| ss, 125 °C, 3.0 V | 495 mV | 538 mV | 365 mV | 273 mV | 151 mV | −10 mV |
+| ff, −40 °C, 3.6 V | 697 mV | 683 mV | 570 mV | 510 mV | 431 mV | 324 mV |
+| tt, 27 °C, 3.3 V | 622 mV | 599 mV | 458 mV | 385 mV | 289 mV | 158 mV |
 
-The cell fits at nominal bias and below at every corner; above about twice the nominal bias it
-loses the 100 mV margin at ss. The tuning rows need roughly 2 to 3 times the nominal bias at
-ss_hot (architecture section 5), so the sizing engine must widen the tails and pairs (lower
-VDSAT and overdrive) or the range must be split; pending `odeladder:dvcccta:headroom`.
+The least margin is the O pair's tail mt3, except at the lowest bias at ss_hot, ff_cold and tt,
+where it is the NMOS diode mn4. The cell keeps at least 147 mV over IB1 = 0.94 µA to 60 µA
+(64:1) at every corner in the table, and loses it at eight times the nominal bias at ss. So its
+control range is set to nominal/16 to nominal·4. Whether that range reaches 2.5 MHz at ff_cold
+and 7.5 MHz at ss_hot is for the tune bench (pending `odeladder:wave_lp4:bench_tune`); the
+sizing engine's headroom report over the 13 tune points is `odeladder:size`.
 
 The deck (one operating point; PROC, TEMP, VDD, IB1 and DV are set by hand; the least margin is
 read off the `show` table):
@@ -95,10 +133,39 @@ read off the `show` table):
     .endc
     .end
 
-## Offset
+## Offset and linearity (not met)
 
-At tt, 3.3 V, nominal bias, with y1 = y2 = vcm and x, z, o held at vcm, Ix = −7.3 µA, about
-7.8 mV referred to the input (xschem emitter's DC comparison run, build step 1), and Io = −4.3 µA
-at z = vcm. The diodes sit at n1 ≈ 2.05 V, m2 ≈ 2.13 V and m3 ≈ 0.90 V while the outputs are at
-1.65 V, so the mirrors copy at unequal drain voltages. Cascodes or matched drain voltages are for
-the sizing step; the filter's offset row is a stretch row of wave_lp4.
+By-hand ngspice runs on `netlist/dvcccta.spice` of this commit, tt, 27 °C, 3.3 V, nominal bias
+(build step 1); transients of 1 ns steps, `fourier` over whole periods after the first two.
+
+| figure | value | condition |
+|---|---|---|
+| Ix at zero input | −7.3 µA (about −8 mV at the input) | y1 = y2 = vcm, x, z, o held at vcm |
+| Io at zero input | +4.3 µA into o | z = vcm, o held at vcm |
+| stage offset | z − vcm = −10.8 mV | subtractor (O tied to Z), y1 = y2 = vcm, x = vcm |
+| HD3 of the X stage's transconductance | 4.4 % | Ix with x and z held at vcm, 100 mV differential amplitude, 1 MHz |
+| HD3 / HD2 of a subtractor stage | 0.16 % / 3.8 % | O tied to Z, no Cd, 100 mV differential, 1 MHz |
+| HD3 / HD2 of a lossy stage | 1.2 % / 3.7 % | O tied to Z, Cd = 12 pF, 1 MHz |
+| HD3 of a lossy stage | 3.1 % | Cd = 12 pF, 5 MHz |
+
+The plan asks HD3 ≤ 0.05 % at 100 mV per stage (finding DR-7): the first cut misses it by far.
+Where the figures come from:
+
+- Offset. The mirrors copy at unequal drain voltages: the NMOS diodes sit near 0.9 V, the PMOS
+  diodes about 1.25 V below vdd, while x, z and o sit at vcm. The copies of the Z output and of
+  the O output err in opposite directions, about 11.6 µA apart.
+- HD2. Without offset, the stage's gain is the ratio of two equal odd transfers and has no even
+  term; with the O pair working 11 mV away from the Y pair, its cubic term turns into a square
+  term. A static sweep shows it: the stage's slope falls from 1.26 at −125 mV to 0.67 at
+  +125 mV. Taking the offset out (cascoded or drain-matched mirrors) removes most of the HD2.
+- HD3. The pairs work in moderate inversion (about 0.1 V of overdrive), chosen for headroom at
+  ss, −40 °C, 3.0 V: a 100 mV differential is as large as the overdrive. The stage cancels the
+  curvature only in the current that does not charge Cd, so HD3 grows towards the cut-off.
+- One attempt at linearising, by the Krummenacher–Joly source degeneration (two triode NMOS in
+  series between the split-tail sources, their gates on the inputs), at 120 µA and 240 µA of
+  tail, input devices 60 to 240 µm, degeneration 32 to 256 µm, L = 1 µm, tt: HD3 stayed between
+  0.9 % and 4.3 % at 100 mV (the degeneration's square-law cancellation does not hold in
+  moderate inversion), at a fifth to a half of the transconductance per current. Not adopted.
+
+Pending: `odeladder:dvcccta:linearity` (HD3 and HD2), with the offset fix and the HD3 bench of
+build step 5.

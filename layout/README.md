@@ -32,13 +32,13 @@ Rows, bottom to top, for `sizes/dvcccta.tcl` (D: dummy unit, gate/source/drain o
 
 | row | kind | w/l/nf (um) | units | sequence |
 |---|---|---|---|---|
-| 0 | nfet | 10 / 2 / 2 | 10 | D mb2 mt3 mb2 mt3 mb2 mt3 mb2 mt3 D |
-| 1 | nfet | 10 / 2 / 2 | 10 | D mt3 mb2 mt3 mb2 mt3 mb2 mt3 mb2 D |
-| 2 | nfet | 10 / 2 / 2 | 11 | D mt1 mt2 mt1 mt2 mb1 mt2 mt1 mt2 mt1 D |
-| 3 | nfet | 10 / 2 / 2 | 10 | D mt2 mt1 mt2 mt1 mt1 mt2 mt1 mt2 D |
+| 0 | nfet | 20 / 2 / 2 | 10 | D mb2 mt3 mb2 mt3 mb2 mt3 mb2 mt3 D |
+| 1 | nfet | 20 / 2 / 2 | 10 | D mt3 mb2 mt3 mb2 mt3 mb2 mt3 mb2 D |
+| 2 | nfet | 20 / 2 / 2 | 11 | D mt1 mt2 mt1 mt2 mb1 mt2 mt1 mt2 mt1 D |
+| 3 | nfet | 20 / 2 / 2 | 10 | D mt2 mt1 mt2 mt1 mt1 mt2 mt1 mt2 D |
 | 4 | nfet | 10 / 1 / 2 | 14 | D mn3 mn3x mn3z mn3z mn3x mn3 mn3 mn3x mn3z mn3z mn3x mn3 D |
-| 5 | nfet | 10 / 1 / 2 | 19 | D mo1 mo2 mo2 mo1 mo1 mo2 mo2 mo1 D mn4 mn4o mn4o mn4 mn4 mn4o mn4o mn4 D |
-| 6 | nfet | 10 / 1 / 2 | 19 | D my1 my2 my2 my1 my1 my2 my2 my1 D mx1 mx2 mx2 mx1 mx1 mx2 mx2 mx1 D |
+| 5 | nfet | 10 / 1 / 2 | 23 | D mo1 mo2 mo2 mo1 mo1 mo2 mo2 mo1 mo1 mo2 mo2 mo1 D mn4 mn4o mn4o mn4 mn4 mn4o mn4o mn4 D |
+| 6 | nfet | 10 / 1 / 2 | 27 | D my1 my2 my2 my1 my1 my2 my2 my1 my1 my2 my2 my1 D mx1 mx2 mx2 mx1 mx1 mx2 mx2 mx1 mx1 mx2 mx2 mx1 D |
 | 7 | pfet | 10 / 1 / 2 | 19 | D mp2 mp2c mp2c mp2 mp2 mp2c mp2c mp2 D mp3 mp3c mp3c mp3 mp3 mp3c mp3c mp3 D |
 | 8 | pfet | 10 / 1 / 2 | 23 | D mp1 mp1x mp1z mp1z mp1x mp1 mp1 mp1x mp1z mp1z mp1x mp1 D mp4 mp4o mp4o mp4 mp4 mp4o mp4o mp4 D |
 
@@ -47,23 +47,18 @@ The bias groups (ib2: mb2, mt3; ib1: mb1, mt1, mt2) are interleaved and folded i
 
 ## Figures
 
-Run: `signoff run signoff/dvcccta.toml --only drc,lvs,pex` (signoff 1.6c) on the layout of
-`sizes/dvcccta.tcl` against `netlist/dvcccta.spice` (xschem's netlist at the time of the run); extraction is Magic's, capacitance
-only (parasitics "c"), no corner (geometry).
+Run: `signoff run signoff/dvcccta.toml` (signoff 1.6c, build step 1) on the layout of this commit's
+`sizes/dvcccta.tcl` against xschem's `netlist/dvcccta.spice`; extraction is Magic's, capacitance only
+(parasitics "c").
 
 | figure | value | condition |
 |---|---|---|
-| drc | pass, no violation | Magic full rules and the kit's KLayout deck (density and antenna not run) |
+| drc | pass, no violation | Magic full rules and the kit's KLayout deck (density and antenna rules not run) |
 | lvs | pass, 25 devices and 10 ports match | sizes compared, shorted dummies dropped |
-| dvcccta.area_um2 | 13458 | signoff, from the GDS; Magic's bounding box is 83.21 um x 161.64 um = 13450 um2 |
-| dvcccta.wiring_fF | 1178 | all wiring capacitance of the extracted netlist |
-| wiring to signal nets (fF) | ib1 109, ib2 104, n1 90, sx 76, n3 74, n2 72, sy 70, x 70, so 69, m1 64, m2 64, z 63, m3 62, vcm 48, o 44, y1 22, y2 22 | sum of the coupling capacitors on each net in the pex netlist |
-| magic run time | 0.4 s in the script, 1.1 s wall for `make layout` | this machine, one run |
+| dvcccta.area_um2 | 19586 | signoff, from the GDS |
+| dvcccta.wiring_fF | 1442 | all wiring capacitance of the extracted netlist |
 
-## Known limits
-
-- The met3 straps run in one band over the middle of all rows, so they pass over part of the
-  devices (the X pair more than the Y pair in row 6). A side channel would avoid that at about
-  15 % more area.
-- The rows are left-aligned; the PMOS row 8 (23 units) sets the width, so the right of the NMOS rows
-  is empty.
+The rows table above is printed by `layout::rows` for these sizes. Known limits of this first cut:
+the met3 straps run in one band over the middle of all rows, so they pass over part of the devices
+(more of the X pair than of the Y pair), and the rows are left-aligned, so the right side of the
+NMOS region is partly empty.
