@@ -47,8 +47,8 @@ lock:
 
 setup:
 	@if [ "$$(id -u)" = 0 ]; then \
-	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl make rsync patch coreutils util-linux; \
-	else echo "setup: not root, skipping apt-get (needs tcl make rsync patch)"; fi
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl make rsync patch git coreutils util-linux; \
+	else echo "setup: not root, so no apt-get (the build needs tcl make rsync patch git)"; fi
 	mkdir -p "$${HOME:-/root}/.xschem"
 
 clean:

@@ -33,7 +33,7 @@ with xschem into `netlist/dvcccta.spice`, and draws `build/layout/dvcccta.gds` w
 | sky130A in `$PDK_ROOT` (default `/opt/pdk`) | models, device generators, rule decks |
 
 `make setup` installs from Debian only what the Makefile and CI call directly (`tcl`, `make`,
-`rsync`, `patch`, `coreutils`, `util-linux`) and makes `$HOME/.xschem`, which xschem needs. The
+`rsync`, `patch`, `git`, `coreutils`, `util-linux`) and makes `$HOME/.xschem`, which xschem needs. The
 EDA tools above are the machine's own; no Debian package serves them at these versions. CACE
 (architecture section 8) is not installed yet: its datasheets are a later build step and stand
 in `signoff/pending`.

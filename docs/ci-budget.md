@@ -5,8 +5,8 @@ section 14), one ngspice thread a run. Each stage below is the wall time `.ci/ru
 
 ## Build step 1 (the dvcccta cell)
 
-Run: `taskset -c 0,1 bash .ci/run` in a fresh clone of the commit that added this page's
-figures' sizes (widened pairs and tail fingers), with `env -i`, an empty `HOME` folder and
+Run: `taskset -c 0,1 bash .ci/run` in a fresh clone of commit 3da5a92 (the sizes of this
+commit's cell), with `env -i`, an empty `HOME` folder and
 `CI=true`, on this project's machine (8 cores, pinned to cores 0 and 1).
 
 | stage | what runs | wall time, 2 cores |
