@@ -4,6 +4,7 @@
 #   make test       unit tests and bench cases; the last line is 'N passed, N failed'
 #   make signoff    signoff run on every configuration (only SIGNOFF PASS is signed off)
 #   make ports      the ports bench on the schematic netlist at tt, while designing
+#   make headroom   the least saturation margin over corners and the bias range (docs/dvcccta.md)
 #   make lock       copies the locked specification into signoff/ (developers only; CI never does)
 #   make setup      installs the Debian packages the build uses and makes $HOME/.xschem
 
@@ -16,7 +17,7 @@ CONFIGS   := signoff/dvcccta.toml
 # One thread a simulation (architecture section 14).
 export OMP_NUM_THREADS := 1
 
-.PHONY: all netlist layout test signoff ports lock setup clean
+.PHONY: all netlist layout test signoff ports headroom lock setup clean
 
 all: netlist layout
 
@@ -41,6 +42,9 @@ signoff: all
 
 ports: netlist
 	signoff sim signoff/dvcccta.toml ports --corner tt --schematic
+
+headroom: netlist
+	bin/odeladder headroom
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -114,16 +114,16 @@ test layout-2 {a missing sizes file: exit 1, names the file, leaves no view (eve
 } -result {1 1 {}}
 
 test layout-3 {a garbled value: exit 1, names the file and the value, leaves no view} -constraints magic -body {
-    set bad tests/cases/layout_sizes_garbled.tcl
+    set bad tests/cases/sizes_garbled.tcl
     lassign [run_magic $bad] code output out
     list $code [string match "*sizes: $bad: pair_units = 'four' is not a positive number*" $output] \
         [views $out]
 } -result {1 1 {}}
 
 test layout-4 {a missing value: exit 1, names the file and the value, leaves no view} -constraints magic -body {
-    set bad tests/cases/layout_sizes_missing.tcl
+    set bad tests/cases/sizes_missing.tcl
     lassign [run_magic $bad] code output out
-    list $code [string match "*sizes: $bad: nmir_units is missing*" $output] [views $out]
+    list $code [string match "*sizes: $bad: tail_units is missing*" $output] [views $out]
 } -result {1 1 {}}
 
 file delete -force $tmproot

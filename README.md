@@ -47,13 +47,15 @@ in `signoff/pending`.
 | `make layout` | `layout/dvcccta.tcl` in Magic: `build/layout/dvcccta.{mag,gds}` |
 | `make test` | `tclsh tests/all.tcl` |
 | `make ports` | the `ports` bench on the schematic netlist at tt (`signoff sim`) |
+| `make headroom` | `bin/odeladder headroom`: the least saturation margin over four corners and the bias range |
 | `make signoff` | `signoff run signoff/dvcccta.toml` |
 | `make lock` | copies `../shared/lock` into the project (for developers; CI never names `../shared`) |
 
 ## Where things are
 
     bin/odeladder          CLI (tclsh)
-    tcl/odeladder/         the package: sizes reader, dvcccta device table, xschem emitter, ngspice runner
+    tcl/odeladder/         the package: sizes reader, dvcccta device table, xschem emitter, ngspice runner,
+                           headroom check
     sizes/dvcccta.tcl      the cell's sizes (hand-sized first cut; the sizing engine will write it)
     xschem/  netlist/      emitted schematic and symbol; xschem's netlist (the LVS reference)
     benches/ports.sp       the ports bench (ngspice), run by signoff at every corner

@@ -91,52 +91,59 @@ below 1; the trim to k = 1 within 0.5 % is build step 5 (pending `odeladder:dvcc
 
 ## Headroom
 
-Least saturation margin |VDS| − |VDSAT| over the cell's 25 devices, from ngspice operating points
-of `netlist/dvcccta.spice` of this commit (by-hand runs of the deck below, build step 1), with a 200 mV
-differential: y1 = vcm − 0.1 V, y2 = vcm + 0.1 V, z = o = vcm − 0.1 V, x = vcm = vdd/2,
-IB2 = 8·IB1. The least margin is always the O pair's tail mt3. The plan asks at least 100 mV.
+Least saturation margin |VDS| − |VDSAT| over the cell's 25 devices, and the device that has it,
+from ngspice operating points of `netlist/dvcccta.spice` of this commit: `bin/odeladder headroom`
+(build step 1; `odeladder::headroom`, tested in `tests/headroom.test`). Condition: a 200 mV
+differential, y1 = vcm − 0.1 V, y2 = vcm + 0.1 V, z = o = vcm − 0.1 V, x = vcm = vdd/2,
+IB2 = 8·IB1. The plan asks at least 100 mV.
 
 | corner | IB1 = 0.94 µA (nominal/16) | 1.875 µA | 15 µA (nominal) | 30 µA | 60 µA (nominal·4) | 120 µA (nominal·8) |
 |---|---|---|---|---|---|---|
-| ss, −40 °C, 3.0 V | 426 mV | 399 mV | 286 mV | 226 mV | 147 mV | 43 mV |
-| ss, 125 °C, 3.0 V | 495 mV | 538 mV | 365 mV | 273 mV | 151 mV | −10 mV |
-| ff, −40 °C, 3.6 V | 697 mV | 683 mV | 570 mV | 510 mV | 431 mV | 324 mV |
-| tt, 27 °C, 3.3 V | 622 mV | 599 mV | 458 mV | 385 mV | 289 mV | 158 mV |
+| ss, −40 °C, 3.0 V | 427 mV mt3 | 400 mV mt3 | 287 mV mt3 | 227 mV mt3 | 148 mV mt3 | 44 mV mt3 |
+| ss, 125 °C, 3.0 V | 496 mV mn4 | 539 mV mn4 | 368 mV mt3 | 275 mV mt3 | 153 mV mt3 | −8 mV mt3 |
+| ff, −40 °C, 3.6 V | 696 mV mn4 | 685 mV mt3 | 572 mV mt3 | 512 mV mt3 | 433 mV mt3 | 326 mV mt3 |
+| tt, 27 °C, 3.3 V | 622 mV mn4 | 601 mV mt3 | 460 mV mt3 | 387 mV mt3 | 291 mV mt3 | 160 mV mt3 |
 
-The least margin is the O pair's tail mt3, except at the lowest bias at ss_hot, ff_cold and tt,
-where it is the NMOS diode mn4. The cell keeps at least 147 mV over IB1 = 0.94 µA to 60 µA
-(64:1) at every corner in the table, and loses it at eight times the nominal bias at ss. So its
-control range is set to nominal/16 to nominal·4. Whether that range reaches 2.5 MHz at ff_cold
-and 7.5 MHz at ss_hot is for the tune bench (pending `odeladder:wave_lp4:bench_tune`); the
-sizing engine's headroom report over the 13 tune points is `odeladder:size`.
-
-The deck (one operating point; PROC, TEMP, VDD, IB1 and DV are set by hand; the least margin is
-read off the `show` table):
-
-    * headroom study of dvcccta: one operating point
-    .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice PROC
-    .temp TEMP
-    .include netlist/dvcccta.spice
-    vdd vdd 0 VDD
-    vcm vcm 0 {VDD/2}
-    ib1 vdd ib1 IB1
-    ib2 vdd ib2 {8*IB1}
-    vy1 y1 vcm {-DV}
-    vy2 y2 vcm {DV}
-    vx x vcm 0
-    vz z vcm {-DV}
-    vo o vcm {-DV}
-    xd y1 y2 vcm x z o ib1 ib2 vdd 0 dvcccta
-    .control
-    op
-    show m : vds : vdsat
-    .endc
-    .end
+The least margin is the O pair's tail mt3 (its lower input is at vcm − 0.1 V), or at the lowest
+bias the NMOS diode mn4. The cell keeps at least 148 mV over IB1 = 0.94 µA to 60 µA (64:1) at
+every corner in the table, and loses it at eight times the nominal bias at ss; so its control
+range is set to nominal/16 to nominal·4. `tests/headroom.test` holds the ends of that range at
+ss_cold, ss_hot and ff_cold to 100 mV. Whether the range reaches 2.5 MHz at ff_cold and 7.5 MHz
+at ss_hot is for the tune bench (pending `odeladder:wave_lp4:bench_tune`); the sizing engine's
+headroom report over the 13 tune points is part of `odeladder:size`.
 
 ## Offset and linearity (not met)
 
 By-hand ngspice runs on `netlist/dvcccta.spice` of this commit, tt, 27 °C, 3.3 V, nominal bias
-(build step 1); transients of 1 ns steps, `fourier` over whole periods after the first two.
+(build step 1); transients of 1 ns (1 MHz) or 0.5 ns (5 MHz) steps, `fourier` over four whole
+periods after the first two. The measurement proper (`hd3_100mv_pct` of the ports bench, with
+its tests) is build step 5. The stage deck:
+
+    * stage HD3: a stage (O tied to Z) and the X stage's transconductance alone
+    .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+    .temp 27
+    .include netlist/dvcccta.spice
+    .param amp=0.1 cd=12p f0=1e6
+    vdd vdd 0 3.3
+    vcm vcm 0 1.65
+    vy1 y1 vcm sin(0 {amp/2} {f0})
+    vy2 y2 vcm sin(0 {-amp/2} {f0})
+    ib1 vdd ib1 15u
+    ib2 vdd ib2 120u
+    vx x vcm 0
+    xd y1 y2 vcm x z z ib1 ib2 vdd 0 dvcccta
+    cd z 0 {cd}
+    ib1b vdd ib1b 15u
+    ib2b vdd ib2b 120u
+    vxb xb vcm 0
+    vzb zb vcm 0
+    vob ob vcm 0
+    xb y1 y2 vcm xb zb ob ib1b ib2b vdd 0 dvcccta
+    .control
+    tran 1n 6u 2u 1n
+    fourier 1e6 v(z) i(vxb)
+    .endc
+    .end
 
 | figure | value | condition |
 |---|---|---|
