@@ -115,8 +115,8 @@ headroom report over the 13 tune points is part of `odeladder:size`.
 ## Offset and linearity (not met)
 
 By-hand ngspice runs on `netlist/dvcccta.spice` of this commit, tt, 27 °C, 3.3 V, nominal bias
-(build step 1); transients of 1 ns (1 MHz) or 0.5 ns (5 MHz) steps, `fourier` over four whole
-periods after the first two. The measurement proper (`hd3_100mv_pct` of the ports bench, with
+(build step 1); transients in steps of 1/400 of a period, `fourier` over the four whole periods
+after the first two; `cd` and `f0` set per row. The measurement proper (`hd3_100mv_pct` of the ports bench, with
 its tests) is build step 5. The stage deck:
 
     * stage HD3: a stage (O tied to Z) and the X stage's transconductance alone
@@ -140,7 +140,7 @@ its tests) is build step 5. The stage deck:
     vob ob vcm 0
     xb y1 y2 vcm xb zb ob ib1b ib2b vdd 0 dvcccta
     .control
-    tran 1n 6u 2u 1n
+    tran 2.5n 6u 2u 2.5n
     fourier 1e6 v(z) i(vxb)
     .endc
     .end
