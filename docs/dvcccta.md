@@ -132,7 +132,7 @@ its tests) is build step 5. The stage deck:
     ib2 vdd ib2 120u
     vx x vcm 0
     xd y1 y2 vcm x z z ib1 ib2 vdd 0 dvcccta
-    cd z 0 {cd}
+    cd z 0 {cd+1e-16}
     ib1b vdd ib1b 15u
     ib2b vdd ib2b 120u
     vxb xb vcm 0
