@@ -155,6 +155,13 @@ its tests) is build step 5. The stage deck:
 | HD3 / HD2 of a lossy stage | 1.2 % / 3.7 % | O tied to Z, Cd = 12 pF, 1 MHz |
 | HD3 of a lossy stage | 3.1 % | Cd = 12 pF, 5 MHz |
 
+Cross-check of the HD3 and HD2 figures by a static sweep (DC, same netlist and bias, y1 swept
+with y2 = vcm, z and x held at vcm): Iz(±100 mV) − Iz(0) = +87.6 µA and −86.9 µA against a
+slope of 1026 µS at zero, a compression of 15 % at 100 mV; for Iz = g·(v − c·v³) that is
+c ≈ 15 /V², so HD3 ≈ c·a²/4 ≈ 3.8 % at a = 100 mV, against 4.4 % from `fourier` (the rest is
+fifth order). The stage's HD2 from an 11 mV offset and that c is about 3·c·v0·a/2 ≈ 2.5 %,
+against 3.7 % measured.
+
 The plan asks HD3 ≤ 0.05 % at 100 mV per stage (finding DR-7): the first cut misses it by far.
 Where the figures come from:
 
