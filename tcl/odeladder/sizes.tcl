@@ -19,10 +19,8 @@ proc ::odeladder::sizes::read {path} {
     set text [::read $f]
     close $f
     set slave [interp create -safe]
-    # Take every command out of the safe interpreter but the ones the file may use.
-    foreach cmd [$slave eval {info commands}] {
-        if {$cmd ni {rename if info list}} { $slave hide $cmd }
-    }
+    # Hide every command of the safe interpreter: the file may use 'size' alone.
+    foreach cmd [$slave eval {info commands}] { $slave hide $cmd }
     set ::odeladder::sizes::found [dict create]
     $slave alias size ::odeladder::sizes::Take $path
     set code [catch {$slave invokehidden eval $text} message]
