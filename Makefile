@@ -4,7 +4,7 @@
 #   make test       unit tests and bench cases; the last line is 'N passed, N failed'
 #   make signoff    signoff run on every configuration (only SIGNOFF PASS is signed off)
 #   make ports      the ports bench on the schematic netlist at tt, while designing
-#   make headroom   the least saturation margin over corners and the bias range (docs/dvcccta.md)
+#   make headroom   the least saturation margin over corners and the bias range (doc/dvcccta.md)
 #   make lock       copies the locked specification into signoff/ (developers only; CI never does)
 #   make setup      installs the Debian packages the build uses and makes $HOME/.xschem
 

@@ -33,7 +33,7 @@ vcm to vdd, and between vcm and vss there is one input device and its tail, bulk
 Operating points with 200 mV differential at both ends of the cell's 64:1 bias range
 (IB1 = 0.94 uA and 60 uA, nominal 15 uA) at ss -40 degC 3.0 V, ss 125 degC 3.0 V, ff -40 degC
 3.6 V and tt keep every device saturated with at least 148 mV of margin; at eight times the
-nominal bias the margin is lost at ss (``bin/odeladder headroom``, table in ``docs/dvcccta.md``,
+nominal bias the margin is lost at ss (``bin/odeladder headroom``, table in ``doc/dvcccta.md``,
 section Headroom). ``tests/headroom.test`` keeps the case: it holds both ends of the range at
 ss_cold, ss_hot and ff_cold to 100 mV. The
 price is linearity: the input pairs work near 0.1 V of overdrive, and the per-stage HD3 target

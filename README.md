@@ -65,5 +65,5 @@ in `signoff/pending`.
     docs/  doc/            design notes, review tables, CI budget
     build/                 everything generated (never committed)
 
-The circuit, its figures and their runs are in `docs/dvcccta.md`; how each finding of the plan's
+The circuit, its figures and their runs are in `doc/dvcccta.md`; how each finding of the plan's
 design review is handled is in `docs/review.md`.
