@@ -1,6 +1,6 @@
 * ports bench of dvcccta: port transfers at nominal bias, X and O at vcm, Z loaded as in the filter
 *
-* Conditions (architecture sections 2, 4 and 7):
+* Conditions:
 *   supply {vdd} from signoff's corner (3.3 V at tt); vcm = vdd/2 from an ideal source.
 *   each cell: IB1 = 15 uA into ib1, IB2 = 8*IB1 = 120 uA into ib2, ideal sources off vdd.
 *   xdut, the stage as in the filter: x held at vcm by the 0 V source VX, o fed back into z
@@ -24,14 +24,16 @@
 * Figures (name = number, in the unit of the name):
 *   idd_ua       DC current into xdut's vdd pin, uA (IB1 and IB2 come from Vdd, not Vddd)
 *   rx_ohm       -vac/Re(Ix) at 1 kHz, run C
-*   beta1, beta2 |gx1|*rx_ohm and |gx2|*rx_ohm at 1 kHz (magnitudes)
-*   alpha        |Iz/Ix| at 1 kHz, xa
+*   beta1, beta2 Re(gx1)*rx_ohm and -Re(gx2)*rx_ohm at 1 kHz, signed as in
+*                Vx = beta1*vy1 - beta2*vy2: both positive for a subtracting cell
+*   alpha        Re(Iz/Ix) at 1 kHz, xa, signed: positive when Iz and Ix both leave their pins
 *   gm_gamma_us  Re(Io/vz) at 1 kHz, uS;  gm_rx = gm_gamma_us*1e-6*rx_ohm
 *   k            Re(v(zl) - vcm)/vy1 at 1 kHz: the subtractor gain, signed
 *   fp_vx_mhz    the lower of the half-power points of |gx1| and |gx2|, MHz
 *   fp_xz_mhz    the half-power point of |Iz/Ix|, MHz;  fp_zo_mhz: of |Io/vz|, MHz
 *   ph_vx_deg, ph_xz_deg, ph_zo_deg
-*                phase of gx1, Iz/Ix and Io/vz at 5 MHz, taken from the phase at 1 kHz, deg
+*                phase at 5 MHz relative to 1 kHz, deg: ph_vx_deg is the more negative of
+*                gx1 and gx2, ph_xz_deg of Iz/Ix, ph_zo_deg of Io/vz
 *   fp_T_hz, ph_T_deg   the same per transfer T (gx1 gx2 tzx tzo), as meas prints them
 * A half-power point is where the magnitude first falls 10*log10(2) = 3.0103 dB below its
 * value at 1 kHz (so one pole reads at its own frequency), interpolated by meas. A transfer
@@ -135,9 +137,9 @@ end
 
 let idd_ua = {$run_op}.idd_ua
 let rx_ohm = {$run_c}.rx_ohm
-let beta1 = mag(gx1[0])*rx_ohm
-let beta2 = mag(gx2[0])*rx_ohm
-let alpha = mag(tzx[0])
+let beta1 = real(gx1[0])*rx_ohm
+let beta2 = -real(gx2[0])*rx_ohm
+let alpha = real(tzx[0])
 let gm_gamma_us = 1e6*real(tzo[0])
 let gm_rx = gm_gamma_us*1e-6*rx_ohm
 let k = {$run_a}.k
@@ -148,7 +150,11 @@ else
 end
 let fp_xz_mhz = fp_tzx_hz/1e6
 let fp_zo_mhz = fp_tzo_hz/1e6
-let ph_vx_deg = ph_gx1_deg
+if ph_gx1_deg lt ph_gx2_deg
+  let ph_vx_deg = ph_gx1_deg
+else
+  let ph_vx_deg = ph_gx2_deg
+end
 let ph_xz_deg = ph_tzx_deg
 let ph_zo_deg = ph_tzo_deg
 print idd_ua rx_ohm gm_gamma_us gm_rx alpha beta1 beta2 k

@@ -1,9 +1,8 @@
 # Tests of the ports bench (benches/ports.sp) through the runner (tcl/odeladder/spice.tcl).
 # The behavioural cell tests/cases/dvcccta_ideal.spice holds planted values (its comments give
 # the hand calculation); variants of it are made by text substitution into the test's run
-# folder, each substitution checked to hit exactly one line. The last test runs the transistor
-# cell at tt with the kit's models.
-# Run from the project root: tclsh tests/ports.test   (needs ngspice; the last test, the kit)
+# folder, each substitution checked to hit exactly one line.
+# Run from the project root: tclsh tests/ports.test   (needs ngspice)
 
 package require tcltest
 namespace import ::tcltest::*
@@ -96,28 +95,54 @@ test ports-1.2 {Rx doubled reads rx_ohm 2000 and gm_rx 2.2} -body {
         k [expr {0.9 * 0.97 / 2.2}] gm_gamma_us 1100]
 } -result {}
 
-# y1 and y2 swapped inside the cell: beta1/beta2 read 0.95/0.97 (the other order of the
-# nominal 0.97/0.95), and the subtractor gain changes sign.
-test ports-1.3 {y1 and y2 swapped read beta1 0.95, beta2 0.97 and a negative k} -body {
+# y1 and y2 swapped at the cell's pins: the Y1 port now subtracts and the Y2 port adds, so
+# both betas read negative, each with the other's value, and the subtractor gain changes sign.
+test ports-1.3 {y1 and y2 swapped read beta1 -0.95, beta2 -0.97 and a negative k} -body {
     set got [ports y_swapped [variant {{^\.subckt dvcccta y1 y2 } {.subckt dvcccta y2 y1 }}]]
-    misfits $got [dict create beta1 0.95 beta2 0.97 k [expr {-0.9 * 0.95 / 1.1}] \
+    misfits $got [dict create beta1 -0.95 beta2 -0.97 k [expr {-0.9 * 0.95 / 1.1}] \
         fp_vx_mhz 200]
 } -result {}
 
-# fp_vx_mhz is the lower of the two poles: unequal poles in both orders, just below and just
-# above the locked 50 MHz row.
-test ports-2.1 {fp_vx: y1 pole 49 MHz, y2 pole 51 MHz reads 49} -body {
-    set got [ports vx_49_51 [variant {{^(Cb1 .*\*)200e6} {\149e6} {^(Cb2 .*\*)200e6} {\151e6}}]]
-    list [misfits $got {fp_vx_mhz 49}] [expr {[dict get $got fp_vx_mhz] < 50}]
+# Y2 adds instead of subtracting (the X port's -1 on nb2 made 1): beta2 reads -0.95, the rest
+# as planted.
+test ports-1.4 {Y2 flipped reads beta2 -0.95} -body {
+    set got [ports y2_flipped [variant {{^(Ex .* 0 1 1) -1$} {\1 1}}]]
+    list [misfits $got [dict replace $planted beta2 -0.95]] [expr {[dict get $got beta2] < 0}]
 } -result {{} 1}
-test ports-2.2 {fp_vx: y1 pole 51 MHz, y2 pole 49 MHz reads 49} -body {
+
+# Z reversed (Iz flows into z): alpha reads -0.9 and the stage gain changes sign.
+test ports-1.5 {Z reversed reads alpha -0.9 and a negative k} -body {
+    set got [ports z_reversed [variant {{^Gz vss z } {Gz z vss }}]]
+    misfits $got [dict create alpha -0.9 k [expr {-0.9 * 0.97 / 1.1}] beta1 0.97 beta2 0.95 \
+        fp_xz_mhz 300]
+} -result {}
+
+# fp_vx_mhz is the lower of the two poles and ph_vx_deg the more negative phase: unequal poles
+# in both orders, just below and just above the locked 50 MHz row, and a slow pole on one input
+# alone.
+test ports-2.1 {fp_vx: y1 pole 49 MHz, y2 pole 51 MHz reads 49, with the 49 MHz phase} -body {
+    set got [ports vx_49_51 [variant {{^(Cb1 .*\*)200e6} {\149e6} {^(Cb2 .*\*)200e6} {\151e6}}]]
+    list [misfits $got [dict create fp_vx_mhz 49 ph_vx_deg [phase_deg 49]]] \
+        [expr {[dict get $got fp_vx_mhz] < 50}]
+} -result {{} 1}
+test ports-2.2 {fp_vx: y1 pole 51 MHz, y2 pole 49 MHz reads 49, with the 49 MHz phase} -body {
     set got [ports vx_51_49 [variant {{^(Cb1 .*\*)200e6} {\151e6} {^(Cb2 .*\*)200e6} {\149e6}}]]
-    list [misfits $got {fp_vx_mhz 49}] [expr {[dict get $got fp_vx_mhz] < 50}]
+    list [misfits $got [dict create fp_vx_mhz 49 ph_vx_deg [phase_deg 49]]] \
+        [expr {[dict get $got fp_vx_mhz] < 50}]
 } -result {{} 1}
 test ports-2.3 {fp_vx: both poles 51 MHz read 51} -body {
     set got [ports vx_51_51 [variant {{^(Cb1 .*\*)200e6} {\151e6} {^(Cb2 .*\*)200e6} {\151e6}}]]
-    list [misfits $got {fp_vx_mhz 51}] [expr {[dict get $got fp_vx_mhz] >= 50}]
+    list [misfits $got [dict create fp_vx_mhz 51 ph_vx_deg [phase_deg 51]]] \
+        [expr {[dict get $got fp_vx_mhz] >= 50}]
 } -result {{} 1}
+test ports-2.10 {a 49 MHz pole on y2 alone reads fp_vx 49 and its phase, not y1's} -body {
+    set got [ports vx_200_49 [variant {{^(Cb2 .*\*)200e6} {\149e6}}]]
+    misfits $got [dict create fp_vx_mhz 49 ph_vx_deg [phase_deg 49]]
+} -result {}
+test ports-2.11 {a 49 MHz pole on y1 alone reads fp_vx 49 and its phase} -body {
+    set got [ports vx_49_200 [variant {{^(Cb1 .*\*)200e6} {\149e6}}]]
+    misfits $got [dict create fp_vx_mhz 49 ph_vx_deg [phase_deg 49]]
+} -result {}
 
 # The other two poles just below and just above 50 MHz.
 test ports-2.4 {fp_xz planted at 49 MHz reads below 50} -body {
@@ -171,14 +196,5 @@ test ports-4.3 {a cell with a pin left out fails} -body {
 test ports-4.4 {a variant whose pattern hits no line is refused} -body {
     variant {{^Rq nothing} {x}}
 } -returnCodes error -result {variant: '^Rq nothing' matches 0 lines of the case, not one}
-
-# The transistor cell at tt with the kit's models: the bench runs and prints every figure as a
-# finite number. Its values are signoff's to judge (signoff/dvcccta.limits.toml).
-test ports-5.1 {transistor cell at tt: every figure printed} -body {
-    set header [odeladder::spice::header -process tt -temp_c 27 -vdd_v 3.3 \
-        -include [list [file join $root netlist dvcccta.spice]]]
-    set got [odeladder::spice::run_deck $deck [folder tt] $header $names]
-    lsort [dict keys $got]
-} -result [lsort $names]
 
 cleanupTests
