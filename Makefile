@@ -1,6 +1,9 @@
 # odeladder: build steps a designer can run one by one, from the project's root.
 #
-#   make            the main job: the dvcccta views (schematic, netlist, layout)
+#   make            the main job: the dvcccta views and the ports testbench, built into build/
+#                   (schematic, symbol, netlist, testbench schematic, bench deck, layout)
+#   make views      copies the built schematics, symbol, netlist and bench deck over the committed
+#                   ones in xschem/, netlist/ and benches/, after a change of sizes or of a bench
 #   make test       unit tests and bench cases; the last line is 'N passed, N failed'
 #   make signoff    signoff run on every configuration (only SIGNOFF PASS is signed off)
 #   make ports      the ports bench on the schematic netlist at tt, while designing
@@ -11,20 +14,34 @@
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
 PDK       ?= sky130A
+# Magic, xschem and the tests look for the kit through these two
+export PDK_ROOT PDK
 MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SIZES     := sizes/dvcccta.tcl
 CONFIGS   := signoff/dvcccta.toml
-# One thread a simulation (architecture section 14).
+# One thread a simulation
 export OMP_NUM_THREADS := 1
 
-.PHONY: all netlist layout test signoff ports headroom lock setup clean
+.PHONY: all netlist views layout test signoff ports headroom lock setup clean
 
 all: netlist layout
 
-# Schematic and symbol emitted from the sizes, netlisted by xschem.
-netlist: netlist/dvcccta.spice
-netlist/dvcccta.spice: $(SIZES) bin/odeladder tcl/odeladder/*.tcl xschem/xschemrc
+# Schematic and symbol emitted from the sizes, netlisted by xschem; the ports testbench from its
+# description and the cell's symbol, netlisted by xschem into the bench deck.
+netlist: build/netlist/dvcccta.spice build/benches/ports.sp
+build/xschem/dvcccta.sch build/xschem/dvcccta.sym build/netlist/dvcccta.spice &: \
+    $(SIZES) bin/odeladder tcl/odeladder/*.tcl xschem/xschemrc
 	bin/odeladder emit dvcccta --sizes $(SIZES)
+build/xschem/tb_ports.sch build/benches/ports.sp &: build/xschem/dvcccta.sym \
+    tcl/odeladder/tb_ports.tcl tcl/odeladder/testbench.tcl tcl/odeladder/xschem.tcl \
+    bin/odeladder xschem/xschemrc
+	bin/odeladder emit tb_ports
+
+# The committed views are the ones built here; signoff's rebuilt check compares them.
+views: netlist
+	cp build/xschem/dvcccta.sch build/xschem/dvcccta.sym build/xschem/tb_ports.sch xschem/
+	cp build/netlist/dvcccta.spice netlist/
+	cp build/benches/ports.sp benches/
 
 # Magic layout from the same sizes; writes build/layout/ only: dvcccta.{mag,gds} and the
 # kit generator's device cells (sky130_fd_pr__*.mag) that dvcccta.mag instantiates.
@@ -44,15 +61,15 @@ ports: netlist
 	signoff sim signoff/dvcccta.toml ports --corner tt --schematic
 
 headroom: netlist
-	bin/odeladder headroom
+	bin/odeladder headroom --netlist build/netlist/dvcccta.spice
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 setup:
 	@if [ "$$(id -u)" = 0 ]; then \
-	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl make rsync patch git coreutils util-linux; \
-	else echo "setup: not root, so no apt-get (the build needs tcl make rsync patch git)"; fi
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl make rsync git coreutils util-linux; \
+	else echo "setup: not root, so no apt-get (the build needs tcl make rsync git)"; fi
 	mkdir -p "$${HOME:-/root}/.xschem"
 
 clean:

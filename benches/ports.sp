@@ -1,4 +1,5 @@
-* ports bench of dvcccta: port transfers at nominal bias, X and O at vcm, Z loaded as in the filter
+* ports bench of dvcccta: port transfers at nominal bias, X and O at vcm, Z loaded as in the filter; netlisted by xschem from tb_ports.sch, emitted by bin/odeladder emit from tcl/odeladder/tb_ports.tcl; do not edit
+
 *
 * Conditions:
 *   supply {vdd} from signoff's corner (3.3 V at tt); vcm = vdd/2 from an ideal source.
@@ -43,12 +44,10 @@
 * that is neither above nor below the limit (nan) prints an error line: no figure is
 * ever made up.
 
-* supplies and bias
+**.subckt tb_ports
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 Vcm vcm 0 {vdd/2}
-
-* the stage under test, as in the filter
 Vy1 y1 vcm 0 ac 0
 Vy2 y2 vcm 0 ac 0
 VX xd vcm 0 ac 0
@@ -57,9 +56,7 @@ VO zl od 0
 Ib1d vdd ib1d 15u
 Ib2d vdd ib2d 120u
 xdut y1 y2 vcm xd zd od ib1d ib2d vddd 0 dvcccta
-
-* the Z-node load: three Y gates and the wiring
-Cw zl 0 100f
+Cw zl 0 100f m=1
 Ib1l1 vdd ib1l1 15u
 Ib2l1 vdd ib2l1 120u
 xl1 zl vcm vcm vcm vcm vcm ib1l1 ib2l1 vdd 0 dvcccta
@@ -69,20 +66,17 @@ xl2 zl vcm vcm vcm vcm vcm ib1l2 ib2l2 vdd 0 dvcccta
 Ib1l3 vdd ib1l3 15u
 Ib2l3 vdd ib2l3 120u
 xl3 zl vcm vcm vcm vcm vcm ib1l3 ib2l3 vdd 0 dvcccta
-
-* the current transfer X -> Z, with x and z held at vcm
 VXA xa vcm 0
 VZA za vcm 0
 Ib1a vdd ib1a 15u
 Ib2a vdd ib2a 120u
 xa y1 y2 vcm xa za vcm ib1a ib2a vdd 0 dvcccta
-
-* the transconductor Z -> O, with o held at vcm (VOG's current flows into o)
 VZG zg vcm 0 ac 0
 VOG vcm og 0
 Ib1g vdd ib1g 15u
 Ib2g vdd ib2g 120u
 xgm vcm vcm vcm vcm zg og ib1g ib2g vdd 0 dvcccta
+**** begin user architecture code
 
 .control
 set num_threads=1
@@ -160,4 +154,7 @@ let ph_zo_deg = ph_tzo_deg
 print idd_ua rx_ohm gm_gamma_us gm_rx alpha beta1 beta2 k
 print fp_vx_mhz fp_xz_mhz fp_zo_mhz ph_vx_deg ph_xz_deg ph_zo_deg
 .endc
+
+**** end user architecture code
+**.ends
 .end

@@ -1,52 +1,246 @@
-Second review of the plan: cases that held
-==========================================
+How the design review's findings are handled
+============================================
 
-Cases found by reading the plan and the specification, each checked against the design as it
-stands at build step 1 (the first cut of ``dvcccta``). The table of the first review's findings
-is ``docs/review.md``; this page keeps the second review's cases that held for the plan.
+This page holds one row for each finding of *Design review of the plan* (DR-1 to DR-24) and for
+each case of the second review that held (SR-1 to SR-3, explained below the table). Severity says
+what a finding costs if it is left alone: *blocks* when a row of the specification fails or a
+check can pass a filter that fails one, *degrades* when a figure loses margin without failing a
+row, and *process* when it concerns a layout rule, the flow or CI time. A finding is *handled*
+when a test or run in this repository shows the fix, *partly* handled when one shows part of it,
+*open* when the cell or a bench still has the fault, and *not built* when the part it concerns
+does not exist yet. "Shown by" names that test or run, or the row of ``signoff/pending`` that
+keeps the finding open.
 
-1. vcm carries every cell's X signal current
---------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 9 38 25
 
-*Held.* With X tied to vcm, every cell returns its X current, Ix = (V1 - V2)/Rx, into the vcm
-line; in the first ladder element those currents sum to about (2 A1 - X)/Rx, roughly 1.9 vin/Rx
-at four times the cut-off. A few ohms in series with vcm (source or line) then move the
-reference of every Z node by about 1 % of vin, which puts a feed-through of about -40 dB on
-vout, while the attenuation row asks for 40 dB and the ideal filter gives 48 dB. Ideal vcm
-sources and capacitance-only extraction hide it.
+   * - id
+     - finding
+     - severity
+     - state
+     - shown by
+   * - DR-1
+     - "Every pole ≥ 10·fc" is not enough, so the cell must be sized to an excess-phase budget
+     - blocks
+     - **Open.** The ports bench prints each port pole and its phase at 5 MHz (``ph_vx_deg``
+       from the worse Y transfer), but the first cut is about three times over the budget.
+       Predistortion of Cd waits for the prediction model.
+     - ``benches/ports.sp`` in the dvcccta signoff run, ``tests/ports.test`` (poles and phases
+       in both orders). Open: ``odeladder:dvcccta:excess_phase``, ``odeladder:predict``
+   * - DR-2
+     - gm·Rx drifts over the tuning range
+     - blocks
+     - **Open.** gm·Rx = 1 is a unit count (three equal pairs at one current density) and holds
+       at nominal bias at every corner, but k does not track the bias, so the finding is not
+       handled while k drifts.
+     - rows ``gm_rx`` and ``gm_rx_corners`` of the dvcccta signoff run (nominal bias only).
+       Open: ``odeladder:dvcccta:k_over_bias``, ``dvcccta:spec:stage_drift``,
+       ``odeladder:size``
+   * - DR-3
+     - Stage gain k = αβ/(γ·gm·Rx) left uncorrected
+     - blocks
+     - **Open.** The ports bench prints a signed k, which reads below 1 at every corner. The
+       trim to k = 1 within 0.5 % at tt is build step 5.
+     - ``benches/ports.sp``, ``tests/ports.test`` (a reversed Z reads a negative k). Open:
+       ``odeladder:dvcccta:k_trim``, ``dvcccta:spec:stage_gain``
+   * - DR-4
+     - AC benches cannot see an unstable filter
+     - blocks
+     - **Not built.** There is no filter bench yet. The ac bench with its decay check is build
+       step 3a, and the network's natural frequencies come with the prediction model.
+     - Open: ``odeladder:wave_lp4:bench_ac``, ``odeladder:predict``,
+       ``odeladder:fault:ib2_halved``
+   * - DR-5
+     - The guard-ring rule passes a deleted ring in an array
+     - process
+     - **Not built.** The rule script, which clips the ring layers to each tile's footprint, and
+       the tile view do not exist yet.
+     - Open: ``odeladder:wave_lp4:guard_ring_rule``, ``odeladder:fault:guard_ring_deleted``,
+       ``odeladder:dvcccta:dvcccta_tile``
+   * - DR-6
+     - The translinear loop cannot be biased (body effect)
+     - blocks
+     - **Partly.** The cell has no translinear loop. Two equal NMOS pairs in feedback force
+       X − vcm = Y1 − Y2, so nothing stacks a gate-source drop from vcm to vdd. The headroom
+       report over the 13 tune points waits for the sizing engine.
+     - ``tests/headroom.test``, ``bin/odeladder headroom`` (see doc/dvcccta.md, section
+       Headroom). Open: ``odeladder:size``, ``odeladder:gmid``
+   * - DR-7
+     - The network multiplies stage distortion
+     - blocks
+     - **Open.** The first cut misses the per-stage HD3 target of 0.05 % at 100 mV by far, and
+       no linearised transconductor fits its headroom yet. The linearity study is build step 3c.
+     - Open: ``odeladder:dvcccta:linearity``, ``odeladder:wave_lp4:bench_thd``,
+       ``odeladder:dvcccta:ports_step5``
+   * - DR-8
+     - Noise budget missing
+     - blocks
+     - **Partly.** The cell follows the guidance (γ·gm about 1 mS at tt, input devices of
+       120 µm² each), but its noise is not measured.
+     - ``gm_gamma_us`` of the ports bench in the dvcccta signoff run. Open:
+       ``odeladder:dvcccta:noise``, ``odeladder:wave_lp4:bench_noise``
+   * - DR-9
+     - Headroom guidance used wrong thresholds
+     - blocks
+     - **Partly.** The headroom check takes every device's margin from ngspice operating points
+       at ss_cold, ss_hot, ff_cold and tt over the cell's bias range, so no threshold table
+       enters it. The report over the whole iref list belongs to the sizing engine.
+     - ``tests/headroom.test``, ``bin/odeladder headroom`` (see doc/dvcccta.md, section
+       Headroom). Open: ``odeladder:size``
+   * - DR-10
+     - CI time and issue size
+     - process
+     - **Partly.** CI is timed per stage on 2 cores for build step 1, and the build order is cut
+       into steps of about three hours. The whole flow is not timed yet.
+     - *CI budget*, section Build step 1 (a run pinned to 2 cores). Open:
+       ``odeladder:wave_lp4:ci_budget_full``
+   * - DR-11
+     - Summer wiring unstated
+     - degrades
+     - **Not built.** The plan now has the summer's first cell invert X. The filter schematic
+       that carries it is build step 3a.
+     - Open: ``odeladder:wave_lp4:schematic``, ``odeladder:predict``
+   * - DR-12
+     - Stage peaking makes the delay-free rings oscillate
+     - blocks
+     - **Open.** The first cut peaks under the filter's load and its ring margin is negative. The
+       stage bench and a second cut that rolls off as one pole are build step 3b.
+     - Open: ``dvcccta:spec:stage_peaking``, ``dvcccta:spec:loop_margin``,
+       ``odeladder:wave_lp4:bench_ac``
+   * - DR-13
+     - Mirror offset turns the cubic term into HD2
+     - blocks
+     - **Open.** The mirrors copy at unequal drain voltages and put a subtractor further off vcm
+       than the ±2 mV target. Drain-matched or cascoded mirrors come with the second cut.
+     - Open: ``odeladder:dvcccta:linearity``
+   * - DR-14
+     - k drifts with bias though gm·Rx tracks
+     - blocks
+     - **Open.** The output resistance at Z falls with current, so k falls from nominal/16 to
+       four times nominal. Cascoded Z and O outputs belong to the second cut.
+     - Open: ``odeladder:dvcccta:k_over_bias``, ``dvcccta:spec:stage_gain``,
+       ``dvcccta:spec:stage_drift``
+   * - DR-15
+     - psrr, noise, thd and op pass an oscillating filter
+     - blocks
+     - **Not built.** Every filter bench must run a step first and void its figures when the
+       network does not settle, and the first cut is the case that must fail psrr and noise.
+       The benches are build step 3a.
+     - Open: ``odeladder:wave_lp4:bench_psrr``, ``odeladder:wave_lp4:bench_noise``,
+       ``odeladder:wave_lp4:bench_thd``, ``odeladder:wave_lp4:bench_op``
+   * - DR-16
+     - The stage bench is loaded more heavily than any ring node
+     - blocks
+     - **Open.** The ports bench still loads Z with three Y gates and 100 fF, where a ring node
+       drives two. The stage bench with the real load is build step 3b.
+     - Open: ``dvcccta:spec:stage_peaking``, ``dvcccta:spec:loop_margin``. The ports bench's
+       load has no row.
+   * - DR-17
+     - Stability over the bias range held only by a cell-level proxy
+     - blocks
+     - **Not built.** The tune bench counts the points that do not settle, and the locked row
+       tune_stable allows none. The tune bench is build step 8.
+     - Open: ``odeladder:wave_lp4:spec_tune_stable``, ``odeladder:wave_lp4:bench_tune``
+   * - DR-18
+     - stage_gain allows twice the drift that tuning tolerates, and a ring without gain passes
+     - blocks
+     - **Not built.** The stage bench prints the drift for the locked row stage_drift, takes k
+       as the lower of the Y1 and Y2 gains, and prints no margin unless the ring's DC gain reads
+       −k1·k2. It is build step 3b.
+     - Open: ``dvcccta:spec:stage_drift``, ``dvcccta:spec:loop_margin``
+   * - DR-19
+     - CI budget over 60 minutes
+     - process
+     - **Partly.** The plan's table now sums to 56 minutes, and build step 1 is measured on
+       2 cores. The later steps are not measured.
+     - *CI budget*, section Build step 1. Open: ``odeladder:wave_lp4:ci_budget_full``
+   * - DR-20
+     - Capacitance-only extraction cannot see the vcm line
+     - blocks
+     - **Open.** The dvcccta sign-off still extracts capacitance only (signoff's default), and
+       the filter's configuration with RC extraction is not written.
+     - Open: ``odeladder:wave_lp4:config``, ``odeladder:wave_lp4:vcm_source``. RC extraction of
+       dvcccta has no row.
+   * - DR-21
+     - The pairs' overdrive sets the odd-order floor
+     - blocks
+     - **Open.** The first cut's pairs run near 0.1 V of overdrive, well short of the 0.25 V
+       that 1 % THD needs. The overdrive and the vcm that restores the tail margin are for the
+       linearity study (build step 3c).
+     - Open: ``odeladder:dvcccta:linearity``, ``odeladder:wave_lp4:bench_thd``
+   * - DR-22
+     - The O pair must match the input pair
+     - blocks
+     - **Partly.** The Y, X and O pairs are the same unit device in the same count. The THD that
+       the match buys needs the thd bench.
+     - ``netlist/dvcccta.spice`` against the device table (``tests/xschem.test``), LVS with
+       sizes in the dvcccta signoff run. Open: ``odeladder:wave_lp4:bench_thd``
+   * - DR-23
+     - The cell's own HD2 blocks the thd row
+     - blocks
+     - **Open.** One half of the X stage's current reaches x and z through one mirror and the
+       other half through two, and Z and O have no cascodes. Symmetric paths and high output
+       resistance belong to build steps 3b and 3c.
+     - Open: ``odeladder:dvcccta:linearity``
+   * - DR-24
+     - Triode degeneration flattens tuning and adds HD2
+     - degrades
+     - **Not built.** The cell has no triode degeneration. Should the linearity study use it,
+       its gate drive must follow the tail current and its HD2 must be measured.
+     - Open: ``odeladder:dvcccta:linearity``
+   * - SR-1
+     - vcm carries every cell's X signal current
+     - blocks
+     - **Not built.** The datasheet gives a maximum vcm source resistance, and every filter
+       bench puts it, plus the on-chip vcm line's resistance, in series with vcm. The filter
+       benches are build step 3a.
+     - Open: ``odeladder:wave_lp4:vcm_source``
+   * - SR-2
+     - The translinear loop does not fit 3.0 V at ss_cold
+     - blocks
+     - **Partly.** The cell replaces the loop by two equal NMOS pairs in feedback, at the price
+       of linearity. The headroom report over the 13 tune points waits for the sizing engine.
+     - ``tests/headroom.test``, ``bin/odeladder headroom`` (see doc/dvcccta.md, section
+       Headroom). Open: ``odeladder:dvcccta:linearity``, ``odeladder:size``
+   * - SR-3
+     - The dvcccta cell had no vcm pin
+     - blocks
+     - **Handled.** dvcccta has a gate-only vcm pin, separate from x, in the device table, the
+       schematic, the symbol, the layout and the ports bench.
+     - ``tests/xschem.test`` (netlist and symbol pins in the order y1 y2 vcm x z o ib1 ib2 vdd
+       vss), ``tests/ports.test`` (a cell without vcm fails), LVS with 10 ports and
+       ``[[rebuilt]]`` in the dvcccta signoff run
 
-*Rule (for the filter benches, not built yet):* the datasheet states a maximum vcm source
-resistance; every filter bench puts that resistance plus the computed resistance of the on-chip
-vcm line in series with the vcm pin, and the line is sized so that the rows still pass.
-Pending row ``odeladder:wave_lp4:vcm_source``.
+Second review cases
+-------------------
 
-2. The translinear loop does not fit 3.0 V at ss_cold
------------------------------------------------------
+SR-1. vcm carries every cell's X signal current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-*Held for the plan's loop.* A pfet gate-source drop plus an IB1 sink between vcm and vss leaves
-about 0.12 V at ss, -40 degC, 3.0 V once the threshold (1.18 V), the signal and the 0.1 V margin
-are taken off.
+With X tied to vcm, every cell returns its X current, Ix = (V1 − V2)/Rx, into the vcm line. In the
+first ladder element those currents sum to about (2 A1 − X)/Rx, roughly 1.9 vin/Rx at four times
+the cut-off. A few ohms in series with vcm then move the reference of every Z node by about 1 % of
+vin, which puts a feed-through of about −40 dB on vout, while the attenuation row asks for 40 dB
+and the ideal filter gives 48 dB. Ideal vcm sources and capacitance-only extraction hide it, so
+the vcm line must be sized so that the rows still pass with the datasheet's source resistance in
+series.
 
-*Fixed in the cell:* the first cut has no translinear loop. X - vcm = Y1 - Y2 is forced by two
-equal NMOS pairs in feedback (the X pair's gate is X), so nothing stacks a gate-source drop from
-vcm to vdd, and between vcm and vss there is one input device and its tail, bulks on the rails.
-Operating points with 200 mV differential at both ends of the cell's 64:1 bias range
-(IB1 = 0.94 uA and 60 uA, nominal 15 uA) at ss -40 degC 3.0 V, ss 125 degC 3.0 V, ff -40 degC
-3.6 V and tt keep every device saturated with at least 148 mV of margin; at eight times the
-nominal bias the margin is lost at ss (``bin/odeladder headroom``, table in ``doc/dvcccta.md``,
-section Headroom). ``tests/headroom.test`` keeps the case: it holds both ends of the range at
-ss_cold, ss_hot and ff_cold to 100 mV. The
-price is linearity: the input pairs work near 0.1 V of overdrive, and the per-stage HD3 target
-is missed (pending row ``odeladder:dvcccta:linearity``). The headroom report over the 13 tune
-points belongs to the sizing engine (pending row ``odeladder:size``).
+SR-2. The translinear loop does not fit 3.0 V at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-3. The dvcccta cell had no vcm pin
-----------------------------------
+A pfet gate-source drop plus an IB1 sink between vcm and vss leaves about 0.12 V at ss, −40 °C,
+3.0 V once the threshold (1.18 V), the signal and the 0.1 V margin are taken off. The first cut
+has no translinear loop. X − vcm = Y1 − Y2 is forced by two equal NMOS pairs in feedback (the X
+pair's gate is X), so nothing stacks a gate-source drop from vcm to vdd, and between vcm and vss
+there is one input device and its tail, with the bulks on the rails. The price is linearity,
+because the input pairs work near 0.1 V of overdrive.
 
-*Held.* With pins y1 y2 x z o ib1 ib2 vdd vss, the X stage and the transconductor have no
-reference but X itself, so Y to X has no defined voltage when X is released (beta and the
-pole_vx row cannot be measured as defined), or each cell makes its own mid-supply voltage.
+SR-3. The dvcccta cell had no vcm pin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-*Fixed:* ``dvcccta`` has a gate-only ``vcm`` pin, separate from ``x``, in the device table, the
-schematic, the symbol, the layout and the ports bench: pins ``y1 y2 vcm x z o ib1 ib2 vdd vss``.
-The X pair compares X with vcm; the O pair compares Z with vcm.
+With pins y1 y2 x z o ib1 ib2 vdd vss, the X stage and the transconductor have no reference but
+X itself. Y to X then has no defined voltage when X is released, so beta and the pole_vx row
+cannot be measured as defined, or else each cell makes its own mid-supply voltage. The cell now has
+a gate-only vcm pin (pins ``y1 y2 vcm x z o ib1 ib2 vdd vss``). The X pair compares X with vcm,
+and the O pair compares Z with vcm.

@@ -472,10 +472,8 @@ proc ::odeladder::layout::main {} {
         exit 1
     }
     lassign $result w_um h_um
-    puts [format "dvcccta.width_um = %.3f" $w_um]
-    puts [format "dvcccta.height_um = %.3f" $h_um]
-    puts [format "dvcccta.area_um2 = %.1f" [expr {$w_um * $h_um}]]
-    puts [format "dvcccta.layout_s = %.1f" [expr {$us / 1e6}]]
+    # Drawn box only. The area figure is signoff's own, measured from the GDS.
+    puts [format "layout: dvcccta box %.3f x %.3f um, built in %.1f s" $w_um $h_um [expr {$us / 1e6}]]
     quit -noprompt
 }
 

@@ -6,7 +6,7 @@
 #     w_um l_um nf             one unit: nf fingers, each w_um wide and l_um long
 #     units                    list of unit dicts {dev NAME d NET g NET s NET}, left to right;
 #                              a dummy has dev "" and d = g = s = the rail (vss or vdd)
-# Placement (architecture section 9):
+# Placement:
 #   pairs     common centroid A B B A A B B A ..., one dummy at each end of every pair
 #   mirrors   the devices of a mirror (and the bias sources on one gate) interleaved unit by unit
 #   bias      NMOS L = 2 sources on ib1 and on ib2, each group folded into two rows

@@ -1,4 +1,4 @@
-** Netlisted by xschem from xschem/dvcccta.sch (lvs_netlist, top_is_subckt), emitted by bin/odeladder emit from sizes/dvcccta.tcl; do not edit
+** Netlisted by xschem from dvcccta.sch (lvs_netlist, top_is_subckt), emitted by bin/odeladder emit from sizes/dvcccta.tcl; do not edit
 .subckt dvcccta y1 y2 vcm x z o ib1 ib2 vdd vss
 *.PININFO y1:I y2:I vcm:I x:B z:B o:B ib1:I ib2:I vdd:B vss:B
 Xmb1 ib1 ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=40 nf=2 m=1

@@ -1,6 +1,4 @@
-# tests/headroom.test -- the saturation-margin check (tcl/odeladder/headroom.tcl) and the cell's
-# headroom over its bias range (second review, case 2).
-#     tclsh tests/headroom.test     (from the project root; tests/all.tcl runs it)
+# Tests of the saturation-margin check and of the cell's headroom over its control range.
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -9,13 +7,58 @@ lappend auto_path [file join $root tcl]
 package require odeladder
 
 set sizes sizes/dvcccta.tcl
-set table [::odeladder::dvcccta::devices [::odeladder::sizes::read $sizes] $sizes]
-set runs [file join [temporaryDirectory] headroom-runs-[pid]]
-set n 0
-# Run one operating point of the committed netlist in a folder of its own.
-proc point {process temp_c vdd_v ib1_ua} {
-    ::odeladder::headroom::run netlist/dvcccta.spice $::table $process $temp_c $vdd_v $ib1_ua 0.1 \
-        [file join $::runs p[incr ::n]]
+set values [::odeladder::sizes::read $sizes]
+set table [::odeladder::dvcccta::devices $values $sizes]
+set nominal_ua [::odeladder::sizes::require $values $sizes ib1_ua]
+lassign [lmap k $::odeladder::headroom::range {expr {$k * $nominal_ua}}] lo_ua hi_ua
+set runs [file join $root build tests headroom-[pid]]
+
+# Run IB1_LIST of the committed netlist at one corner, in a folder of its own
+proc corner {tag process temp_c vdd_v ib1_list {probe ""}} {
+    ::odeladder::headroom::run netlist/dvcccta.spice $::table $process $temp_c $vdd_v $ib1_list \
+        [file join $::runs $tag] $probe
+}
+
+# The tt run at nominal bias, with mt3 probed; shared by the two second-route tests
+proc nominal_tt {} {
+    if {![info exists ::nominal_tt]} { set ::nominal_tt [corner tt tt 27 3.3 $::nominal_ua mt3] }
+    return $::nominal_tt
+}
+
+# A log of a deck at IB1 = 15 uA as ngspice prints it: every margin 200 mV, sources as asked.
+# OVERRIDES maps names to other values; a value of {} drops the line.
+proc log_text {{overrides {}}} {
+    set lines {}
+    foreach name [::odeladder::headroom::names $::table 15] {
+        regexp {_p\d+_(\d+)_(\d+)_v$} $name -> i j
+        switch -glob -- $name {
+            margin_* { set value 200 }
+            ib1_* { set value 15 }
+            ib2_* { set value 120 }
+            y1_* { set value [lindex $::odeladder::headroom::offsets_v $i-1] }
+            y2_* { set value [lindex $::odeladder::headroom::offsets_v $j-1] }
+            z_* - o_* {
+                set value [expr {[lindex $::odeladder::headroom::offsets_v $i-1]
+                                 - [lindex $::odeladder::headroom::offsets_v $j-1]}]
+            }
+            default { set value 0.5 }
+        }
+        if {[dict exists $overrides $name]} { set value [dict get $overrides $name] }
+        if {$value ne ""} { lappend lines "$name = $value" }
+    }
+    lappend lines "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"
+    return [join $lines \n]
+}
+
+# Read a log of the deck at IB1 = 15 uA into its points
+proc read_log {text} {
+    set names [::odeladder::headroom::names $::table 15]
+    ::odeladder::headroom::points [::odeladder::spice::figures $text $names] $::table 15
+}
+
+# A row of the judge at IB1 (uA) with margin MARGIN_MV
+proc row {ib1_ua margin_mv {device mt3}} {
+    dict create corner ss_cold ib1_ua $ib1_ua y1_v -0.1 y2_v 0.1 device $device margin_mv $margin_mv
 }
 
 test headroom-1 {least picks the smaller of two unequal margins, in both orders} -body {
@@ -33,30 +76,99 @@ test headroom-3 {no margin at all, or a garbled one, is an error, never a pass} 
          [catch {::odeladder::headroom::least {margin_a_mv nan}} m2] [string match "*not a number*" $m2]
 } -result {1 {headroom: no device margin among the figures} 1 1}
 
+test headroom-3.1 {a whole log of the deck reads into nine points of 25 margins} -body {
+    set points [read_log [log_text [dict create margin_p1_3_1_mo1_mv 150.5]]]
+    list [llength $points] [llength [dict keys [dict get [lindex $points 0] figures] margin_*]] \
+        [::odeladder::headroom::least [dict get [lindex $points 6] figures]] \
+        [dict get [lindex $points 6] y1_v] [dict get [lindex $points 6] y2_v]
+} -result {9 25 {mo1 150.5} 0.1 -0.1}
+
+test headroom-3.2 {a log of the deck with a line missing fails, naming the figure} -body {
+    list [catch {read_log [log_text [dict create margin_p1_2_3_mt3_mv {}]]} m] $m
+} -match glob -result {1 {spice: the log prints no margin_p1_2_3_mt3_mv}}
+
+test headroom-3.3 {a log of the deck with a garbled or non-finite margin fails} -body {
+    list [catch {read_log [log_text [dict create margin_p1_2_3_mt3_mv nan]]} m1] \
+         [string match "spice: *margin_p1_2_3_mt3_mv is not a finite number" $m1] \
+         [catch {read_log [log_text [dict create margin_p1_1_1_mp4o_mv 12.5.1]]} m2] \
+         [string match "spice: *margin_p1_1_1_mp4o_mv is not a finite number" $m2]
+} -result {1 1 1 1}
+
+test headroom-3.4 {a point that ran at other sources than its own fails} -body {
+    list [catch {read_log [log_text [dict create y1_p1_1_2_v 0]]} m1] $m1 \
+         [catch {read_log [log_text [dict create ib2_p1_3_3_ua 15]]} m2] $m2
+} -result {1 {headroom: point p1_1_2 ran with y1_p1_1_2_v = 0, not -0.1} 1 {headroom: point p1_3_3 ran with ib2_p1_3_3_ua = 15, not 120}}
+
 test headroom-4 {a missing netlist fails the run} -body {
-    list [catch {::odeladder::headroom::run /nonexistent/cell.spice $table tt 27 3.3 15 0.1 \
+    list [catch {::odeladder::headroom::run /nonexistent/cell.spice $table tt 27 3.3 15 \
         [file join $runs missing]} m] [string match "spice: *no such file*" $m]
 } -result {1 1}
 
-test headroom-5 {second route: VDS of the O tail and of the PMOS diode equal their node voltages (tt, nominal)} -body {
-    set f [point tt 27 3.3 15]
-    # NMOS: VDS of mt3 is v(so); PMOS: the model reports |VDS|, which is vdd - v(n1).
-    list [expr {abs([dict get $f vds_mt3_v] - [dict get $f so_v]) < 0.002}] \
-         [expr {abs([dict get $f vds_mp1_v] + [dict get $f n1_minus_vdd_v]) < 0.002}] \
-         [expr {[dict get $f so_v] > 0.3}]
-} -result {1 1 1}
-
-# The case itself: every device keeps 100 mV at both ends of the cell's 64:1 bias range
-# (IB1 = 15/16 uA and 15*4 uA) at ss -40 C 3.0 V, ss 125 C 3.0 V and ff -40 C 3.6 V.
-foreach {tag process temp_c vdd_v} {ss_cold ss -40 3.0 ss_hot ss 125 3.0 ff_cold ff -40 3.6} {
-    foreach ib1_ua {0.9375 60} {
-        test headroom-$tag-$ib1_ua "every device keeps 100 mV at $tag, IB1 = $ib1_ua uA, 200 mV differential" -body {
-            set f [point $process $temp_c $vdd_v $ib1_ua]
-            set worst [::odeladder::headroom::least $f]
-            if {![::odeladder::headroom::meets $f]} { return "least margin [lindex $worst 1] mV at [lindex $worst 0]" }
-            return ok
-        } -result ok
+test headroom-5 {second route: VDS of the O tail and of the PMOS diode equal their node voltages (tt, nominal, nine signal points)} -body {
+    set bad {}
+    foreach point [dict get [nominal_tt] points] {
+        set f [dict get $point figures]
+        # The model reports |VDS| of a PMOS, which is vdd - v(n1).
+        if {abs([dict get $f vds_mt3_v] - [dict get $f so_v]) >= 0.002
+                || abs([dict get $f vds_mp1_v] + [dict get $f n1_minus_vdd_v]) >= 0.002
+                || !([dict get $f so_v] > 0.3)} {
+            lappend bad "[dict get $point y1_v] [dict get $point y2_v]: $f"
+        }
     }
+    list [llength [dict get [nominal_tt] points]] $bad
+} -result {9 {}}
+
+test headroom-6 {second route: vdsat of the O tail mt3 is the saturation edge of its VDS sweep within 20 %, twice or half of it is not (tt, nominal)} -body {
+    set probe [dict get [nominal_tt] probe]
+    set edge_v [::odeladder::headroom::saturation_edge [dict get $probe id_1_a] \
+        [dict get $probe id_2_a] [dict get $probe step_v]]
+    lmap factor {1 2 0.5} {
+        expr {abs($factor * [dict get $probe vdsat_v] / $edge_v - 1) < 0.2}
+    }
+} -result {1 0 0}
+
+test headroom-6.1 {a sweep that is not in the triode region gives no edge} -body {
+    list [catch {::odeladder::headroom::saturation_edge 1e-5 2.5e-5 0.01} m] \
+        [string match "*not in the triode region" $m]
+} -result {1 1}
+
+test headroom-7 {a point just outside the control range below the limit is not counted, one just inside is} -body {
+    set outside [list [row [expr {$hi_ua * 1.001}] 50] [row [expr {$lo_ua * 0.999}] 40]]
+    set inside [list [row $hi_ua 99.9] [row $lo_ua 99.8]]
+    set v1 [::odeladder::headroom::judge [linsert $outside end [row 15 300]] $lo_ua $hi_ua]
+    set v2 [::odeladder::headroom::judge [concat $outside $inside] $lo_ua $hi_ua]
+    list [llength [dict get $v1 below]] [dict get $v1 least margin_mv] \
+         [llength [dict get $v2 below]] [dict get $v2 least margin_mv]
+} -result {0 300 2 99.8}
+
+test headroom-7.1 {the judge picks the least of two unequal margins, in both orders} -body {
+    list [dict get [::odeladder::headroom::judge [list [row 15 120 mt1] [row 30 110 mt3]] $lo_ua $hi_ua] least device] \
+         [dict get [::odeladder::headroom::judge [list [row 30 110 mt3] [row 15 120 mt1]] $lo_ua $hi_ua] least device]
+} -result {mt3 mt3}
+
+test headroom-7.2 {nothing inside the range, or a garbled margin, is an error} -body {
+    list [catch {::odeladder::headroom::judge [list [row 120 300]] $lo_ua $hi_ua} m1] \
+         [string match "*no point inside*" $m1] \
+         [catch {::odeladder::headroom::judge [list [row 15 nan]] $lo_ua $hi_ua} m2] \
+         [string match "*not a number*" $m2]
+} -result {1 1 1 1}
+
+# The case: every judged point keeps the limit at the corners that bound it
+set judged [lmap k $::odeladder::headroom::scales {
+    set ib1_ua [expr {$k * $nominal_ua}]
+    if {![::odeladder::headroom::inside $ib1_ua $lo_ua $hi_ua]} { continue }
+    set ib1_ua
+}]
+foreach {tag process temp_c vdd_v} {ss_cold ss -40 3.0 ss_hot ss 125 3.0 ff_cold ff -40 3.6} {
+    test headroom-$tag "every device keeps 100 mV at $tag over IB1 = $lo_ua to $hi_ua uA and nine signal points" -body {
+        set rows [::odeladder::headroom::rows $tag [dict get [corner $tag $process $temp_c $vdd_v $judged] points]]
+        set verdict [::odeladder::headroom::judge $rows $lo_ua $hi_ua]
+        set below [dict get $verdict below]
+        if {[llength $below]} {
+            return "[llength $below] points below, least [::odeladder::headroom::describe [dict get $verdict least]]"
+        }
+        list [llength $rows] ok
+    } -result {63 ok}
 }
 
 file delete -force $runs

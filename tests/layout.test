@@ -11,10 +11,11 @@ lappend auto_path [file join $root tcl]
 package require odeladder
 source [file join $root layout floorplan.tcl]
 
-set rcfile ""
-if {[info exists env(PDK_ROOT)]} {
-    set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+# The kit where the Makefile looks for it when the environment names none
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    set env(PDK_ROOT) /opt/pdk
 }
+set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 testConstraint magic [expr {[auto_execok magic] ne "" && [file isfile $rcfile]}]
 
 set tmproot [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
@@ -97,15 +98,16 @@ test floorplan-3 {mirror devices are interleaved unit by unit} -body {
     lrange $names $i [expr {$i + 5}]
 } -result {mp1 mp1x mp1z mp1z mp1x mp1}
 
-test layout-1 {good sizes build dvcccta.gds and .mag with one cell use per unit} -constraints magic -body {
+test layout-1 {good sizes build dvcccta.gds and .mag with one cell use per unit; only the box is printed} -constraints magic -body {
     lassign [run_magic $good] code output out
     set units 0
     foreach r $rows { incr units [llength [dict get $r units]] }
     set f [open [file join $out dvcccta.mag]]
     set uses [regexp -all -line {^use sky130_fd_pr__} [read $f]]
     close $f
-    list $code [views $out] [regexp {dvcccta.area_um2 = [0-9.]+} $output] [expr {$uses == $units}]
-} -result {0 {dvcccta.gds dvcccta.mag} 1 1}
+    list $code [views $out] [regexp -line {^layout: dvcccta box [0-9.]+ x [0-9.]+ um} $output] \
+        [regexp -line {^\w+\.\w+ = } $output] [expr {$uses == $units}]
+} -result {0 {dvcccta.gds dvcccta.mag} 1 0 1}
 
 test layout-2 {a missing sizes file: exit 1, names the file, leaves no view (even an old one)} -constraints magic -body {
     set missing tests/cases/no_such_sizes.tcl
@@ -116,7 +118,7 @@ test layout-2 {a missing sizes file: exit 1, names the file, leaves no view (eve
 test layout-3 {a garbled value: exit 1, names the file and the value, leaves no view} -constraints magic -body {
     set bad tests/cases/sizes_garbled.tcl
     lassign [run_magic $bad] code output out
-    list $code [string match "*sizes: $bad: pair_units = 'four' is not a positive number*" $output] \
+    list $code [string match "*sizes: $bad: line 13: pair_units = 'four' is not a plain decimal number*" $output] \
         [views $out]
 } -result {1 1 {}}
 

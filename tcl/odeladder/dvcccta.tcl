@@ -1,24 +1,12 @@
-# odeladder::dvcccta -- the DVCCCTA cell's circuit as a device table, made from its sizes.
+# odeladder::dvcccta -- the DVCCCTA cell as a device table, from its sizes
 #
-# One table feeds the schematic generator (xschem) and the layout generator (Magic), so the
-# two views cannot drift apart. Pins, in order:
-#     y1 y2 vcm x z o ib1 ib2 vdd vss
-# vcm is a gate-only reference pin (the second design review, case 3): the X stage forces
-# X - vcm = Y1 - Y2 and the O stage gives Io (into o) = gm * (z - vcm).
-#
-# Circuit (first cut, architecture section 2, findings DR-2, DR-6, DR-7, DR-9):
-#   X stage: two equal NMOS pairs, Y pair (y1, y2) and X pair (vcm, x), drains summed crosswise
-#     on n1 and n2, so I(n1) - I(n2) = g * ((y1 - y2) - (x - vcm)). PMOS diodes on n1 and n2 and
-#     their copies give Ix (out of x) = I(n1) - I(n2); a second copy gives Iz = Ix (out of z).
-#     With x held at vcm, Ix = g * (y1 - y2): Rx = 1/g, set by the X pair.
-#   O stage: a third equal pair (z, vcm) with its own copies gives Io (into o) = g * (z - vcm).
-#   The three pairs and their tails are the same unit devices at the same current density, so
-#   gm * Rx = 1 is a unit count and tracks over bias, corner and temperature (DR-2); each stage's
-#   gain is the ratio of two equal transconductors, whose curvature cancels at low frequency.
-#   Tails: the ib1 diode is 1 bias unit and each X-stage tail tail_units; the ib2 diode is
-#   8 units and the O tail tail_units, so IB2 = 8 * IB1 gives three equal tails.
-#   No device stacks a gate-source drop from vcm to vdd; from vcm to vss there is one pair and
-#   its tail, bulks on the rails (no translinear loop, so no source-tied wells are needed).
+# One table feeds both the xschem emitter and the Magic generator, so the two views cannot
+# drift apart. Three equal NMOS pairs on equal tails do the work. The Y pair (y1, y2) and the
+# X pair (vcm, x) sum their drains crosswise, and PMOS diodes with their copies return
+# Ix = g*((y1 - y2) - (x - vcm)) out of x and the same current out of z, so Rx = 1/g. The O pair
+# (z, vcm) gives Io = g*(z - vcm) into o. Because all three pairs are the same units at the same
+# current density, gm*Rx = 1 is a unit count, and IB2 = 8*IB1 is set by the ib2 diode's eight
+# bias units against the ib1 diode's one.
 
 namespace eval ::odeladder::dvcccta {
     variable pins {y1 y2 vcm x z o ib1 ib2 vdd vss}

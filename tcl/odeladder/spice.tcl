@@ -3,7 +3,7 @@
 # A run is one folder: run.sp (the bench deck's title line, then a header that loads the models,
 # sets the temperature and vdd and includes the cells, then the rest of the deck), .spiceinit
 # (one thread; the kit's compatibility mode) and run.log (all that ngspice printed). A bench
-# prints its figures as lines 'name = number', in the unit of the name (architecture section 7).
+# prints its figures as lines 'name = number', in the unit of the name.
 #
 #     set header [odeladder::spice::header -process tt -temp_c 27 -vdd_v 3.3 \
 #                     -include {netlist/dvcccta.spice}]

@@ -1,8 +1,8 @@
 # odeladder::xschem -- emits a cell as an xschem schematic and symbol, and netlists it with xschem.
 #
-# The dvcccta cell: its device table (odeladder::dvcccta::devices) becomes xschem/dvcccta.sch, one
+# The dvcccta cell: its device table (odeladder::dvcccta::devices) becomes dvcccta.sch, one
 # instance of the kit's symbol sky130_fd_pr/{nfet,pfet}_g5v0d10v5.sym per device, nets named by
-# lab_pin labels and the ten ports by ipin/iopin; xschem/dvcccta.sym is a box with the ten pins in
+# lab_pin labels and the ten ports by ipin/iopin; dvcccta.sym is a box with the ten pins in
 # the order of odeladder::dvcccta::pins. xschem netlists the schematic in LVS mode
 # (lvs_netlist = 1, top_is_subckt = 1), so each device is the kit symbol's lvs_format line
 #     X<name> d g s b sky130_fd_pr__<kind>_g5v0d10v5 L=<l_um> W=<w_um*nf> nf=<nf> m=<units>
@@ -177,25 +177,46 @@ proc ::odeladder::xschem::WriteFile {path text} {
     close $f
 }
 
-# Run xschem in batch on SCH (dir/CELL.sch, with dir/CELL.sym beside it): netlist it in LVS mode
-# as a .subckt into NETDIR/CELL.spice, with the project rc file RCFILE. HOME must hold .xschem
-# (made here); with no HOME, a private one under NETDIR is used. Returns xschem's output.
-proc ::odeladder::xschem::RunXschem {sch netdir rcfile} {
+# Run xschem in batch on SCH with the project rc file RCFILE and write the netlist NETDIR/NAME.
+# OPTIONS (name value pairs):
+#   -lvs 1       LVS mode, the top level a .subckt (lvs_netlist, top_is_subckt); 0 for a deck
+#   -library L   folders searched for symbols ahead of the rc file's path (default: SCH's folder)
+#   -exclude P   xschem_libs patterns: symbols whose full path matches are not descended into
+#   -name NAME   netlist file name (default CELL.spice for SCH = CELL.sch)
+# HOME must hold .xschem (made here); with no HOME, a private one under NETDIR is used.
+# Fails on a non-zero exit (xschem reports ERC errors that way) or a missing netlist.
+proc ::odeladder::xschem::RunXschem {sch netdir rcfile args} {
     set cell [file rootname [file tail $sch]]
-    set schdir [file dirname [file normalize $sch]]
+    set opts [dict create -lvs 1 -library [list [file dirname [file normalize $sch]]] \
+        -exclude {} -name $cell.spice]
+    foreach {key value} $args {
+        if {![dict exists $opts $key]} { error "xschem: RunXschem: unknown option $key" }
+        dict set opts $key $value
+    }
     if {![info exists ::env(HOME)] || $::env(HOME) eq {}} {
         set ::env(HOME) [file join $netdir home]
     }
     file mkdir [file join $::env(HOME) .xschem]
-    # The staging folder goes first, so its CELL.sym (not an older one) gives the port order.
-    set tcl "set undo_type memory; set lvs_netlist 1; set top_is_subckt 1;\
-        set XSCHEM_LIBRARY_PATH {$schdir}:\$XSCHEM_LIBRARY_PATH"
-    set cmd [list xschem -n -s -q -x -r --rcfile $rcfile --tcl $tcl \
-        -o $netdir -N $cell.spice $sch]
+
+    # Settings after the rc file
+    set lvs [expr {[dict get $opts -lvs] ? 1 : 0}]
+    set prefix [join [lmap dir [dict get $opts -library] {file normalize $dir}] :]
+    set script [join [list \
+        {set undo_type memory} \
+        [list set lvs_netlist $lvs] \
+        [list set top_is_subckt $lvs] \
+        [list set xschem_libs [dict get $opts -exclude]] \
+        "set XSCHEM_LIBRARY_PATH \[string cat [list $prefix:] \$XSCHEM_LIBRARY_PATH\]"] \n]
+    set name [dict get $opts -name]
+    set cmd [list xschem -n -s -q -x -r --rcfile $rcfile --tcl $script -o $netdir -N $name $sch]
     if {[catch {exec {*}$cmd </dev/null 2>@1} output]} {
         error "xschem: netlisting $sch failed: $output"
     }
-    set net [file join $netdir $cell.spice]
+    # A setting xschem could not evaluate is only printed, and the run still exits 0.
+    if {[regexp {tcleval\(\): evaluation of script[^\n]*failed} $output]} {
+        error "xschem: netlisting $sch: a setting failed: $output"
+    }
+    set net [file join $netdir $name]
     if {![file isfile $net]} {
         error "xschem: netlisting $sch wrote no $net: $output"
     }
@@ -237,12 +258,32 @@ proc ::odeladder::xschem::CheckNetlist {text cell pins devices} {
     }
 }
 
-# Return PATH relative to ROOT if it lies inside ROOT, else PATH normalized.
+# Return PATH relative to ROOT if it lies inside ROOT, else its file name alone. Generated
+# notes use it, so a view never holds the clone's path.
 proc ::odeladder::xschem::Rel {path root} {
     set p [file normalize $path]
     set r [file normalize $root]
     if {[string first $r/ $p] == 0} { return [string range $p [string length $r/] end] }
-    return $p
+    return [file tail $p]
+}
+
+# Return the netlist TEXT that xschem wrote with its first line replaced by HEAD. xschem's own
+# first line is '** sch_path: <absolute path>'; we swap it so that a view built in any folder
+# equals the committed one. Fails if that line is not there or if any other line still holds
+# ROOT or STAGE, the folders a path could leak from.
+proc ::odeladder::xschem::Retitle {text head root stage} {
+    set lines [split $text \n]
+    if {![string match {\*\* sch_path: *} [lindex $lines 0]]} {
+        error "xschem: the netlist's first line is '[lindex $lines 0]', not '** sch_path: ...'"
+    }
+    set text [join [lreplace $lines 0 0 $head] \n]
+    foreach dir [list $root $stage] {
+        set dir [file normalize $dir]
+        if {[string first $dir $text] >= 0} {
+            error "xschem: the netlist names the folder $dir"
+        }
+    }
+    return $text
 }
 
 # Emit cell dvcccta from the sizes file SIZES_PATH: write OUT_DIR/dvcccta.sch and .sym, netlist
@@ -280,13 +321,11 @@ proc ::odeladder::xschem::emit_dvcccta {sizes_path out_dir net_dir rcfile root} 
         set text [read $f]
         close $f
         CheckNetlist $text $cell $pins $devices
-        # First line: what made it. xschem's own first line is '** sch_path: <staging path>'.
-        set lines [split $text \n]
-        if {[string match {\*\* sch_path:*} [lindex $lines 0]]} { set lines [lrange $lines 1 end] }
-        set head "** Netlisted by xschem from [Rel [file join $out_dir $cell.sch] $root]\
-            (lvs_netlist, top_is_subckt), emitted by bin/odeladder emit from $src; do not edit"
+        set head "** Netlisted by xschem from $cell.sch (lvs_netlist, top_is_subckt),\
+            emitted by bin/odeladder emit from $src; do not edit"
+        set text [Retitle $text $head $root $stage]
         set nettmp [file join $net_dir .$cell.spice.[pid]]
-        WriteFile $nettmp [join [linsert $lines 0 $head] \n]
+        WriteFile $nettmp $text
         # Rename into place: each file is whole when it appears.
         set written {}
         foreach {from to} [list $sch [file join $out_dir $cell.sch] \

@@ -2,7 +2,7 @@
 ** A test input of the ports bench (tests/ports.test); never part of a signed-off cell.
 ** Controlled sources only, pins as the transistor cell (netlist/dvcccta.spice).
 **
-** Planted values (architecture sections 2 and 4):
+** Planted values:
 **   Rx = 1 kohm; beta1 = 0.97, beta2 = 0.95, each transfer with one pole at 200 MHz;
 **   alpha = 0.9 with one pole at 300 MHz; gamma*gm = 1.1 mS with one pole at 400 MHz;
 **   Cz = 80 fF at z; 3.3 kohm from vdd to vss (1000 uA at 3.3 V); 1 kohm on ib1 and ib2.

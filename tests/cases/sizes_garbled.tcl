@@ -1,5 +1,5 @@
 # Deliberate bad input for tests/xschem.test and tests/layout.test: pair_units is garbled ('four'), so the schematic and layout generators must fail naming this file and pair_units.
-# Read by tcl/odeladder/sizes.tcl in a safe interpreter: only 'size NAME VALUE' lines and comments.
+# Parsed line by line by tcl/odeladder/sizes.tcl, never evaluated. A line is 'size NAME VALUE' (a trailing ';# note' is allowed), a comment or blank.
 # Units are in each name: um for widths and lengths, ua for currents; counts are plain integers.
 # A unit is one device of nf fingers; a device of the cell is a number of equal units.
 

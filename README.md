@@ -5,8 +5,8 @@ LC ladder prototype and returns a sized, laid-out, extracted resistorless wave a
 on SKY130, built from DVCCCTA cells (`sky130_fd_pr__nfet_g5v0d10v5` / `pfet_g5v0d10v5` at 3.3 V,
 `cap_mim_m3_1`). The first block is `wave_lp4`, a 4th-order Butterworth low-pass at 5 MHz.
 
-Today the repository holds the first central cell, `dvcccta`, from circuit to layout to sign-off
-(build step 1 of the plan). Everything of the plan not built or not met yet stands in
+Today the repository holds the first central cell, `dvcccta`, from circuit to layout to sign-off,
+with its ports testbench. Everything of the plan not built or not met yet stands in
 `signoff/pending`, one row each with its reason; CI prints that list.
 
 ## Set-up and the two commands
@@ -16,9 +16,13 @@ From the project's root, as root on a Debian machine that has the EDA tools list
     make setup all      # installs the Debian packages the build uses, then runs the main job
     make setup test     # installs the same, then runs the tests (last line: N passed, N failed)
 
-The main job today emits `xschem/dvcccta.sch` and `.sym` from `sizes/dvcccta.tcl`, netlists them
-with xschem into `netlist/dvcccta.spice`, and draws `build/layout/dvcccta.gds` with Magic.
-`make signoff` runs the sign-off; `.ci/run` does all of it, as CI does.
+The main job builds every view into `build/`. It emits the schematic and symbol of `dvcccta`
+from `sizes/dvcccta.tcl` and the ports testbench `tb_ports.sch` from its description, netlists
+them with xschem into `build/netlist/dvcccta.spice` and `build/benches/ports.sp`, and draws
+`build/layout/dvcccta.gds` with Magic. The committed copies in `xschem/`, `netlist/` and
+`benches/` are what a reviewer reads and what signoff simulates. After a change of sizes or of a
+bench, `make views` copies the built ones over them, and signoff's `rebuilt` check fails while
+the two differ. `make signoff` runs the sign-off, and `.ci/run` does all of it, as CI does.
 
 ## Tools the project needs
 
@@ -33,37 +37,37 @@ with xschem into `netlist/dvcccta.spice`, and draws `build/layout/dvcccta.gds` w
 | sky130A in `$PDK_ROOT` (default `/opt/pdk`) | models, device generators, rule decks |
 
 `make setup` installs from Debian only what the Makefile and CI call directly (`tcl`, `make`,
-`rsync`, `patch`, `git`, `coreutils`, `util-linux`) and makes `$HOME/.xschem`, which xschem needs. The
-EDA tools above are the machine's own; no Debian package serves them at these versions. CACE
-(architecture section 8) is not installed yet: its datasheets are a later build step and stand
-in `signoff/pending`.
+`rsync`, `git`, `coreutils`, `util-linux`) and makes `$HOME/.xschem`, which xschem needs. The
+EDA tools above are the machine's own; no Debian package serves them at these versions. CACE is
+not installed yet, because its datasheets are a later build step (pending `odeladder:cace`).
 
 ## Make targets
 
 | target | does |
 |---|---|
 | `make` / `make all` | `netlist` then `layout` |
-| `make netlist` | `bin/odeladder emit dvcccta`: schematic, symbol, xschem netlist |
+| `make netlist` | `bin/odeladder emit dvcccta` and `emit tb_ports`: schematics, symbol, netlist and bench deck in `build/` |
+| `make views` | copies the built views over the committed ones in `xschem/`, `netlist/` and `benches/` |
 | `make layout` | `layout/dvcccta.tcl` in Magic: `build/layout/dvcccta.{mag,gds}` |
 | `make test` | `tclsh tests/all.tcl` |
-| `make ports` | the `ports` bench on the schematic netlist at tt (`signoff sim`) |
-| `make headroom` | `bin/odeladder headroom`: the least saturation margin over four corners and the bias range |
+| `make ports` | the `ports` bench on the committed schematic netlist at tt (`signoff sim`; run `make views` first after a change) |
+| `make headroom` | `bin/odeladder headroom` on the built netlist: the least saturation margin over four corners, the bias range and the input common mode; exits 1 below 100 mV |
 | `make signoff` | `signoff run signoff/dvcccta.toml` |
 | `make lock` | copies `../shared/lock` into the project (for developers; CI never names `../shared`) |
 
 ## Where things are
 
     bin/odeladder          CLI (tclsh)
-    tcl/odeladder/         the package: sizes reader, dvcccta device table, xschem emitter, ngspice runner,
-                           headroom check
+    tcl/odeladder/         the package: sizes reader, dvcccta device table, xschem and testbench
+                           emitters, bench descriptions (tb_ports.tcl), ngspice runner, headroom check
     sizes/dvcccta.tcl      the cell's sizes (hand-sized first cut; the sizing engine will write it)
-    xschem/  netlist/      emitted schematic and symbol; xschem's netlist (the LVS reference)
-    benches/ports.sp       the ports bench (ngspice), run by signoff at every corner
+    xschem/  netlist/      emitted schematics and symbol; xschem's netlist (the LVS reference)
+    benches/ports.sp       the ports bench, netlisted by xschem from xschem/tb_ports.sch
     layout/dvcccta.tcl     Magic layout generator
     signoff/               configurations, the locked limits (exact copies), pending
-    tests/                 tcltest files; cases/ own inputs; faults/ deliberate test-bug patches
-    docs/  doc/            design notes, review tables, CI budget
+    tests/                 tcltest files; cases/ own inputs
+    doc/                   design notes, the design review table, CI budget
     build/                 everything generated (never committed)
 
-The circuit, its figures and their runs are in `doc/dvcccta.md`; how each finding of the plan's
-design review is handled is in `docs/review.md`.
+The circuit, its figures and their runs are in `doc/dvcccta.md`. How each finding of the plan's
+design review is handled is in `doc/design_review.rst`.

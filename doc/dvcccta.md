@@ -89,41 +89,87 @@ pole below the sweep's end (10 GHz): the bench prints 10000 MHz, a floor. The st
 2 to 3 % below 1 at every corner: the finite output resistance at z (Rz, not measured yet) and β
 below 1; the trim to k = 1 within 0.5 % is build step 5 (pending `odeladder:dvcccta:k_trim`).
 
+## Stage gain over bias
+
+gm·Rx tracks the bias, but the stage gain k does not, because the output resistance at z falls
+as the current rises. The figures below come from the ports bench as signoff ran it at tt on the
+extracted cell (`signoff run signoff/dvcccta.toml`, run folder `spec/ports/tt`), rerun with every
+IB1 and IB2 source of the deck scaled by the same factor (IB2 = 8·IB1 kept), one ngspice run per
+factor with the runner's options.
+
+| IB1 (factor of nominal) | 0.94 µA (1/16) | 3.75 µA (1/4) | 15 µA (1) | 60 µA (4) |
+|---|---|---|---|---|
+| k | 0.9945 | 0.9881 | 0.9770 | 0.9504 |
+| gm_rx | 1.0035 | 1.0020 | 1.0032 | 1.0116 |
+| beta1 | 0.987 | 0.989 | 0.989 | 0.983 |
+| fp_vx_mhz | 28.5 | 84.9 | 186.3 | 323.3 |
+| fp_zo_mhz | 22.4 | 76.0 | 202.9 | 395.5 |
+
+Over the locked stage points (1/4, 1 and 4 times nominal) k moves by 1.1 % and 2.7 % from its
+nominal value, against the 1.1 % that the stage_drift row allows, and k stays below the 0.989
+floor of stage_gain at all three points. The stage bench that judges these rows and the second cut that must
+meet them are the next build step (pending rows `dvcccta:spec:stage_gain`,
+`dvcccta:spec:stage_drift` and `odeladder:dvcccta:k_over_bias`).
+
 ## Headroom
 
-Least saturation margin |VDS| − |VDSAT| over the cell's 25 devices, and the device that has it,
-from ngspice operating points of `netlist/dvcccta.spice` of this commit: `bin/odeladder headroom`
-(build step 1; `odeladder::headroom`, tested in `tests/headroom.test`). Condition: a 200 mV
-differential, y1 = vcm − 0.1 V, y2 = vcm + 0.1 V, z = o = vcm − 0.1 V, x = vcm = vdd/2,
-IB2 = 8·IB1. The plan asks at least 100 mV.
+`bin/odeladder headroom` reports the least saturation margin |VDS| − |VDSAT| over the cell's 25
+devices, from ngspice operating points of `netlist/dvcccta.spice` with one model load per corner.
+Each of y1 and y2 takes vcm − 0.1, vcm and vcm + 0.1 V (nine points: input common mode ±0.1 V,
+differential up to ±0.2 V), z = o = vcm + (y1 − y2) as a subtractor of gain 1 would put them,
+x = vcm = vdd/2, and IB2 = 8·IB1 at every octave of the control range. The command exits 1 when a
+point inside the range keeps less than 100 mV. The table is this commit's run; each entry is the
+least margin over the nine signal points in mV, the device, and the signal point (y1 − vcm,
+y2 − vcm) in V.
 
-| corner | IB1 = 0.94 µA (nominal/16) | 1.875 µA | 15 µA (nominal) | 30 µA | 60 µA (nominal·4) | 120 µA (nominal·8) |
-|---|---|---|---|---|---|---|
-| ss, −40 °C, 3.0 V | 427 mV mt3 | 400 mV mt3 | 287 mV mt3 | 227 mV mt3 | 148 mV mt3 | 44 mV mt3 |
-| ss, 125 °C, 3.0 V | 496 mV mn4 | 539 mV mn4 | 368 mV mt3 | 275 mV mt3 | 153 mV mt3 | −8 mV mt3 |
-| ff, −40 °C, 3.6 V | 696 mV mn4 | 685 mV mt3 | 572 mV mt3 | 512 mV mt3 | 433 mV mt3 | 326 mV mt3 |
-| tt, 27 °C, 3.3 V | 622 mV mn4 | 601 mV mt3 | 460 mV mt3 | 387 mV mt3 | 291 mV mt3 | 160 mV mt3 |
+| corner | IB1 = 0.94 µA | 1.875 µA | 3.75 µA | 7.5 µA | 15 µA (nominal) | 30 µA | 60 µA | 120 µA (outside the range) |
+|---|---|---|---|---|---|---|---|---|
+| ss, −40 °C, 3.0 V | 370 mt1 (−0.1, −0.1) | 343 mt1 (−0.1, −0.1) | 313 mt1 (−0.1, −0.1) | 278 mt1 (−0.1, −0.1) | 235 mt1 (−0.1, −0.1) | 179 mt1 (−0.1, −0.1) | 104 mt1 (−0.1, −0.1) | 4 mt1 (−0.1, −0.1) |
+| ss, 125 °C, 3.0 V | 406 mn4 (−0.1, +0.1) | 453 mn4 (−0.1, +0.1) | 447 mt1 (−0.1, −0.1) | 390 mt1 (−0.1, −0.1) | 320 mt1 (−0.1, −0.1) | 231 mt1 (−0.1, −0.1) | 112 mt1 (−0.1, −0.1) | −46 mt1 (−0.1, −0.1) |
+| ff, −40 °C, 3.6 V | 593 mn4 (−0.1, +0.1) | 622 mn4 (−0.1, +0.1) | 596 mt1 (−0.1, −0.1) | 561 mt1 (−0.1, −0.1) | 517 mt1 (−0.1, −0.1) | 462 mt1 (−0.1, −0.1) | 387 mt1 (−0.1, −0.1) | 282 mt1 (−0.1, −0.1) |
+| tt, 27 °C, 3.3 V | 524 mn4 (−0.1, +0.1) | 546 mt1 (−0.1, −0.1) | 508 mt1 (−0.1, −0.1) | 464 mt1 (−0.1, −0.1) | 410 mt1 (−0.1, −0.1) | 340 mt1 (−0.1, −0.1) | 247 mt1 (−0.1, −0.1) | 118 mt1 (−0.1, −0.1) |
 
-The least margin is the O pair's tail mt3 (its lower input is at vcm − 0.1 V), or at the lowest
-bias the NMOS diode mn4. The cell keeps at least 148 mV over IB1 = 0.94 µA to 60 µA (64:1) at
-every corner in the table, and loses it at eight times the nominal bias at ss; so its control
-range is set to nominal/16 to nominal·4. `tests/headroom.test` holds the ends of that range at
-ss_cold, ss_hot and ff_cold to 100 mV. Whether the range reaches 2.5 MHz at ff_cold and 7.5 MHz
-at ss_hot is for the tune bench (pending `odeladder:wave_lp4:bench_tune`); the sizing engine's
-headroom report over the 13 tune points is part of `odeladder:size`.
+The tightest device is the Y pair's tail mt1 when both inputs sit 0.1 V below vcm, and at the
+lowest bias the NMOS diode mn4. The least judged margin is 104 mV (ss, −40 °C, 60 µA), only 4 mV
+above the limit, and the margin is lost at eight times the nominal bias at ss. The control range
+therefore stays nominal/16 to nominal·4 (IB1 = 0.94 to 60 µA, 64:1). The O pair's tail mt3,
+which the first version of this check tried alone, keeps 134 mV at ss −40 °C and 130 mV at
+ss 125 °C for y1 = vcm − 0.1, y2 = vcm + 0.1 at 60 µA. `tests/headroom.test` holds every judged
+point at ss_cold, ss_hot and ff_cold to 100 mV. It also checks the model's VDSAT of mt3 against
+the saturation edge of a DC VDS sweep of the same device (within 20 %, the edge reads 6 to 7 %
+lower at every corner). 2·ID/gm is no reference here because it reads 41 to 44 % above the
+model's VDSAT in this moderate inversion. Whether the range reaches 2.5 MHz at ff_cold and
+7.5 MHz at ss_hot is for the tune bench (pending `odeladder:wave_lp4:bench_tune`), and the sizing
+engine's headroom report over the 13 tune points is part of `odeladder:size`.
 
 ## Offset and linearity (not met)
 
 By-hand ngspice runs on `netlist/dvcccta.spice` of this commit, tt, 27 °C, 3.3 V, nominal bias
-(build step 1); transients in steps of 1/400 of a period, `fourier` over the four whole periods
-after the first two; `cd` and `f0` set per row. The measurement proper (`hd3_100mv_pct` of the ports bench, with
-its tests) is build step 5. The stage deck:
+(Ib1 = 15 µA, Ib2 = 120 µA, build step 1). The measurement proper (`hd3_100mv_pct` of the ports
+bench, with its tests) is build step 5. Every run has a folder of its own under `build/hd_rerun/`
+holding `run.sp` and the `.spiceinit` that the project's runner writes, and is started the way
+the runner starts it:
+
+    env -C FOLDER OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=FOLDER ngspice -b run.sp
+
+The `.spiceinit` of every run:
+
+    set num_threads=1
+    set ngbehavior=hsa
+    set ng_nomodcheck
+    set norefvalue
+    set numdgt=10
+
+The stage deck, as run for the lossy stage at 1 MHz. The other rows set `cd` and `f0`, and
+`periods=12` gives the run of twice the length.
 
     * stage HD3: a stage (O tied to Z) and the X stage's transconductance alone
     .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
     .temp 27
-    .include netlist/dvcccta.spice
-    .param amp=0.1 cd=12p f0=1e6
+    .include ../../../netlist/dvcccta.spice
+    .param amp=0.1 cd=12p f0=1e6 periods=6
+    .csparam f0={f0}
+    .csparam periods={periods}
     vdd vdd 0 3.3
     vcm vcm 0 1.65
     vy1 y1 vcm sin(0 {amp/2} {f0})
@@ -140,37 +186,70 @@ its tests) is build step 5. The stage deck:
     vob ob vcm 0
     xb y1 y2 vcm xb zb ob ib1b ib2b vdd 0 dvcccta
     .control
-    tran 2.5n 6u 2u 2.5n
-    fourier 1e6 v(z) i(vxb)
+    let tstep = 1/f0/400
+    let tstop = periods/f0
+    let tstart = 2/f0
+    tran $&tstep $&tstop $&tstart $&tstep
+    fourier $&f0 v(z) i(vxb)
     .endc
     .end
 
+The zero-input points are an `op` of the same two cells with y1 and y2 tied to vcm. The static
+sweep below is a `dc` of y1 from −125 mV to +125 mV in 1 mV steps with y2 at vcm. Both use the
+same header and `.spiceinit`.
+
 | figure | value | condition |
 |---|---|---|
-| Ix at zero input | −7.3 µA (about −8 mV at the input) | y1 = y2 = vcm, x, z, o held at vcm |
-| Io at zero input | +4.3 µA into o | z = vcm, o held at vcm |
-| stage offset | z − vcm = −10.8 mV | subtractor (O tied to Z), y1 = y2 = vcm, x = vcm |
-| HD3 of the X stage's transconductance | 4.4 % | Ix with x and z held at vcm, 100 mV differential amplitude, 1 MHz |
-| HD3 / HD2 of a subtractor stage | 0.16 % / 3.8 % | O tied to Z, no Cd, 100 mV differential, 1 MHz |
-| HD3 / HD2 of a lossy stage | 1.2 % / 3.7 % | O tied to Z, Cd = 12 pF, 1 MHz |
-| HD3 of a lossy stage | 3.1 % | Cd = 12 pF, 5 MHz |
+| Ix at zero input | −8.1 µA (about −7.8 mV at the input, by the 1038 µS slope below) | tt, nominal bias, y1 = y2 = vcm, x, z and o held at vcm |
+| Io at zero input | +4.7 µA into o | tt, nominal bias, y1 = y2 = vcm, x, z and o held at vcm |
+| stage offset | z − vcm = −12.0 mV | tt, nominal bias, subtractor (O tied to Z, no Cd), y1 = y2 = vcm, x held at vcm |
+| HD3 of the X stage's transconductance | 4.4 % | tt, nominal bias, Ix with x, z and o held at vcm, 100 mV differential amplitude, 1 MHz |
+| HD3 / HD2 of a subtractor stage | 0.12 % / 4.1 % | tt, nominal bias, O tied to Z, no Cd, 100 mV differential, 1 MHz |
+| HD3 / HD2 of a lossy stage | 1.2 % / 4.0 % | tt, nominal bias, O tied to Z, Cd = 12 pF, 100 mV differential, 1 MHz |
+| HD3 / HD2 of a lossy stage | 3.1 % / 2.7 % | tt, nominal bias, O tied to Z, Cd = 12 pF, 100 mV differential, 5 MHz |
 
-Cross-check of the HD3 and HD2 figures by a static sweep (DC, same netlist and bias, y1 swept
-with y2 = vcm, z and x held at vcm): Iz(±100 mV) − Iz(0) = +87.6 µA and −86.9 µA against a
-slope of 1026 µS at zero, a compression of 15 % at 100 mV; for Iz = g·(v − c·v³) that is
-c ≈ 15 /V², so HD3 ≈ c·a²/4 ≈ 3.8 % at a = 100 mV, against 4.4 % from `fourier` (the rest is
-fifth order). The stage's HD2 from an 11 mV offset and that c is about 3·c·v0·a/2 ≈ 2.5 %,
-against 3.7 % measured.
+The transient runs in steps of 1/400 of a period. Note that ngspice's `fourier` analyses only
+the last period before the end of the transient (here the sixth, interpolated on 200 points),
+not the whole saved run. The circuit must therefore have settled by the start of that period.
+A run of twice the length, whose last period is the twelfth, gives the same figures to four
+digits:
+
+| row | HD3 / HD2, 6 periods | HD3 / HD2, 12 periods |
+|---|---|---|
+| X stage's transconductance, 1 MHz | 4.356 % / 0.05670 % | 4.356 % / 0.05670 % |
+| subtractor stage, 1 MHz | 0.1220 % / 4.126 % | 0.1220 % / 4.126 % |
+| lossy stage, 1 MHz | 1.206 % / 3.995 % | 1.206 % / 3.995 % |
+| lossy stage, 5 MHz | 3.099 % / 2.653 % | 3.099 % / 2.653 % |
+
+Earlier runs of the same decks without the runner's `.spiceinit` gave Ix = −7.3 µA,
+Io = +4.3 µA, a stage offset of −10.8 mV, HD3 / HD2 of 0.16 % / 3.8 % for the subtractor and
+1.2 % / 3.7 % for the lossy stage at 1 MHz. So the offsets grew by 11 %, the HD2 figures by 9 %,
+and the subtractor's HD3 fell by a fifth. The other figures moved by less than 1 %. The whole
+change comes from `set ngbehavior=hsa`, and the other four lines leave every figure as it was.
+In that mode a device of W = 20 µm and nf = 2 runs exactly as two 10 µm devices, which is how
+the kit's models are meant to be used. Without it the same device draws 0.4 % less (NMOS) or
+0.7 % more (PMOS) at |Vgs| = 1.2 V and |Vds| = 1.65 V, and every device here has two fingers.
+The offsets are differences between mirror copies, so they move far more than any one current,
+and the HD2 follows the offset. The subtractor's HD3 is the small residue of two cancelling
+cubic terms, so it also moves with small device changes.
+
+Cross-check of the HD3 and HD2 figures by a static sweep (DC, same netlist, bias and
+`.spiceinit`, y1 swept with y2 = vcm, x, z and o held at vcm). Iz(±100 mV) − Iz(0) = +87.7 µA
+and −87.0 µA against a slope of 1038 µS at zero, a compression of 16 % at 100 mV. For
+Iz = g·(v − c·v³) that is c ≈ 16 /V², so HD3 = (c·a²/4)/(1 − 3·c·a²/4) ≈ 4.5 % at a = 100 mV,
+against 4.4 % from `fourier`. The leading term c·a²/4 alone gives 4.0 %, because it leaves out
+the compression of the fundamental. The stage's HD2 from a 12 mV offset and that c is about
+3·c·v0·a/2 ≈ 2.9 %, against 4.0 % measured.
 
 The plan asks HD3 ≤ 0.05 % at 100 mV per stage (finding DR-7): the first cut misses it by far.
 Where the figures come from:
 
 - Offset. The mirrors copy at unequal drain voltages: the NMOS diodes sit near 0.9 V, the PMOS
   diodes about 1.25 V below vdd, while x, z and o sit at vcm. The copies of the Z output and of
-  the O output err in opposite directions, about 11.6 µA apart.
+  the O output err in opposite directions, about 12.9 µA apart.
 - HD2. Without offset, the stage's gain is the ratio of two equal odd transfers and has no even
-  term; with the O pair working 11 mV away from the Y pair, its cubic term turns into a square
-  term. A static sweep shows it: the stage's slope falls from 1.26 at −125 mV to 0.67 at
+  term; with the O pair working 12 mV away from the Y pair, its cubic term turns into a square
+  term. A static sweep shows it: the stage's slope falls from 1.27 at −125 mV to 0.66 at
   +125 mV. Taking the offset out (cascoded or drain-matched mirrors) removes most of the HD2.
 - HD3. The pairs work in moderate inversion (about 0.1 V of overdrive), chosen for headroom at
   ss, −40 °C, 3.0 V: a 100 mV differential is as large as the overdrive. The stage cancels the
