@@ -64,8 +64,8 @@ keeps the finding open.
      - **Partly.** The cell has no translinear loop. Two equal NMOS pairs in feedback force
        X − vcm = Y1 − Y2, so nothing stacks a gate-source drop from vcm to vdd. The headroom
        report over the 13 tune points waits for the sizing engine.
-     - ``tests/headroom.test``, ``bin/odeladder headroom`` (see doc/dvcccta.md, section
-       Headroom). Open: ``odeladder:size``, ``odeladder:gmid``
+     - ``tests/headroom.test``, ``bin/odeladder headroom`` (least judged margin 104 mV at ss,
+       −40 °C, four times nominal bias). Open: ``odeladder:size``, ``odeladder:gmid``
    * - DR-7
      - The network multiplies stage distortion
      - blocks
@@ -86,8 +86,8 @@ keeps the finding open.
      - **Partly.** The headroom check takes every device's margin from ngspice operating points
        at ss_cold, ss_hot, ff_cold and tt over the cell's bias range, so no threshold table
        enters it. The report over the whole iref list belongs to the sizing engine.
-     - ``tests/headroom.test``, ``bin/odeladder headroom`` (see doc/dvcccta.md, section
-       Headroom). Open: ``odeladder:size``
+     - ``tests/headroom.test``, ``bin/odeladder headroom`` (least judged margin 104 mV, all
+       four corners, doc/dvcccta.md). Open: ``odeladder:size``
    * - DR-10
      - CI time and issue size
      - process
@@ -134,8 +134,8 @@ keeps the finding open.
      - blocks
      - **Open.** The ports bench still loads Z with three Y gates and 100 fF, where a ring node
        drives two. The stage bench with the real load is build step 3b.
-     - Open: ``dvcccta:spec:stage_peaking``, ``dvcccta:spec:loop_margin``. The ports bench's
-       load has no row.
+     - Open: ``dvcccta:spec:stage_peaking``, ``dvcccta:spec:loop_margin``,
+       ``odeladder:dvcccta:ports_load``
    * - DR-17
      - Stability over the bias range held only by a cell-level proxy
      - blocks
@@ -158,10 +158,11 @@ keeps the finding open.
    * - DR-20
      - Capacitance-only extraction cannot see the vcm line
      - blocks
-     - **Open.** The dvcccta sign-off still extracts capacitance only (signoff's default), and
-       the filter's configuration with RC extraction is not written.
-     - Open: ``odeladder:wave_lp4:config``, ``odeladder:wave_lp4:vcm_source``. RC extraction of
-       dvcccta has no row.
+     - **Open.** The dvcccta sign-off still extracts capacitance only (signoff's default). One RC
+       trial at tt read k 0.969 against 0.977, but took 11 minutes a corner. The filter's
+       configuration with RC extraction is not written.
+     - doc/dvcccta.md, section Wiring resistance. Open: ``odeladder:dvcccta:rc_extraction``,
+       ``odeladder:wave_lp4:config``, ``odeladder:wave_lp4:vcm_source``
    * - DR-21
      - The pairs' overdrive sets the odd-order floor
      - blocks
@@ -201,8 +202,8 @@ keeps the finding open.
      - blocks
      - **Partly.** The cell replaces the loop by two equal NMOS pairs in feedback, at the price
        of linearity. The headroom report over the 13 tune points waits for the sizing engine.
-     - ``tests/headroom.test``, ``bin/odeladder headroom`` (see doc/dvcccta.md, section
-       Headroom). Open: ``odeladder:dvcccta:linearity``, ``odeladder:size``
+     - ``tests/headroom.test``, ``bin/odeladder headroom`` (least judged margin 104 mV, all
+       four corners, doc/dvcccta.md). Open: ``odeladder:dvcccta:linearity``, ``odeladder:size``
    * - SR-3
      - The dvcccta cell had no vcm pin
      - blocks

@@ -89,6 +89,17 @@ pole below the sweep's end (10 GHz): the bench prints 10000 MHz, a floor. The st
 2 to 3 % below 1 at every corner: the finite output resistance at z (Rz, not measured yet) and β
 below 1; the trim to k = 1 within 0.5 % is build step 5 (pending `odeladder:dvcccta:k_trim`).
 
+## Wiring resistance
+
+The cell is signed off on a capacitance-only extraction (signoff's default). One trial with
+`parasitics = "rc"` on the cell gave a netlist with 45154 resistors and 580 capacitors, and the
+ports bench at tt then took 10 min 55 s on one core with `.options klu` (with ngspice's default
+solver the six corners had not finished after 14 min). At tt it read k = 0.9691 against 0.9770
+with capacitance only, gm_rx = 1.0061, rx_ohm = 959, fp_vx_mhz = 184.5 and fp_zo_mhz = 200.7.
+The 0.8 % loss of stage gain is the resistance of the vcm, x and z wiring, which a capacitance-only
+extraction cannot see. Six such runs do not fit the CI budget, so the RC sign-off of the cell waits
+for a reduced extraction (pending `odeladder:dvcccta:rc_extraction`).
+
 ## Stage gain over bias
 
 gm·Rx tracks the bias, but the stage gain k does not, because the output resistance at z falls
