@@ -7,7 +7,7 @@
 # folder named by env ODELADDER_BUILD (default build/layout), then quits. On bad input it
 # prints "layout: ..." on stderr, exits 1 and leaves no dvcccta view in that folder.
 #
-# Construction (architecture section 9): rows of unit devices from layout/floorplan.tcl, each
+# Construction: rows of unit devices from layout/floorplan.tcl, each
 # unit one instance of the kit generator (sky130::sky130_fd_pr__{n,p}fet_g5v0d10v5, nf fingers:
 # S D S for nf = 2). Below each row a bundle of horizontal met2 tracks for its source and
 # drain nets, above it a bundle for its gate nets, one track per net; met1 stubs with via1

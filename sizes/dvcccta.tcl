@@ -1,9 +1,9 @@
-# Hand-sized first cut of dvcccta (build step 1); the sizing engine of build step 4 will write this file.
+# Hand-sized first cut of dvcccta; the sizing engine will write this file.
 # Parsed line by line by tcl/odeladder/sizes.tcl, never evaluated. A line is 'size NAME VALUE' (a trailing ';# note' is allowed), a comment or blank.
 # Units are in each name: um for widths and lengths, ua for currents; counts are plain integers.
 # A unit is one device of nf fingers; a device of the cell is a number of equal units.
 
-# Nominal bias at the typical corner (IB2 = 8 * IB1 by unit count, architecture section 2).
+# Nominal bias at the typical corner (IB2 = 8 * IB1 by unit count)
 size ib1_ua          15
 
 # Signal-path NMOS unit: input pairs (Y, X and O pairs) and the NMOS signal mirrors.

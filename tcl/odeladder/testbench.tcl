@@ -391,12 +391,8 @@ proc ::odeladder::testbench::emit {bench out_dir deck_dir symdir rcfile root} {
         CheckDeck $bench $text $desc $elements $title
         set decktmp [file join $deck_dir .$bench.sp.[pid]]
         ::odeladder::xschem::WriteFile $decktmp $text
-        set written {}
-        foreach {from to} [list $sch [file join $out_dir $tb.sch] \
-                                $decktmp [file join $deck_dir $bench.sp]] {
-            file rename -force $from $to
-            lappend written $to
-        }
+        set written [::odeladder::xschem::Install [list $sch [file join $out_dir $tb.sch] \
+                                                    $decktmp [file join $deck_dir $bench.sp]]]
     } message options]
     file delete -force $stage
     if {[info exists decktmp]} { file delete -force $decktmp }

@@ -258,6 +258,17 @@ proc ::odeladder::xschem::CheckNetlist {text cell pins devices} {
     }
 }
 
+# Rename each FROM of PAIRS (FROM TO ...) onto its TO, so that each file is whole when it
+# appears, and return the list of the TO paths.
+proc ::odeladder::xschem::Install {pairs} {
+    set written {}
+    foreach {from to} $pairs {
+        file rename -force $from $to
+        lappend written $to
+    }
+    return $written
+}
+
 # Return PATH relative to ROOT if it lies inside ROOT, else its file name alone. Generated
 # notes use it, so a view never holds the clone's path.
 proc ::odeladder::xschem::Rel {path root} {
@@ -326,14 +337,9 @@ proc ::odeladder::xschem::emit_dvcccta {sizes_path out_dir net_dir rcfile root} 
         set text [Retitle $text $head $root $stage]
         set nettmp [file join $net_dir .$cell.spice.[pid]]
         WriteFile $nettmp $text
-        # Rename into place: each file is whole when it appears.
-        set written {}
-        foreach {from to} [list $sch [file join $out_dir $cell.sch] \
-                                $sym [file join $out_dir $cell.sym] \
-                                $nettmp [file join $net_dir $cell.spice]] {
-            file rename -force $from $to
-            lappend written $to
-        }
+        set written [Install [list $sch [file join $out_dir $cell.sch] \
+                                   $sym [file join $out_dir $cell.sym] \
+                                   $nettmp [file join $net_dir $cell.spice]]]
     } message options]
     file delete -force $stage
     if {[info exists nettmp]} { file delete -force $nettmp }

@@ -3,7 +3,7 @@
 # Units are in each name: um for widths and lengths, ua for currents; counts are plain integers.
 # A unit is one device of nf fingers; a device of the cell is a number of equal units.
 
-# Nominal bias at the typical corner (IB2 = 8 * IB1 by unit count, architecture section 2).
+# Nominal bias at the typical corner (IB2 = 8 * IB1 by unit count)
 size ib1_ua          15
 
 # Signal-path NMOS unit: input pairs (Y, X and O pairs) and the NMOS signal mirrors.

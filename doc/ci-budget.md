@@ -1,21 +1,23 @@
 # CI budget
 
-The whole of `.ci/run` must end within 60 minutes on 2 cores as well as 8 (architecture
-section 14), one ngspice thread a run. Each stage below is the wall time `.ci/run` printed.
+The whole of `.ci/run` must end within 60 minutes on 2 cores as well as 8, one ngspice thread a
+run. Each stage below is the wall time that `.ci/run` printed.
 
-## Build step 1 (the dvcccta cell)
+## Build step 1a (the dvcccta cell, its ports testbench and the repairs)
 
-Run: `taskset -c 0,1 bash .ci/run` in a fresh clone of commit f2a3039, with `env -i`, an empty `HOME` folder and
-`CI=true`, on this project's machine (8 cores, pinned to cores 0 and 1).
+Run: `env -i HOME=<empty folder> PATH=$PATH CI=true taskset -c 0,1 bash .ci/run` in a fresh clone
+of commit b143aa4, with the shared folder beside it, on this project's machine (8 cores, pinned to
+cores 0 and 1). PDK_ROOT was unset, so the Makefile's default served.
 
 | stage | what runs | wall time, 2 cores |
 |---|---|---|
-| setup | `make setup`: `apt-get update` and install of tcl, make, rsync, patch, git (already installed on this machine; a new machine takes longer to fetch) | 2 s |
-| build | `make -B all`: xschem netlist, Magic layout | 1 s |
-| make test | 82 tcltest cases: sizes reader, xschem emitter, layout generator (4 Magic runs), ngspice runner, ports bench on the behavioural cell, headroom (7 ngspice operating points) | 33 s |
-| signoff dvcccta | lock, DRC (Magic and KLayout), LVS, extraction, ports bench at 6 corners on the extracted cell | 47 s |
-| whole `.ci/run` | | 83 s (1 min 52 s of CPU) |
+| setup | `make setup`: `apt-get update` and the install of tcl, make, rsync, git, coreutils and util-linux (already installed here; a new machine takes longer to fetch) | 3 s |
+| build | `make -B all`: the dvcccta schematic, symbol and netlist, the ports testbench and its deck (xschem), the layout (Magic) | 1 s |
+| make test | 146 tcltest cases: sizes reader, xschem and testbench emitters, layout generator (Magic runs), ngspice runner, ports bench on the behavioural cell, headroom (one ngspice run per corner over 7 bias octaves and 9 signal points, and the VDSAT probe) | 30 s |
+| signoff dvcccta | lock, rebuilt (5 views), DRC (Magic and KLayout), LVS, extraction, ports bench at 6 corners on the extracted cell | 57 s |
+| whole `.ci/run` | | 91 s (2 min 25 s of CPU) |
 
-The plan's estimate for this part (build step 1 of the CI budget table: build ≤ 8 min, make
-test ≤ 5 min, signoff dvcccta ≤ 6 min) holds with a wide margin. The wave_lp4 stages are not
-built yet (pending `odeladder:wave_lp4:ci_budget_full`).
+The plan's estimate for this part (build ≤ 8 min, make test ≤ 5 min, signoff dvcccta ≤ 6 min)
+holds with a wide margin. An RC extraction of the cell would not: one ports run on it takes
+11 minutes at tt (doc/dvcccta.md, section Wiring resistance). The wave_lp4 stages are not built
+yet (pending `odeladder:wave_lp4:ci_budget_full`).

@@ -2,7 +2,7 @@
 
     dvcccta (y1 y2 vcm x z o ib1 ib2 vdd vss)
 
-Hand-sized first cut (build step 1); `sizes/dvcccta.tcl` holds the sizes and
+Hand-sized first cut. `sizes/dvcccta.tcl` holds the sizes and
 `tcl/odeladder/dvcccta.tcl` the device table that the schematic and the layout generators both
 read. Devices: `sky130_fd_pr__nfet_g5v0d10v5` and `pfet_g5v0d10v5` only; NMOS bulks on vss,
 PMOS bulks on vdd.
@@ -59,11 +59,15 @@ throughout: the range in which it keeps its saturation margin (section Headroom)
 
 ## Figures after extraction (signoff)
 
-`signoff run signoff/dvcccta.toml` (signoff 1.6c, build step 1, this commit's sizes): the ports
-bench on Magic's extracted netlist (capacitance only) at every locked corner, nominal bias
-(IB1 = 15 µA, IB2 = 120 µA), X and O at vcm = vdd/2, Z loaded by three Y gates and 100 fF.
-Verdict SIGNOFF PASS: DRC (Magic full rules and the kit's KLayout deck), LVS (25 devices, 10
-ports, sizes), extraction (1442 fF of wiring), every spec row met. Cell 19586 µm².
+The table comes from the `signoff run signoff/dvcccta.toml` of `.ci/run` (signoff 1.6c, run on
+2 cores in a clean clone of this commit). The ports bench ran on Magic's extracted netlist
+(capacitance only) at every locked corner, nominal bias (IB1 = 15 µA, IB2 = 120 µA), with X and
+O at vcm = vdd/2 and Z loaded by three Y gates and 100 fF. DRC (Magic full rules and the kit's
+KLayout deck), LVS (25 devices, 10 ports, sizes), extraction (1442 fF of wiring), the rebuilt
+views and the ports rows pass. The verdict is SIGNOFF OPEN, because the four stage rows of the
+specification have no bench yet (build step 3b). The cell is 19586 µm². beta1, beta2 and alpha
+are signed as the port relation defines them, so a Y2 that added instead of subtracting would
+read a negative beta2, and ph_vx_deg is the more negative phase of the two Y transfers.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
