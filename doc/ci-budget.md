@@ -6,16 +6,16 @@ run. Each stage below is the wall time that `.ci/run` printed.
 ## Build step 1a (the dvcccta cell, its ports testbench and the repairs)
 
 Run: `env -i HOME=<empty folder> PATH=$PATH CI=true taskset -c 0,1 bash .ci/run` in a fresh clone
-of commit b143aa4, with the shared folder beside it, on this project's machine (8 cores, pinned to
+of commit 79bd2c8, with the shared folder beside it, on this project's machine (8 cores, pinned to
 cores 0 and 1). PDK_ROOT was unset, so the Makefile's default served.
 
 | stage | what runs | wall time, 2 cores |
 |---|---|---|
 | setup | `make setup`: `apt-get update` and the install of tcl, make, rsync, git, coreutils and util-linux (already installed here; a new machine takes longer to fetch) | 3 s |
-| build | `make -B all`: the dvcccta schematic, symbol and netlist, the ports testbench and its deck (xschem), the layout (Magic) | 1 s |
-| make test | 146 tcltest cases: sizes reader, xschem and testbench emitters, layout generator (Magic runs), ngspice runner, ports bench on the behavioural cell, headroom (one ngspice run per corner over 7 bias octaves and 9 signal points, and the VDSAT probe) | 30 s |
-| signoff dvcccta | lock, rebuilt (5 views), DRC (Magic and KLayout), LVS, extraction, ports bench at 6 corners on the extracted cell | 57 s |
-| whole `.ci/run` | | 91 s (2 min 25 s of CPU) |
+| build | `make -B all`: the dvcccta schematic, symbol and netlist, the ports testbench and its deck (xschem), the layout (Magic) | under 1 s |
+| make test | 146 tcltest cases: sizes reader, xschem and testbench emitters, layout generator (Magic runs), ngspice runner, ports bench on the behavioural cell, headroom (one ngspice run per corner over 7 bias octaves and 9 signal points, and the VDSAT probe) | 27 s |
+| signoff dvcccta | lock, rebuilt (5 views), DRC (Magic and KLayout), LVS, extraction, ports bench at 6 corners on the extracted cell | 59 s |
+| whole `.ci/run` | | 89 s (2 min 21 s of CPU) |
 
 The plan's estimate for this part (build ≤ 8 min, make test ≤ 5 min, signoff dvcccta ≤ 6 min)
 holds with a wide margin. An RC extraction of the cell would not: one ports run on it takes
