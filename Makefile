@@ -1,9 +1,13 @@
 # odeladder: build steps a designer can run one by one, from the project's root.
 #
-#   make            the main job: the dvcccta views and the ports testbench, built into build/
-#                   (schematic, symbol, netlist, testbench schematic, bench deck, layout)
-#   make views      copies the built schematics, symbol, netlist and bench deck over the committed
-#                   ones in xschem/, netlist/ and benches/, after a change of sizes or of a bench
+#   make            the main job: the gm/ID tables of every corner and the devices page, the
+#                   dvcccta views and the ports testbench, built into build/ (tables, schematic,
+#                   symbol, netlist, testbench schematic, bench deck, layout)
+#   make gmid       the gm/ID tables build/gmid/CORNER.csv, one ngspice run a corner
+#   make devices    build/doc/devices.md and its plots from the tables
+#   make views      copies the built schematics, symbol, netlist, bench deck and devices page over
+#                   the committed ones in xschem/, netlist/, benches/ and doc/, after a change of
+#                   sizes, of a bench or of the tables
 #   make test       unit tests and bench cases; the last line is 'N passed, N failed'
 #   make signoff    signoff run on every configuration (only SIGNOFF PASS is signed off)
 #   make ports      the ports bench on the schematic netlist at tt, while designing
@@ -22,9 +26,24 @@ CONFIGS   := signoff/dvcccta.toml
 # One thread a simulation
 export OMP_NUM_THREADS := 1
 
-.PHONY: all netlist views layout test signoff ports headroom lock setup clean
+.PHONY: all gmid devices netlist views layout test signoff ports headroom lock setup clean
 
-all: netlist layout
+all: gmid devices netlist layout
+
+# gm/ID tables: every corner of the cell's limits, side by side on the machine's cores
+LIMITS    := signoff/dvcccta.limits.toml
+gmid: build/gmid/tables.stamp
+build/gmid/tables.stamp: $(LIMITS) bin/odeladder tcl/odeladder/gmid.tcl tcl/odeladder/corners.tcl \
+    tcl/odeladder/spice.tcl
+	bin/odeladder gmid --limits $(LIMITS)
+	touch $@
+
+# The devices page and its plots, from the tables; the page names the tree they were made from
+TREE      := $(shell git describe --always --dirty 2>/dev/null || echo "an unknown tree")
+devices: build/doc/devices.md
+build/doc/devices.md: build/gmid/tables.stamp bin/odeladder tcl/odeladder/devices.tcl
+	bin/odeladder devices --limits $(LIMITS) --tables build/gmid --out build/doc \
+	  --run "make gmid at commit $(TREE)"
 
 # Schematic and symbol emitted from the sizes, netlisted by xschem; the ports testbench from its
 # description and the cell's symbol, netlisted by xschem into the bench deck.
@@ -38,10 +57,11 @@ build/xschem/tb_ports.sch build/benches/ports.sp &: build/xschem/dvcccta.sym \
 	bin/odeladder emit tb_ports
 
 # The committed views are the ones built here; signoff's rebuilt check compares them.
-views: netlist
+views: netlist devices
 	cp build/xschem/dvcccta.sch build/xschem/dvcccta.sym build/xschem/tb_ports.sch xschem/
 	cp build/netlist/dvcccta.spice netlist/
 	cp build/benches/ports.sp benches/
+	cp build/doc/devices.md build/doc/devices_*.png doc/
 
 # Magic layout from the same sizes; writes build/layout/ only: dvcccta.{mag,gds} and the
 # kit generator's device cells (sky130_fd_pr__*.mag) that dvcccta.mag instantiates.
@@ -68,8 +88,8 @@ lock:
 
 setup:
 	@if [ "$$(id -u)" = 0 ]; then \
-	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl make rsync git coreutils util-linux; \
-	else echo "setup: not root, so no apt-get (the build needs tcl make rsync git)"; fi
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl make rsync git coreutils util-linux gnuplot-nox; \
+	else echo "setup: not root, so no apt-get (the build needs tcl make rsync git gnuplot-nox)"; fi
 	mkdir -p "$${HOME:-/root}/.xschem"
 
 clean:

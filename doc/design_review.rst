@@ -62,10 +62,14 @@ keeps the finding open.
      - The translinear loop cannot be biased (body effect)
      - blocks
      - **Partly.** The cell has no translinear loop. Two equal NMOS pairs in feedback force
-       X − vcm = Y1 − Y2, so nothing stacks a gate-source drop from vcm to vdd. The headroom
-       report over the 13 tune points waits for the sizing engine.
+       X − vcm = Y1 − Y2, so nothing stacks a gate-source drop from vcm to vdd. The gm/ID tables
+       carry a VSB axis (0, 0.8 and 1.65 V) at every corner, and the devices page gives the
+       threshold at both ends of it (0.815 V to 1.280 V for the nfet, 0.990 V to 1.422 V for the
+       pfet, tt, L = 1 µm). The headroom report over the 13 tune points waits for the sizing
+       engine.
      - ``tests/headroom.test``, ``bin/odeladder headroom`` (least judged margin 104 mV at ss,
-       −40 °C, four times nominal bias). Open: ``odeladder:size``, ``odeladder:gmid``
+       −40 °C, four times nominal bias); ``tests/gmid.test`` (the VSB = 0.8 V point against a
+       direct operating point), doc/devices.md. Open: ``odeladder:size``
    * - DR-7
      - The network multiplies stage distortion
      - blocks
@@ -77,17 +81,24 @@ keeps the finding open.
      - Noise budget missing
      - blocks
      - **Partly.** The cell follows the guidance (γ·gm about 1 mS at tt, input devices of
-       120 µm² each), but its noise is not measured.
-     - ``gm_gamma_us`` of the ports bench in the dvcccta signoff run. Open:
-       ``odeladder:dvcccta:noise``, ``odeladder:wave_lp4:bench_noise``
+       120 µm² each), but its noise is not measured. The gm/ID tables hold each device's
+       input-referred noise at 10 kHz, 1 MHz and 100 MHz, from which the devices page gives the
+       1/f corner per corner, so the sizing engine can allocate the noise per cell.
+     - ``gm_gamma_us`` of the ports bench in the dvcccta signoff run; ``tests/gmid.test`` (noise
+       columns against ngspice's input-referred noise), ``tests/devices.test`` (1/f corner
+       against a dense noise sweep), doc/devices.md. Open: ``odeladder:dvcccta:noise``,
+       ``odeladder:wave_lp4:bench_noise``
    * - DR-9
      - Headroom guidance used wrong thresholds
      - blocks
      - **Partly.** The headroom check takes every device's margin from ngspice operating points
        at ss_cold, ss_hot, ff_cold and tt over the cell's bias range, so no threshold table
-       enters it. The report over the whole iref list belongs to the sizing engine.
+       enters it. The threshold table is now made from the kit's models at every corner (pfet
+       0.990 V at tt and 1.175 V at ss −40 °C, L = 1 µm, VSB = 0), not typed in. The report over
+       the whole iref list belongs to the sizing engine.
      - ``tests/headroom.test``, ``bin/odeladder headroom`` (least judged margin 104 mV, all
-       four corners, doc/dvcccta.md). Open: ``odeladder:size``
+       four corners, doc/dvcccta.md); doc/devices.md from ``make gmid``. Open:
+       ``odeladder:size``
    * - DR-10
      - CI time and issue size
      - process

@@ -15,7 +15,7 @@
 # whose value is not a finite number, and a figure printed twice with different values.
 
 namespace eval ::odeladder::spice {
-    namespace export header write_run run parse figures run_deck
+    namespace export header write_run run start finish parse figures run_deck
     # A run still going after this many seconds is stopped and fails. It bounds a hung run only;
     # no result is ever taken from a run's duration.
     variable timeout_s 600
@@ -120,8 +120,13 @@ proc ::odeladder::spice::write_run {folder deck header} {
 # FOLDER/run.log. Returns the log's text. Fails if ngspice is missing, exits non-zero, runs past
 # timeout_s seconds, or prints an error line.
 proc ::odeladder::spice::run {folder} {
+    return [finish $folder [start $folder]]
+}
+
+# Start the run of FOLDER (as run does) in the background and return its channel, which finish
+# takes. Runs started this way go on side by side.
+proc ::odeladder::spice::start {folder} {
     variable timeout_s
-    variable error_lines
     set run [file join $folder run.sp]
     if {![file isfile $run]} { error "spice: $run: no such file (write_run makes it)" }
     foreach tool {ngspice timeout stdbuf env} {
@@ -129,10 +134,17 @@ proc ::odeladder::spice::run {folder} {
     }
     set folder [file normalize $folder]
     set log [file join $folder run.log]
-    set code [catch {
-        exec env -C $folder OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$folder \
-            timeout $timeout_s stdbuf -oL ngspice -b run.sp >& $log
-    } message options]
+    return [open [list | env -C $folder OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$folder \
+        timeout $timeout_s stdbuf -oL ngspice -b run.sp >& $log] w]
+}
+
+# Wait for the run of FOLDER on CHANNEL (from start) and return its log's text; fails as run
+# does.
+proc ::odeladder::spice::finish {folder channel} {
+    variable timeout_s
+    set run [file join $folder run.sp]
+    set log [file join [file normalize $folder] run.log]
+    set code [catch {close $channel} message options]
     set text ""
     if {[file isfile $log]} {
         set f [open $log r]

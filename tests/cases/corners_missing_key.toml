@@ -1,0 +1,13 @@
+# The second corner has no temp.
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 3.0

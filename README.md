@@ -5,8 +5,9 @@ LC ladder prototype and returns a sized, laid-out, extracted resistorless wave a
 on SKY130, built from DVCCCTA cells (`sky130_fd_pr__nfet_g5v0d10v5` / `pfet_g5v0d10v5` at 3.3 V,
 `cap_mim_m3_1`). The first block is `wave_lp4`, a 4th-order Butterworth low-pass at 5 MHz.
 
-Today the repository holds the first central cell, `dvcccta`, from circuit to layout to sign-off,
-with its ports testbench. Everything of the plan not built or not met yet stands in
+Today the repository holds the gm/ID tables of the two thick-oxide devices at every locked corner
+and the first central cell, `dvcccta`, from circuit to layout to sign-off, with its ports
+testbench. Everything of the plan not built or not met yet stands in
 `signoff/pending`, one row each with its reason; CI prints that list.
 
 ## Set-up and the two commands
@@ -16,11 +17,14 @@ From the project's root, as root on a Debian machine that has the EDA tools list
     make setup all      # installs the Debian packages the build uses, then runs the main job
     make setup test     # installs the same, then runs the tests (last line: N passed, N failed)
 
-The main job builds every view into `build/`. It emits the schematic and symbol of `dvcccta`
+The main job builds every view into `build/`. It first sweeps both devices at every corner of
+`signoff/dvcccta.limits.toml` into the gm/ID tables `build/gmid/CORNER.csv` (one ngspice run a
+corner, run side by side on the machine's cores) and writes the devices page
+`build/doc/devices.md` with its plots from them. It then emits the schematic and symbol of `dvcccta`
 from `sizes/dvcccta.tcl` and the ports testbench `tb_ports.sch` from its description, netlists
 them with xschem into `build/netlist/dvcccta.spice` and `build/benches/ports.sp`, and draws
-`build/layout/dvcccta.gds` with Magic. The committed copies in `xschem/`, `netlist/` and
-`benches/` are what a reviewer reads and what signoff simulates. After a change of sizes or of a
+`build/layout/dvcccta.gds` with Magic. The committed copies in `xschem/`, `netlist/`,
+`benches/` and `doc/devices.md` are what a reviewer reads and what signoff simulates. After a change of sizes or of a
 bench, `make views` copies the built ones over them, and signoff's `rebuilt` check fails while
 the two differ. `make signoff` runs the sign-off, and `.ci/run` does all of it, as CI does.
 
@@ -31,13 +35,14 @@ the two differ. `make signoff` runs the sign-off, and `.ci/run` does all of it, 
 | `signoff` | the project's sign-off: DRC, LVS, extraction and every bench at every locked corner. Its last line is the verdict, and **only `SIGNOFF PASS` means signed off**; `SIGNOFF OPEN` means every failing item is listed in `signoff/pending` |
 | tclsh 8.6 with tcltest | the tool (`bin/odeladder`, `tcl/odeladder/`) and the tests |
 | xschem, with the kit's xschemrc | schematics, symbols and their netlists |
-| ngspice 45 | every bench, one thread a run (`OMP_NUM_THREADS=1`) |
+| ngspice 45 | every bench and the gm/ID tables, one thread a run (`OMP_NUM_THREADS=1`) |
+| gnuplot (Debian's `gnuplot-nox`) | the plots of the devices page |
 | Magic 8.3 with `sky130A.magicrc` | layout and extraction |
 | netgen, KLayout | LVS and the kit's DRC deck, run by `signoff` |
 | sky130A in `$PDK_ROOT` (default `/opt/pdk`) | models, device generators, rule decks |
 
 `make setup` installs from Debian only what the Makefile and CI call directly (`tcl`, `make`,
-`rsync`, `git`, `coreutils`, `util-linux`) and makes `$HOME/.xschem`, which xschem needs. The
+`rsync`, `git`, `coreutils`, `util-linux`, `gnuplot-nox`) and makes `$HOME/.xschem`, which xschem needs. The
 EDA tools above are the machine's own; no Debian package serves them at these versions. CACE is
 not installed yet, because its datasheets are a later build step (pending `odeladder:cace`).
 
@@ -45,9 +50,11 @@ not installed yet, because its datasheets are a later build step (pending `odela
 
 | target | does |
 |---|---|
-| `make` / `make all` | `netlist` then `layout` |
+| `make` / `make all` | `gmid`, `devices`, `netlist` then `layout` |
+| `make gmid` | `bin/odeladder gmid`: the gm/ID tables `build/gmid/CORNER.csv` of every corner (`--corner NAME` for fewer) |
+| `make devices` | `bin/odeladder devices`: `build/doc/devices.md` and its plots from the tables |
 | `make netlist` | `bin/odeladder emit dvcccta` and `emit tb_ports`: schematics, symbol, netlist and bench deck in `build/` |
-| `make views` | copies the built views over the committed ones in `xschem/`, `netlist/` and `benches/` |
+| `make views` | copies the built views over the committed ones in `xschem/`, `netlist/`, `benches/` and `doc/` (the devices page) |
 | `make layout` | `layout/dvcccta.tcl` in Magic: `build/layout/dvcccta.{mag,gds}` |
 | `make test` | `tclsh tests/all.tcl` |
 | `make ports` | the `ports` bench on the committed schematic netlist at tt (`signoff sim`; run `make views` first after a change) |
@@ -59,7 +66,9 @@ not installed yet, because its datasheets are a later build step (pending `odela
 
     bin/odeladder          CLI (tclsh)
     tcl/odeladder/         the package: sizes reader, dvcccta device table, xschem and testbench
-                           emitters, bench descriptions (tb_ports.tcl), ngspice runner, headroom check
+                           emitters, bench descriptions (tb_ports.tcl), ngspice runner, headroom
+                           check, corners of a limits file, gm/ID tables and their reader,
+                           devices page
     sizes/dvcccta.tcl      the cell's sizes (hand-sized first cut; the sizing engine will write it)
     xschem/  netlist/      emitted schematics and symbol; xschem's netlist (the LVS reference)
     benches/ports.sp       the ports bench, netlisted by xschem from xschem/tb_ports.sch
@@ -69,5 +78,6 @@ not installed yet, because its datasheets are a later build step (pending `odela
     doc/                   design notes, the design review table, CI budget
     build/                 everything generated (never committed)
 
+The devices' thresholds, gm/ID ranges, fT and 1/f corners per corner are in `doc/devices.md`.
 The circuit, its figures and their runs are in `doc/dvcccta.md`. How each finding of the plan's
 design review is handled is in `doc/design_review.rst`.
