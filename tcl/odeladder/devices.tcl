@@ -465,7 +465,9 @@ proc ::odeladder::devices::plots {tables out} {
     if {[::odeladder::spice::Which gnuplot] eq ""} {
         error "devices: gnuplot is not on PATH (Debian's gnuplot-nox; make setup installs it)"
     }
-    if {[catch {exec gnuplot $path 2>@1} message] || $message ne ""} {
+    # Under the C locale (CI's empty environment) gnuplot warns that it can't convert the degree
+    # sign, so it runs under a UTF-8 locale whatever the caller has.
+    if {[catch {exec env LC_ALL=C.UTF-8 gnuplot $path 2>@1} message] || $message ne ""} {
         error "devices: gnuplot $path: $message"
     }
     return $result
