@@ -21,3 +21,21 @@ The plan's estimate for this part (build ≤ 8 min, make test ≤ 5 min, signoff
 holds with a wide margin. An RC extraction of the cell would not: one ports run on it takes
 11 minutes at tt (doc/dvcccta.md, section Wiring resistance). The wave_lp4 stages are not built
 yet (pending `odeladder:wave_lp4:ci_budget_full`).
+
+## Build step 2 (the gm/ID tables and the devices page)
+
+Run: the same command in a fresh clone of commit 7d436d2, pinned to cores 0 and 1. `make gmid`
+runs its six corners two at a time there, because `nproc` reads 2 under the pin.
+
+| stage | what runs | wall time, 2 cores |
+|---|---|---|
+| setup | `make setup`, now with gnuplot-nox (already installed here) | 2 s |
+| build | `make -B all`: `make gmid` (six ngspice runs, each a DC sweep and 331 AC and noise runs of 96 transistors; 245 s), the devices page and its plots (5 s), the dvcccta views and layout | 251 s |
+| make test | 216 tcltest cases, now with the corners reader, the gm/ID reader and generator (a narrowed table and a direct transistor run at tt), and the devices page (two narrowed tables, an AC and a noise sweep) | 73 s |
+| signoff dvcccta | unchanged | 59 s |
+| whole `.ci/run` | | 385 s |
+
+The tables take half of the 8 minutes the plan gives the build. One corner alone (tt, one job)
+takes 46 s on an idle core of this machine, while under the pin the three rounds of two took
+245 s, about 80 s a round. Where the extra time goes has not been looked into.
+
