@@ -2,8 +2,8 @@
 # [[corner]] tables. Only those are read; every other table is passed over.
 
 namespace eval ::odeladder::corners {
-    # Kits this machine has, and the process sections of each
-    variable kits {sky130 {tt ss ff sf fs}}
+    # Kits this machine has, and the process sections of each (the runner's)
+    variable kits [list sky130 $::odeladder::spice::processes]
     # Keys of a corner: required, then optional
     variable required {name process vdd temp}
     variable optional {res cap}

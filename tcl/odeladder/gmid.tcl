@@ -10,7 +10,7 @@
 # transresistance. Pfet figures are magnitudes.
 #
 #     set table [odeladder::gmid::load build/gmid tt]
-#     odeladder::gmid::lookup $table nfet 2 1.65 0 gm_id 10     ;# dict of every column
+#     odeladder::gmid::lookup $table nfet 2 1.65 0 gm_id_per_v 10     ;# dict of every column
 
 namespace eval ::odeladder::gmid {
     variable devices {nfet pfet}
@@ -57,6 +57,16 @@ proc ::odeladder::gmid::points {lengths_um vds_list vsb_list} {
     return $points
 }
 
+# Return the operating-point vectors of the DC sweep of POINTS, in the order dc.dat holds them.
+proc ::odeladder::gmid::Dc_vectors {points} {
+    set vectors {}
+    foreach point $points {
+        set instance [Instance [lindex $point 1] [lindex $point 0]]
+        foreach parameter {id gm gds vth vdsat} { lappend vectors "@$instance\[$parameter\]" }
+    }
+    return $vectors
+}
+
 # Return the list of gate voltages of the sweep, as the deck writes them.
 proc ::odeladder::gmid::Steps {step_v} {
     variable vgs_max_v
@@ -81,8 +91,6 @@ proc ::odeladder::gmid::deck {corner_name points step_v} {
 
     # One transistor a point
     set sum 0
-    set saves {}
-    set dc_vectors {}
     set ac_vectors {}
     set noise_vectors {}
     foreach point $points {
@@ -97,20 +105,16 @@ proc ::odeladder::gmid::deck {corner_name points step_v} {
             "x$tag d$tag g$tag 0 b$tag sky130_fd_pr__${device}_g5v0d10v5 w=$width_um l=$l_um" \
             "h$tag s[expr {$sum + 1}] [expr {$sum ? "s$sum" : 0}] vm$tag 1"
         incr sum
-        set instance [Instance $device $tag]
-        foreach parameter {id gm gds vth vdsat} {
-            lappend saves "@$instance\[$parameter\]"
-            lappend dc_vectors "@$instance\[$parameter\]"
-        }
-        lappend saves "vg$tag#branch"
         lappend ac_vectors "vg$tag#branch"
-        lappend noise_vectors "onoise.$instance"
+        lappend noise_vectors "onoise.[Instance $device $tag]"
     }
 
-    # One DC sweep, then an AC and a noise run at every step
+    # One DC sweep, then an AC and a noise run at every step. The save list would hide the noise
+    # run's per-device vectors, so it is dropped after the sweep.
     set steps [Steps $step_v]
+    set dc_vectors [Dc_vectors $points]
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set sqrnoise" \
-        "save [join $saves]" \
+        "save [join $dc_vectors]" \
         "dc vgn 0 [lindex $steps end] $step_v" \
         "wrdata dc.dat [join $dc_vectors]" \
         "destroy all" "delete all" "unset wr_vecnames" "set appendwrite" \
@@ -123,7 +127,6 @@ proc ::odeladder::gmid::deck {corner_name points step_v} {
         "  wrdata noise.dat [join $noise_vectors]" \
         "  destroy all" \
         "end" \
-        "echo gmid_steps = [llength $steps]" \
         ".endc" ".end"
     return "[join $lines \n]\n"
 }
@@ -170,12 +173,7 @@ proc ::odeladder::gmid::Collect {folder points step_v} {
     set steps [Steps $step_v]
     set count [llength $points]
 
-    set names {}
-    foreach point $points {
-        set instance [Instance [lindex $point 1] [lindex $point 0]]
-        foreach parameter {id gm gds vth vdsat} { lappend names "@$instance\[$parameter\]" }
-    }
-    set dc [Data [file join $folder dc.dat] [expr {1 + 5 * $count}] $names]
+    set dc [Data [file join $folder dc.dat] [expr {1 + 5 * $count}] [Dc_vectors $points]]
     set ac [Data [file join $folder ac.dat] [expr {1 + 2 * $count}]]
     set noise [Data [file join $folder noise.dat] [expr {1 + $count}]]
     set decades [expr {round(log10([lindex $noise_hz end] / [lindex $noise_hz 0]))}]
@@ -275,7 +273,11 @@ proc ::odeladder::gmid::build {limits corners out runs jobs {points {}} {step_v 
         }
         lassign [lindex $running 0] corner folder channel
         set running [lrange $running 1 end]
-        ::odeladder::spice::finish $folder $channel
+        if {[catch {::odeladder::spice::finish $folder $channel} message options]} {
+            # Wait for the runs still going, so that none outlives the command
+            foreach run $running { catch {close [lindex $run 2]} }
+            return -options $options $message
+        }
         lassign [Collect $folder $points $step_v] rows dropped
         set name [dict get $corner name]
         set path [file join $out $name.csv]
@@ -306,11 +308,10 @@ proc ::odeladder::gmid::Write {path header rows} {
 }
 
 # Return the table of corner CORNER from the folder FOLDER (FOLDER/CORNER.csv): a dict with
-# path, header (a dict of the header fields) and curves (a dict key -> rows, rows lists of vgs_v
-# then the figures, VGS increasing). Fails, naming the
-# file and line, on a missing file, header field or column, a corner other than CORNER, and a
-# line that is short, long or garbled. (The curves are kept as one dict, key {device l_um vds_v
-# vsb_v}.)
+# path, header (a dict of the header fields) and curves (a dict {device l_um vds_v vsb_v} ->
+# rows, each row vgs_v then the figures, VGS increasing). Fails, naming the file and line, on a
+# missing file, header field or column, a corner other than CORNER, and a line that is short,
+# long or garbled.
 proc ::odeladder::gmid::load {folder corner} {
     variable keys
     variable figures
@@ -347,6 +348,7 @@ proc ::odeladder::gmid::load {folder corner} {
         dict set index $column $i
     }
     set order [lmap column [concat $keys $figures] {dict get $index $column}]
+    set positive [lmap column {id_w_a_um gm_id_per_v} {lsearch -exact [concat $keys $figures] $column}]
 
     # Rows
     set curves [dict create]
@@ -365,9 +367,10 @@ proc ::odeladder::gmid::load {folder corner} {
                 error "gmid: $path line $n: '$value' is not a finite number"
             }
         }
-        foreach column {id_w_a_um gm_id_per_v} {
-            set value [lindex $row [lsearch -exact [concat $keys $figures] $column]]
-            if {!($value > 0)} { error "gmid: $path line $n: $column $value is not positive" }
+        foreach i $positive {
+            if {!([lindex $row $i] > 0)} {
+                error "gmid: $path line $n: [lindex [concat $keys $figures] $i] [lindex $row $i] is not positive"
+            }
         }
         set key [list $device {*}[lmap v [lrange $row 1 3] {expr {double($v)}}]]
         set point [lrange $row 4 end]
