@@ -5,9 +5,10 @@ LC ladder prototype and returns a sized, laid-out, extracted resistorless wave a
 on SKY130, built from DVCCCTA cells (`sky130_fd_pr__nfet_g5v0d10v5` / `pfet_g5v0d10v5` at 3.3 V,
 `cap_mim_m3_1`). The first block is `wave_lp4`, a 4th-order Butterworth low-pass at 5 MHz.
 
-Today the repository holds the gm/ID tables of the two thick-oxide devices at every locked corner
-and the first central cell, `dvcccta`, from circuit to layout to sign-off, with its ports
-testbench. Everything of the plan not built or not met yet stands in
+Today the repository holds the gm/ID tables of the two thick-oxide devices at every locked corner,
+the first central cell, `dvcccta`, from circuit to layout to sign-off, with its ports
+testbench, and the ladder prototype reader with the capacitor equations
+(`bin/odeladder caps designs/wave_lp4.tcl --gm-us 627`, derived in `doc/equations.md`). Everything of the plan not built or not met yet stands in
 `signoff/pending`, one row each with its reason; CI prints that list.
 
 ## Set-up and the two commands
@@ -64,11 +65,13 @@ not installed yet, because its datasheets are a later build step (pending `odela
 
 ## Where things are
 
-    bin/odeladder          CLI (tclsh)
+    bin/odeladder          CLI (tclsh); bin/odeladder help lists its subcommands
     tcl/odeladder/         the package: sizes reader, dvcccta device table, xschem and testbench
                            emitters, bench descriptions (tb_ports.tcl), ngspice runner, headroom
                            check, corners of a limits file, gm/ID tables and their reader,
-                           devices page
+                           devices page, prototype reader and Butterworth generator, wave
+                           equivalents and capacitor equations (caps.tcl)
+    designs/wave_lp4.tcl   the filter's input: its normalised ladder prototype and cut-off
     sizes/dvcccta.tcl      the cell's sizes (hand-sized first cut; the sizing engine will write it)
     xschem/  netlist/      emitted schematics and symbol; xschem's netlist (the LVS reference)
     benches/ports.sp       the ports bench, netlisted by xschem from xschem/tb_ports.sch
@@ -78,6 +81,7 @@ not installed yet, because its datasheets are a later build step (pending `odela
     doc/                   design notes, the design review table, CI budget
     build/                 everything generated (never committed)
 
-The devices' thresholds, gm/ID ranges, fT and 1/f corners per corner are in `doc/devices.md`.
+The prototype file, the four wave equivalents and both capacitor equations are in
+`doc/equations.md`. The devices' thresholds, gm/ID ranges, fT and 1/f corners per corner are in `doc/devices.md`.
 The circuit, its figures and their runs are in `doc/dvcccta.md`. How each finding of the plan's
 design review is handled is in `doc/design_review.rst`.
