@@ -15,6 +15,7 @@ file mkdir $work
 proc prototype_file {text} {
     set path [file join $::work case[incr ::n].tcl]
     set f [open $path w]
+    fconfigure $f -encoding utf-8
     puts -nonewline $f $text
     close $f
     return $path
