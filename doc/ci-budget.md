@@ -39,3 +39,19 @@ The tables take half of the 8 minutes the plan gives the build. One corner alone
 takes 46 s on an idle core of this machine, while under the pin the three rounds of two took
 245 s, about 80 s a round. Where the extra time goes has not been looked into.
 
+
+## Build step 3 (the prototype reader and the capacitor equations)
+
+Run: the same command in a clone of commit 55979ce, pinned to cores 0 and 1.
+
+| stage | what runs | wall time, 2 cores |
+|---|---|---|
+| setup | `make setup`, unchanged | 3 s |
+| build | `make -B all`, unchanged (no view depends on the prototype yet) | 270 s |
+| make test | 256 tcltest cases, now with the prototype reader, the Butterworth generator and the capacitor equations (no simulator runs; together under 2 s) | 92 s |
+| signoff dvcccta | unchanged | 58 s |
+| whole `.ci/run` | | 423 s |
+
+The build took 19 s longer than in build step 2 with the same work. The two new test files take
+1.3 s together on one core, so the rest of the 19 s the tests gained is also the spread between
+runs on this machine (the last CI run of build step 2, at commit d751adf, took 432 s in all).
