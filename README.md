@@ -8,8 +8,9 @@ on SKY130, built from DVCCCTA cells (`sky130_fd_pr__nfet_g5v0d10v5` / `pfet_g5v0
 Today the repository holds the gm/ID tables of the two thick-oxide devices at every locked corner,
 the first central cell, `dvcccta`, from circuit to layout to sign-off, with its ports
 testbench, and the ladder prototype reader with the capacitor equations
-(`bin/odeladder caps designs/wave_lp4.tcl --gm-us 627`, derived in `doc/equations.md`). Everything of the plan not built or not met yet stands in
-`signoff/pending`, one row each with its reason; CI prints that list.
+(`bin/odeladder caps designs/wave_lp4.tcl --gm-us 627`, derived in `doc/equations.md`).
+Everything of the plan not built or not met yet stands in `signoff/pending`, one row each with
+its reason; CI prints that list.
 
 ## Set-up and the two commands
 
@@ -82,6 +83,6 @@ not installed yet, because its datasheets are a later build step (pending `odela
     build/                 everything generated (never committed)
 
 The prototype file, the four wave equivalents and both capacitor equations are in
-`doc/equations.md`. The devices' thresholds, gm/ID ranges, fT and 1/f corners per corner are in `doc/devices.md`.
-The circuit, its figures and their runs are in `doc/dvcccta.md`. How each finding of the plan's
+`doc/equations.md`. The devices' thresholds, gm/ID ranges, fT and 1/f corners per corner are in
+`doc/devices.md`. The circuit, its figures and their runs are in `doc/dvcccta.md`. How each finding of the plan's
 design review is handled is in `doc/design_review.rst`.
