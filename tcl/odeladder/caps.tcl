@@ -53,7 +53,7 @@ proc ::odeladder::caps::capacitor_f {tau_s gm_s} {
 }
 
 # Return the rows of PROTOTYPE (a dict of odeladder::prototype::read) at transconductance GM_S:
-# one dict a element and method, with name, arm, kind, value, method, tau_s and c_f.
+# one dict for each element and method, with name, arm, kind, value, method, tau_s and c_f.
 proc ::odeladder::caps::table {prototype gm_s} {
     variable methods
     if {![string is double -strict $gm_s] || !($gm_s > 0)} {
