@@ -1,7 +1,7 @@
 How the design review's findings are handled
 ============================================
 
-This page holds one row for each finding of *Design review of the plan* (DR-1 to DR-24) and for
+This page holds one row for each finding of *Design review of the plan* (DR-1 to DR-29) and for
 each case of the second review that held (SR-1 to SR-3, explained below the table). Severity says
 what a finding costs if it is left alone: *blocks* when a row of the specification fails or a
 check can pass a filter that fails one, *degrades* when a figure loses margin without failing a
@@ -82,8 +82,8 @@ keeps the finding open.
      - blocks
      - **Partly.** The cell follows the guidance (γ·gm about 1 mS at tt, input devices of
        120 µm² each), but its noise is not measured. The gm/ID tables hold each device's
-       input-referred noise at 10 kHz, 1 MHz and 100 MHz, from which the devices page gives the
-       1/f corner per corner, so the sizing engine can allocate the noise per cell.
+       input-referred noise per unit width at 10 kHz, 1 MHz and 100 MHz, from which the devices
+       page gives the 1/f corner per corner, so the sizing engine can allocate the noise per cell.
      - ``gm_gamma_us`` of the ports bench in the dvcccta signoff run; ``tests/gmid.test`` (noise
        columns against ngspice's input-referred noise), ``tests/devices.test`` (1/f corner
        against a dense noise sweep), doc/devices.md. Open: ``odeladder:dvcccta:noise``,
@@ -201,6 +201,54 @@ keeps the finding open.
      - **Not built.** The cell has no triode degeneration. Should the linearity study use it,
        its gate drive must follow the tail current and its HD2 must be measured.
      - Open: ``odeladder:dvcccta:linearity``
+   * - DR-25
+     - The gm/ID lookup answers on a model artefact
+     - blocks
+     - **Handled.** A lookup by gm/ID answers only on the falling branch. It starts at the last
+       maximum before strong inversion, found by walking back from the curve's low end while
+       gm/ID rises, and a gm/ID above that peak is refused. Points above q/kT at the table's
+       temperature end the walk and are counted in the table's header (356 of 31 776 points at
+       tt, ``make gmid``). On the tt fixture, gm/ID = 18 on nfet L = 2 µm now lands between
+       0.7 and 0.8 V instead of near 0.2 V, and 20 is refused.
+     - ``tests/gmid.test``: gmid-3.3 and 3.4 (the fixture's artefact curve), 5.3 (an early and
+       a late maximum in both orders of height), 5.6 (a point just below and just above q/kT,
+       and the same value at −40 °C), 5.7 (no branch), 9.8 (the answer at 10 mV steps against
+       a direct run, within 5 %), 10.2 (the header's count)
+   * - DR-26
+     - Noise read at the wrong width
+     - blocks
+     - **Handled.** The noise columns hold the gate-referred noise of a 1 µm wide device in
+       V²·µm/Hz (``svg_10k_v2um_hz``, ``svg_1m_v2um_hz``, ``svg_100m_v2um_hz``), and
+       ``odeladder::gmid::gate_noise_v2_hz`` divides by a given width. Lookups interpolate
+       them geometrically, as ID/W.
+     - ``tests/gmid.test``: gmid-2.2 (geometric mean), 9.7 (the columns against a direct
+       10 µm run), 9.9 (a direct 20 µm run within 2 %, and twice the reading for 10 µm),
+       9.10 (bad width or column); doc/devices.md
+   * - DR-27
+     - The corners run one at a time
+     - process
+     - **Handled.** ``bin/odeladder gmid`` counts the cores with ``nproc`` run without
+       ``OMP_NUM_THREADS``, so the affinity mask alone decides, and prints ``gmid_jobs``.
+     - ``tests/gmid.test`` gmid-10.4 (1 and 2 jobs under ``OMP_NUM_THREADS=1`` pinned to 1 and
+       2 cores); *CI budget*, section Build step 2a (``make gmid`` on 8 and on 2 cores)
+   * - DR-28
+     - A ladder that is not a ladder is sized
+     - blocks
+     - **Handled.** Two series or two shunt arms in a row are refused at the second one. A
+       low-pass ladder named ``butterworth`` with 1 to 100 elements must hold every value within
+       0.1 % of g_k, and the message gives the expected value. A file without an approximation,
+       or with one the tool does not generate, is read as given.
+     - ``tests/prototype.test``: 2.1 and 2.2 (the doubled series L, the L, L, C, C order and a
+       doubled shunt arm through the reader and ``bin/odeladder caps``), 4.1 to 4.11
+   * - DR-29
+     - Corner values that no corner has
+     - process
+     - **Handled.** vdd must be a bare finite number above 0 and at most 5.5 V, temp a bare
+       finite number from −55 to 150 °C, name a quoted plain word, res and cap one of the kit's
+       values (low, typical, high), and no key may be given twice, the kit line included. Every
+       refusal names the file and line and clips a long value.
+     - ``tests/corners.test``: 2.11, 4.1 to 4.14, 5.1, 6.1 (the kit's values against its rescap
+       files)
    * - SR-1
      - vcm carries every cell's X signal current
      - blocks

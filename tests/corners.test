@@ -102,15 +102,121 @@ proc corner_text {process vdd temp} {
     return "kit = \"sky130\"\n\[\[corner\]\]\nname = \"a\"\nprocess = $process\nvdd = $vdd\ntemp = $temp\n"
 }
 
+# The quoted supply is a string, so it is now refused at its own line rather than at the
+# corner's table line.
 test corners-2.11 {a quoted supply, a number with a unit and a bare word fail, naming the line} -body {
     set quoted [limits_file quoted [corner_text {"tt"} {"high"} 27]]
     set unit [limits_file unit [corner_text {"tt"} 3.3 27C]]
     set bare [limits_file bare [corner_text tt 3.3 27]]
-    list [string equal [try_read $quoted] [list 1 "corners: the corner at $quoted line 2: vdd 'high' is not a number"]] \
+    list [string equal [try_read $quoted] [list 1 "corners: $quoted line 5: vdd 'high' is a quoted string, not a number"]] \
         [string equal [try_read $unit] [list 1 "corners: $unit line 6: value '27C' is neither a quoted string nor a number"]] \
         [string equal [try_read $bare] [list 1 "corners: $bare line 4: value 'tt' is neither a quoted string nor a number"]] \
         [lindex [try_read [limits_file plain [corner_text {"tt"} 3.3 27]]] 0]
 } -result {1 1 1 0}
+
+# Values of a corner
+
+# Read a file of the kit with one corner whose lines are the defaults overridden by the
+# key-value pairs ARGS, values as written: line 3 is name, 4 process, 5 vdd, 6 temp, then
+# res and cap. Returns the corner, or the refusal with the file's path as PATH.
+proc corner_outcome {args} {
+    set values [dict merge {name {"a"} process {"tt"} vdd 3.3 temp 27} $args]
+    set text "kit = \"sky130\"\n\[\[corner\]\]\n"
+    dict for {key value} $values { append text "$key = $value\n" }
+    set path [limits_file outcome $text]
+    if {[catch {::odeladder::corners::read $path} result]} {
+        return [string map [list $path PATH] $result]
+    }
+    return [lindex $result 1 0]
+}
+
+test corners-4.1 {a supply above 0 V and at most 5.5 V reads; 0, -1 and 5.5001 fail} -body {
+    lmap vdd {0 1e-9 5.5 5.5001 -1} { corner_outcome vdd $vdd }
+} -result {{corners: PATH line 5: vdd '0' is not above 0 V} {name a process tt vdd 1e-9 temp 27} {name a process tt vdd 5.5 temp 27} {corners: PATH line 5: vdd '5.5001' is above 5.5 V, the limit of the thick-oxide devices} {corners: PATH line 5: vdd '-1' is not above 0 V}}
+
+test corners-4.2 {a temperature from -55 to 150 degrees Celsius reads, both ends taken} -body {
+    lmap temp {-55 -55.001 150 150.001} { corner_outcome temp $temp }
+} -result {{name a process tt vdd 3.3 temp -55} {corners: PATH line 6: temp '-55.001' is outside -55 to 150 degrees Celsius} {name a process tt vdd 3.3 temp 150} {corners: PATH line 6: temp '150.001' is outside -55 to 150 degrees Celsius}}
+
+test corners-4.14 {a number with a leading zero fails, as TOML has it; 0.5 and -0.5 read} -body {
+    # Tcl would read 027 as octal 23
+    list [corner_outcome temp 027] [corner_outcome temp -07] [corner_outcome vdd 03.3] \
+        [dict get [corner_outcome vdd 0.5] vdd] [dict get [corner_outcome temp -0.5] temp]
+} -result {{corners: PATH line 6: temp '027' has a leading zero, which TOML does not allow} {corners: PATH line 6: temp '-07' has a leading zero, which TOML does not allow} {corners: PATH line 5: vdd '03.3' has a leading zero, which TOML does not allow} 0.5 -0.5}
+
+test corners-4.3 {a supply past the double range fails as not finite} -body {
+    try_read tests/cases/corners_vdd_infinite.toml
+} -result {1 {corners: tests/cases/corners_vdd_infinite.toml line 7: vdd '1e999' is not a finite number}}
+
+test corners-4.4 {a temperature past the double range fails as not finite} -body {
+    try_read tests/cases/corners_temp_infinite.toml
+} -result {1 {corners: tests/cases/corners_temp_infinite.toml line 8: temp '1e999' is not a finite number}}
+
+test corners-4.5 {-1e999, inf and nan fail as not finite, for the supply and the temperature} -body {
+    concat [lmap value {-1e999 inf -inf nan} { corner_outcome vdd $value }] \
+        [lmap value {-1e999 +inf nan} { corner_outcome temp $value }]
+} -result {{corners: PATH line 5: vdd '-1e999' is not a finite number} {corners: PATH line 5: vdd 'inf' is not a finite number} {corners: PATH line 5: vdd '-inf' is not a finite number} {corners: PATH line 5: vdd 'nan' is not a finite number} {corners: PATH line 6: temp '-1e999' is not a finite number} {corners: PATH line 6: temp '+inf' is not a finite number} {corners: PATH line 6: temp 'nan' is not a finite number}}
+
+test corners-4.6 {a temperature of 400 digits fails in a message of normal length} -body {
+    set result [try_read tests/cases/corners_temp_digits.toml]
+    list $result [expr {[string length [lindex $result 1]] < 150}]
+} -result {{1 {corners: tests/cases/corners_temp_digits.toml line 8: temp '1234567890123456789012345678901234567...' is not a finite number}} 1}
+
+test corners-4.7 {a quoted supply or temperature fails as a string} -body {
+    list [try_read tests/cases/corners_vdd_quoted.toml] [corner_outcome temp {"27"}]
+} -result {{1 {corners: tests/cases/corners_vdd_quoted.toml line 7: vdd '3.3' is a quoted string, not a number}} {corners: PATH line 6: temp '27' is a quoted string, not a number}}
+
+test corners-4.8 {a corner named by a number fails} -body {
+    try_read tests/cases/corners_name_number.toml
+} -result {1 {corners: tests/cases/corners_name_number.toml line 5: name '3.3' is a number, not a quoted string}}
+
+test corners-4.9 {a corner name that is not a plain word fails; letters, digits and '_' after a letter read} -body {
+    list [try_read tests/cases/corners_name_space.toml] \
+        [corner_outcome name {"9tt"}] [corner_outcome name {"_tt"}] [corner_outcome name {"Ss_hot2"}]
+} -result {{1 {corners: tests/cases/corners_name_space.toml line 5: name 'ss hot' is not a plain word (a letter, then letters, digits or '_')}} {corners: PATH line 3: name '9tt' is not a plain word (a letter, then letters, digits or '_')} {corners: PATH line 3: name '_tt' is not a plain word (a letter, then letters, digits or '_')} {name Ss_hot2 process tt vdd 3.3 temp 27}}
+
+test corners-4.10 {a process, res or cap written as a number fails} -body {
+    list [corner_outcome process 1] [corner_outcome res 1] [corner_outcome cap 2.5]
+} -result {{corners: PATH line 4: process '1' is a number, not a quoted string} {corners: PATH line 7: res '1' is a number, not a quoted string} {corners: PATH line 7: cap '2.5' is a number, not a quoted string}}
+
+test corners-4.11 {a res that the kit lacks fails, naming its line and the kit's values} -body {
+    try_read tests/cases/corners_res_bogus.toml
+} -result {1 {corners: tests/cases/corners_res_bogus.toml line 9: res 'bogus' is not a value of kit sky130 (low, typical, high)}}
+
+test corners-4.12 {a cap that the kit lacks fails; every value of the kit reads} -body {
+    concat [list [corner_outcome res {"low"} cap {"nominal"}]] \
+        [lmap value {low typical high} { corner_outcome res "\"$value\"" cap "\"$value\"" }]
+} -result {{corners: PATH line 8: cap 'nominal' is not a value of kit sky130 (low, typical, high)} {name a process tt vdd 3.3 temp 27 res low cap low} {name a process tt vdd 3.3 temp 27 res typical cap typical} {name a process tt vdd 3.3 temp 27 res high cap high}}
+
+test corners-4.13 {a long value is cut to 40 characters in the message} -body {
+    list [corner_outcome name "\"[string repeat ab 30] c\""] [corner_outcome res "\"[string repeat x 41]\""] \
+        [corner_outcome process "\"[string repeat y 40]\""]
+} -result {{corners: PATH line 3: name 'ababababababababababababababababababa...' is not a plain word (a letter, then letters, digits or '_')} {corners: PATH line 7: res 'xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx...' is not a value of kit sky130 (low, typical, high)} {corners: PATH: corner 'a': process 'yyyyyyyyyyyyyyyyyyyyyyyyyyyyyyyyyyyyyyyy' is not a section of kit sky130 (tt, ss, ff, sf, fs)}}
+
+# The kit line
+
+test corners-5.1 {a second kit line fails, naming both lines, whether or not the kits agree} -body {
+    list [try_read tests/cases/corners_kit_twice.toml] [try_read tests/cases/corners_kit_other.toml]
+} -result {{1 {corners: tests/cases/corners_kit_twice.toml line 4: key 'kit' is given twice (first on line 3)}} {1 {corners: tests/cases/corners_kit_other.toml line 4: key 'kit' is given twice (first on line 3)}}}
+
+# The kit's values against the kit on this machine
+
+test corners-6.1 {the res and cap values of the kit are those its rescap files are named by} -body {
+    set root /opt/pdk
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} { set root $::env(PDK_ROOT) }
+    set folder [file join $root sky130A libs.tech combined rescap]
+    set res {}
+    set cap {}
+    foreach name [glob -nocomplain -directory $folder -tails *.spice] {
+        if {[regexp {^res_([a-z]+)__cap_([a-z]+)\.spice$} $name -> r c]} {
+            lappend res $r
+            lappend cap $c
+        }
+    }
+    if {![llength $res]} { return "no rescap files in $folder" }
+    list [lsort -unique $res] [lsort -unique $cap]
+} -result [list [lsort [dict get $::odeladder::corners::kits sky130 res]] \
+    [lsort [dict get $::odeladder::corners::kits sky130 cap]]]
 
 test corners-3.1 {find fails for a corner the file lacks, naming the ones it has} -body {
     lassign [::odeladder::corners::read signoff/dvcccta.limits.toml] kit corners

@@ -72,17 +72,29 @@ proc with_gm_id {rows device l_um pairs} {
     return $rows
 }
 
-# {greatest gm/ID, its VGS, least gm/ID at or above that VGS} of data lines LINES, by scan
-proc extremes {lines} {
-    set peak 0
-    foreach line $lines k [lsearch -all $lines *] {
-        if {[field $line gm_id_per_v] > [field [lindex $lines $peak] gm_id_per_v]} { set peak $k }
+# q/kT at 27 C, the fixture's temperature, written out apart from the reader's own
+set thermal_limit [expr {1.602176634e-19 / (1.380649e-23 * 300.15)}]
+
+# {peak gm/ID of the falling branch, its VGS, gm/ID at the branch's end} of data lines LINES, by
+# a forward scan: the branch ends at the least gm/ID after the greatest one at or below LIMIT,
+# and starts after the last point before that end where gm/ID did not fall (or rose from above
+# LIMIT).
+proc extremes {lines {limit ""}} {
+    if {$limit eq ""} { set limit $::thermal_limit }
+    set values [lmap line $lines {field $line gm_id_per_v}]
+    set top -1
+    foreach value $values k [lsearch -all $values *] {
+        if {$value <= $limit && ($top < 0 || $value > [lindex $values $top])} { set top $k }
     }
-    set least [field [lindex $lines $peak] gm_id_per_v]
-    foreach line [lrange $lines $peak end] {
-        if {[field $line gm_id_per_v] < $least} { set least [field $line gm_id_per_v] }
+    set end $top
+    for {set k $top} {$k < [llength $values]} {incr k} {
+        if {[lindex $values $k] <= $limit && [lindex $values $k] < [lindex $values $end]} { set end $k }
     }
-    list [field [lindex $lines $peak] gm_id_per_v] [field [lindex $lines $peak] vgs_v] $least
+    set start $top
+    for {set k [expr {$top + 1}]} {$k <= $end} {incr k} {
+        if {!([lindex $values $k] < [lindex $values $k-1]) || [lindex $values $k-1] > $limit} { set start $k }
+    }
+    list [lindex $values $start] [field [lindex $lines $start] vgs_v] [lindex $values $end]
 }
 
 # Relative difference of A and B (zero when equal)
@@ -131,7 +143,7 @@ test gmid-2.1 {a lookup at a grid VGS gives exactly that row, every column} -bod
     set bad
 } -result {}
 
-test gmid-2.2 {between two grid VGS, ID/W is their geometric mean and every other column their mean} -body {
+test gmid-2.2 {between two grid VGS, ID/W and the noise are their geometric mean and every other column their mean} -body {
     set bad {}
     foreach device {nfet pfet} {
         set got [lookup $table $device 2 1.65 0 vgs_v 1.25]
@@ -140,7 +152,7 @@ test gmid-2.2 {between two grid VGS, ID/W is their geometric mean and every othe
         dict for {column value} $got {
             set a [field $low $column]
             set b [field $high $column]
-            set want [expr {$column eq "id_w_a_um" ? sqrt($a * $b) : ($a + $b) / 2.0}]
+            set want [expr {[string match {id_w_*} $column] || [string match {svg_*} $column] ? sqrt($a * $b) : ($a + $b) / 2.0}]
             if {[off $value $want] > 1e-9} { lappend bad "$device $column $value, not $want" }
         }
     }
@@ -196,7 +208,9 @@ test gmid-3.2 {a gm/ID met on both sides of the peak is looked up on the falling
     list [expr {$top_vgs > 0}] [expr {abs($got - $want) < 1e-9}] [expr {$got > $top_vgs}]
 } -result {1 1 1}
 
-test gmid-3.3 {the greatest and least gm/ID look up; just past either fails} -body {
+test gmid-3.3 {the peak and the end of the falling branch look up; just past either fails} -body {
+    # The branch's peak, not the curve's greatest gm/ID: on nfet L = 2 um the greatest (27.3 /V at
+    # VGS = 0) is a model artefact before the moderate-inversion peak.
     set bad {}
     foreach device {nfet pfet} {
         foreach l_um {1 2} {
@@ -204,16 +218,30 @@ test gmid-3.3 {the greatest and least gm/ID look up; just past either fails} -bo
             foreach value [list $top $least] {
                 if {[catch {lookup $table $device $l_um 1.65 0 gm_id_per_v $value} m]} { lappend bad "$device $l_um $value: $m" }
             }
-            foreach value [list [expr {$top * 1.000001}] [expr {$least * 0.999999}]] {
-                if {![catch {lookup $table $device $l_um 1.65 0 gm_id_per_v $value} m]
-                        || ![string match "gmid: gm/ID $value /V is past the table's edge*; no extrapolation" $m]} {
-                    lappend bad "$device $l_um $value: $m"
-                }
+            set above [expr {$top * 1.000001}]
+            if {![catch {lookup $table $device $l_um 1.65 0 gm_id_per_v $above} m]
+                    || ![string match "gmid: gm/ID $above /V is above the peak of the falling branch ($top /V at VGS $top_vgs V) for *" $m]} {
+                lappend bad "$device $l_um $above: $m"
+            }
+            set below [expr {$least * 0.999999}]
+            if {![catch {lookup $table $device $l_um 1.65 0 gm_id_per_v $below} m]
+                    || ![string match "gmid: gm/ID $below /V is past the table's edge*; no extrapolation" $m]} {
+                lappend bad "$device $l_um $below: $m"
             }
         }
     }
     set bad
 } -result {}
+
+test gmid-3.4 {on the curve with a subthreshold artefact, gm/ID 18 is answered on the branch into strong inversion and 20 is refused} -body {
+    # nfet L = 2 um falls from 27.3 /V at VGS = 0 to 17.4 /V at 0.4 V, rises to 18.4 /V at 0.7 V
+    # and falls again; the first fall also crosses 18 /V, near 0.2 V and 2e-12 A/um.
+    set point [lookup $table nfet 2 1.65 0 gm_id_per_v 18]
+    set vgs [dict get $point vgs_v]
+    list [expr {$vgs > 0.7 && $vgs < 0.8}] [expr {[dict get $point id_w_a_um] > 1e-8}] \
+        [dict get [::odeladder::gmid::range $table nfet 2 1.65 0] vgs_at_max_v] \
+        [catch {lookup $table nfet 2 1.65 0 gm_id_per_v 20} m] $m
+} -match glob -result {1 1 0.7000 1 {gmid: gm/ID 20 /V is above the peak of the falling branch (18.* /V at VGS 0.7000 V) for nfet L = 2 um, VDS = 1.65 V, VSB = 0 V}}
 
 # Grid and bad arguments
 
@@ -271,16 +299,41 @@ test gmid-5.2 {range gives each L its own greatest and least gm/ID, with the row
     set bad
 } -result {}
 
-test gmid-5.3 {of two unequal gm/ID maxima on one curve the greater is taken, in both orders} -body {
+test gmid-5.3 {of an early and a late maximum on one curve the late one starts the branch, whichever is higher} -body {
+    # Before the branch rule the greater of the two was taken; now the branch starts at the last
+    # maximum before strong inversion, so a higher early one (an artefact) is passed over and a
+    # gm/ID above the late one is refused.
     set got {}
-    foreach pairs {{0.5 40 1.0 41} {0.5 41 1.0 40}} {
+    foreach pairs {{0.5 30 1.0 31} {0.5 31 1.0 30}} {
         set t [lindex [try_load peaks [concat $head [list $columns] [with_gm_id $rows nfet 1 $pairs]]] 1]
         set r [::odeladder::gmid::range $t nfet 1 1.65 0]
-        lappend got [dict get $r gm_id_max] [dict get $r vgs_at_max_v] \
-            [dict get [lookup $t nfet 1 1.65 0 gm_id_per_v 41] vgs_v]
+        set code [catch {lookup $t nfet 1 1.65 0 gm_id_per_v 31} m]
+        lappend got [dict get $r gm_id_max] [dict get $r vgs_at_max_v] $code \
+            [expr {$code ? [string match "gmid: gm/ID 31 /V is above the peak of the falling branch (30 /V at VGS 1.0000 V) *" $m] : [dict get $m vgs_v]}]
     }
     set got
-} -result {41 1.0000 1.0 41 0.5000 0.5}
+} -result {31 1.0000 0 1.0 30 1.0000 1 1}
+
+test gmid-5.6 {a gm/ID above q/kT at the table's temperature ends the branch; one just below it does not} -body {
+    # q/kT is 38.66 /V at 27 C and 49.77 /V at -40 C. The nfet L = 1 um peak is at 0.7 V.
+    set got {}
+    foreach {value temp} {38.65 27 38.67 27 38.67 -40} {
+        set header [lmap line $head {string map [list {# temp_c = 27} "# temp_c = $temp"] $line}]
+        set t [lindex [try_load limit [concat $header [list $columns] [with_gm_id $rows nfet 1 [list 0.7 $value]]]] 1]
+        set r [::odeladder::gmid::range $t nfet 1 1.65 0]
+        lappend got [dict get $r gm_id_max] [dict get $r vgs_at_max_v]
+    }
+    set got
+} -result [list 38.65 0.7000 [field [lindex $rows [row_index nfet 1 0.8]] gm_id_per_v] 0.8000 38.67 0.7000]
+
+test gmid-5.7 {a curve without a falling branch fails, naming it} -body {
+    # Every gm/ID of nfet L = 1 um rising with VGS
+    set pairs {}
+    foreach line [curve nfet 1] k [lsearch -all [curve nfet 1] *] { lappend pairs [field $line vgs_v] [expr {1 + 0.01 * $k}] }
+    set t [lindex [try_load rising [concat $head [list $columns] [with_gm_id $rows nfet 1 $pairs]]] 1]
+    list [catch {lookup $t nfet 1 1.65 0 gm_id_per_v 1.1} m] $m \
+        [catch {::odeladder::gmid::range $t nfet 1 1.65 0} m] $m
+} -result {1 {gmid: nfet L = 1 um, VDS = 1.65 V, VSB = 0 V has no falling branch of gm/ID} 1 {gmid: nfet L = 1 um, VDS = 1.65 V, VSB = 0 V has no falling branch of gm/ID}}
 
 set least_at_end [lindex [extremes [curve nfet 1]] 2]
 test gmid-5.4 {the least gm/ID past the peak is taken wherever it lies; a lower one before the peak is not} -body {
@@ -336,7 +389,7 @@ test gmid-6.4 {a header without one of its fields fails, naming it} -body {
 
 test gmid-6.5 {a table without one of its columns fails, naming it} -body {
     set bad {}
-    foreach column {device vsb_v id_w_a_um vth_v svg_1m_v2_hz} {
+    foreach column {device vsb_v id_w_a_um vth_v svg_1m_v2um_hz} {
         set k [lsearch -exact [split $columns ,] $column]
         set lines [lmap line [concat [list $columns] $rows] {join [lreplace [split $line ,] $k $k] ,}]
         set got [try_load no-$column [concat $head $lines]]
@@ -349,7 +402,7 @@ test gmid-6.5 {a table without one of its columns fails, naming it} -body {
 
 test gmid-6.6 {a garbled, empty or non-finite value fails, naming its line} -body {
     set bad {}
-    foreach {column value} {gm_id_per_v 1.2.3 vth_v {} svg_10k_v2_hz nan id_w_a_um inf l_um 1um} {
+    foreach {column value} {gm_id_per_v 1.2.3 vth_v {} svg_10k_v2um_hz nan id_w_a_um inf l_um 1um} {
         set lines $rows
         lset lines 20 [with [lindex $rows 20] $column $value]
         set got [try_load garbled-$column [concat $head [list $columns] $lines]]
@@ -415,7 +468,7 @@ test gmid-7.1 {ft is gm/ID * ID/W / (2 pi Cgg/W), by hand and at a looked-up poi
 # Noise columns of a white floor WHITE (V^2/Hz) plus K/f^SLOPE at 10 kHz, 1 MHz and 100 MHz
 proc noise_point {white k {slope 1}} {
     set point [dict create]
-    foreach column {svg_10k_v2_hz svg_1m_v2_hz svg_100m_v2_hz} hz {1e4 1e6 1e8} {
+    foreach column {svg_10k_v2um_hz svg_1m_v2um_hz svg_100m_v2um_hz} hz {1e4 1e6 1e8} {
         dict set point $column [expr {$white + $k / pow($hz, $slope)}]
     }
     return $point
@@ -429,9 +482,9 @@ test gmid-7.2 {the 1/f corner is (K/white)^(1/slope) of the three-column fit, by
     # At a table point: the fitted curve passes through its three columns
     set point [lookup $table pfet 2 1.65 0 vgs_v 1.456]
     set corner [::odeladder::gmid::flicker_corner_hz $point]
-    set low [dict get $point svg_10k_v2_hz]
-    set mid [dict get $point svg_1m_v2_hz]
-    set high [dict get $point svg_100m_v2_hz]
+    set low [dict get $point svg_10k_v2um_hz]
+    set mid [dict get $point svg_1m_v2um_hz]
+    set high [dict get $point svg_100m_v2um_hz]
     # Two unknowns left once the corner is known: the slope from the two lower columns' flicker
     # parts, with white = S(fc)/2 found by bisection on the 100 MHz equation
     set lo 0.0
@@ -629,7 +682,8 @@ proc direct_run {} {
     }
 }
 
-# Figures of DEVICE in the direct run, in the table's units: magnitudes per um of W. A raw
+# Figures of DEVICE in the direct run, in the table's units: magnitudes per um of W (the noise
+# of the 10 um device times 10, as that of a 1 um device). A raw
 # branch current is the current into the device's drain for the nfet and out of it for the pfet,
 # so SIGN makes both magnitudes, and a slope of two raw currents over two raw voltages is the
 # same for both devices. The gate source's current leaves the gate: -j w Cgg with the gate
@@ -654,8 +708,8 @@ proc direct_figures {device} {
         cgg_w_f_um [expr {-[dict get $f gate_gate_im_a] / $omega / 10}] \
         cgd_w_f_um [expr {[dict get $f drain_gate_im_a] / $omega / 10}] \
         vth_v [expr {abs([dict get $f vth_v])}] vdsat_v [expr {abs([dict get $f vdsat_v])}] \
-        svg_10k_v2_hz [dict get $f svg_low_v2_hz] svg_1m_v2_hz [dict get $f svg_mid_v2_hz] \
-        svg_100m_v2_hz [expr {[dict get $f sid_high_v2_hz] / 1e6 / [dict get $f gm_s] ** 2}]
+        svg_10k_v2um_hz [expr {10 * [dict get $f svg_low_v2_hz]}] svg_1m_v2um_hz [expr {10 * [dict get $f svg_mid_v2_hz]}] \
+        svg_100m_v2um_hz [expr {10 * [dict get $f sid_high_v2_hz] / 1e6 / [dict get $f gm_s] ** 2}]
 }
 
 # Table point of DEVICE at the direct bias, with VSB VSB_V
@@ -734,9 +788,103 @@ test gmid-9.6 {second simulation: vdsat of the table is the direct operating poi
 
 test gmid-9.7 {second simulation: the noise columns are ngspice's input-referred noise within 2 %} -body {
     set bad {}
-    foreach device {nfet pfet} { lappend bad {*}[misses $device {svg_10k_v2_hz svg_1m_v2_hz svg_100m_v2_hz} $loose] }
+    foreach device {nfet pfet} { lappend bad {*}[misses $device $::odeladder::gmid::noise_columns $loose] }
     set bad
 } -result {}
+
+# The direct run at the gm/ID lookup's answer on the artefact curve (nfet L = 2 um, VDS 1.65 V,
+# VSB 0), and the noise of 20 um wide devices at the point of the runs above
+proc direct_wide {} {
+    once wide {
+        set answer [lookup [built_table] nfet 2 1.65 0 gm_id_per_v 18]
+        set deck [string map [list @VGA [format %.6f [dict get $answer vgs_v]] @L $::point_l_um \
+            @VDS $::point_vds_v @VSB $::point_vsb_v @VGN [dict get $::point_vgs_v nfet] \
+            @VGP [dict get $::point_vgs_v pfet]] {answered point and wide devices
+vga ga 0 @VGA
+vda aa 0 1.65
+vma aa da 0
+xa da ga 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
+vgn gn 0 @VGN ac 1
+vdn an 0 @VDS
+vmn an dn 0
+vbn bn 0 -@VSB
+xn dn gn 0 bn sky130_fd_pr__nfet_g5v0d10v5 w=20 l=@L
+hn on 0 vmn 1k
+vgp gp 0 -@VGP ac 1
+vdp ap 0 -@VDS
+vmp ap dp 0
+vbp bp 0 @VSB
+xp dp gp 0 bp sky130_fd_pr__pfet_g5v0d10v5 w=20 l=@L
+hp op 0 vmp 1k
+.control
+set sqrnoise
+op
+let a_id_a = vma#branch
+let a_gm_s = @m.xa.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let n_gm_s = @m.xn.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let p_gm_s = @m.xp.msky130_fd_pr__pfet_g5v0d10v5[gm]
+print a_id_a a_gm_s n_gm_s p_gm_s
+* Drain current noise of each wide device through 1 kohm
+noise v(on) vgn dec 1 10k 100meg
+setplot previous
+let n_svg_low_v2_hz = inoise_spectrum[0]
+let n_svg_mid_v2_hz = inoise_spectrum[2]
+let n_sid_high_v2_hz = onoise_spectrum[4]
+print n_svg_low_v2_hz n_svg_mid_v2_hz n_sid_high_v2_hz
+noise v(op) vgp dec 1 10k 100meg
+setplot previous
+let p_svg_low_v2_hz = inoise_spectrum[0]
+let p_svg_mid_v2_hz = inoise_spectrum[2]
+let p_sid_high_v2_hz = onoise_spectrum[4]
+print p_svg_low_v2_hz p_svg_mid_v2_hz p_sid_high_v2_hz
+.endc
+.end
+}]
+        set path [file join $::scratch wide.sp]
+        set f [open $path w]
+        puts -nonewline $f $deck
+        close $f
+        set names {a_id_a a_gm_s n_gm_s p_gm_s}
+        foreach side {n p} { lappend names ${side}_svg_low_v2_hz ${side}_svg_mid_v2_hz ${side}_sid_high_v2_hz }
+        list $answer [::odeladder::spice::run_deck $path [file join $::scratch wide] \
+            [::odeladder::spice::header -process tt -temp_c 27 -vdd_v 3.3] $names]
+    }
+}
+
+test gmid-9.8 {second simulation: the gm/ID 18 answer on the artefact curve is a direct run's ID/W and gm/ID within 5 %} -body {
+    lassign [direct_wide] answer measured
+    set id_w [expr {[dict get $measured a_id_a] / 10}]
+    set gm_id [expr {[dict get $measured a_gm_s] / [dict get $measured a_id_a]}]
+    list [format %.2f [dict get $answer vgs_v]] [expr {[off [dict get $answer id_w_a_um] $id_w] < 0.05}] \
+        [expr {[off $gm_id 18] < 0.05}] [expr {$id_w > 1e-8}]
+} -result {0.79 1 1 1}
+
+test gmid-9.9 {second simulation: the noise of a 20 um device is the per-unit-width column over 20, within 2 %, and twice off over 10} -body {
+    lassign [direct_wide] answer measured
+    set bad {}
+    foreach device {nfet pfet} {
+        set side [string index $device 0]
+        set point [table_point $device]
+        set gm [dict get $measured ${side}_gm_s]
+        set direct [list [dict get $measured ${side}_svg_low_v2_hz] [dict get $measured ${side}_svg_mid_v2_hz] \
+            [expr {[dict get $measured ${side}_sid_high_v2_hz] / 1e6 / $gm ** 2}]]
+        foreach column $::odeladder::gmid::noise_columns want $direct {
+            set got [::odeladder::gmid::gate_noise_v2_hz $point $column 20]
+            set narrow [::odeladder::gmid::gate_noise_v2_hz $point $column 10]
+            if {!($want > 0) || [off $got $want] > $::loose || abs($narrow / $want - 2) > 0.1} {
+                lappend bad "$device $column: table/20 $got, table/10 $narrow, direct $want"
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test gmid-9.10 {the width of a noise lookup must be positive and the column a noise column} -body {
+    set point [lookup $table nfet 1 1.65 0 vgs_v 1.2]
+    list [catch {::odeladder::gmid::gate_noise_v2_hz $point svg_1m_v2um_hz 0} m1] $m1 \
+        [catch {::odeladder::gmid::gate_noise_v2_hz $point svg_1m_v2um_hz 20um} m2] $m2 \
+        [catch {::odeladder::gmid::gate_noise_v2_hz $point vth_v 20} m3] $m3
+} -result {1 {gmid: width '0' um is not positive} 1 {gmid: width '20um' um is not positive} 1 {gmid: 'vth_v' is not a noise column (svg_10k_v2um_hz, svg_1m_v2um_hz, svg_100m_v2um_hz)}}
 
 test gmid-10.1 {tt and ss_cold built side by side land, each with its own header} -body {
     set out [file join $scratch pair]
@@ -755,6 +903,47 @@ test gmid-10.1 {tt and ss_cold built side by side land, each with its own header
     }
     lappend got [expr {[lindex $vth 1] > [lindex $vth 0] + 0.05}]
 } -result {0 tt tt 27 1 ss_cold ss -40 1 1}
+
+test gmid-10.2 {the header counts the points above q/kT, which the built branch leaves out} -body {
+    # nfet L = 2 um at VSB = 1.65 V reads above q/kT from VGS = 0 to about 0.38 V at tt
+    set out [file join $scratch artefacts]
+    lassign [tool gmid --corner tt --lengths 2 --vds 1.65 --vsb 1.65 --vgs-step 0.05 \
+        --out $out --runs [file join $out runs] --jobs 1] status log
+    set t [::odeladder::gmid::load $out tt]
+    set limit [expr {1.602176634e-19 / (1.380649e-23 * 300.15)}]
+    set count 0
+    dict for {key points} [dict get $t curves] {
+        foreach point $points { if {[lindex $point 2] > $limit} { incr count } }
+    }
+    regexp {^\d+} [dict get $t header artefact_points] stated
+    set r [::odeladder::gmid::range $t nfet 2 1.65 1.65]
+    list $status [expr {$count > 0}] [expr {$stated == $count}] [expr {[dict get $r gm_id_max] <= $limit}] \
+        [expr {[dict get $r vgs_at_max_v] > 0.4}]
+} -result {0 1 1 1 1}
+
+test gmid-10.3 {a table without an artefact count or with a garbled temperature fails} -body {
+    set got {}
+    foreach {from to} {{# artefact_points = } {# artefact_count = } {# artefact_points = 0} {# artefact_points = none}
+                       {# temp_c = 27} {# temp_c = 27C}} {
+        set header [lmap line $head {string map [list $from $to] $line}]
+        set result [try_load header [concat $header [list $columns] $rows]]
+        lappend got [lindex $result 0] [regsub {^gmid: \S+: } [lindex $result 1] ""]
+    }
+    set got
+} -result {1 {the header names no artefact_points} 1 {artefact_points 'none (gm/ID above q/kT = 38.66 /V, a model artefact; kept, but never part of the branch a lookup by gm/ID answers on)' does not start with a count} 1 {temp_c '27C' is not a temperature in degrees Celsius}}
+
+test gmid-10.4 {the default job count is the cores the process may run on, whatever OMP_NUM_THREADS says} -body {
+    # Two corners of a three-step sweep; only the job line is read
+    set got {}
+    foreach cores {0 0,1} {
+        set out [file join $scratch jobs-$cores]
+        set code [catch {exec env OMP_NUM_THREADS=1 taskset -c $cores [info nameofexecutable] bin/odeladder gmid \
+            --corner tt --corner ss_cold --lengths 1 --vds 1.65 --vsb 0 --vgs-step 1.1 \
+            --out $out --runs [file join $out runs] 2>@1} log]
+        lappend got $code [regexp -inline {gmid_jobs = \d+} $log]
+    }
+    set got
+} -result {0 {{gmid_jobs = 1}} 0 {{gmid_jobs = 2}}}
 
 file delete -force $scratch
 cleanupTests

@@ -22,11 +22,27 @@ proc prototype_file {text} {
 }
 set n 0
 
-# wave_lp4's statements with the line at INDEX (0 = approximation) replaced by LINE
-proc variant {index line} {
-    set lines {"approximation butterworth" "cutoff_mhz 5" "source 1" "series L 0.7654" \
-        "shunt C 1.8485" "series L 1.8485" "shunt C 0.7654" "load 1"}
+# wave_lp4's statements with the line at INDEX (0 = approximation) replaced by LINE. With NAME ""
+# line 1 is left blank, so the file has no approximation.
+proc variant {index line {name butterworth}} {
+    set lines [list [expr {$name eq "" ? "" : "approximation $name"}] "cutoff_mhz 5" "source 1" \
+        "series L 0.7654" "shunt C 1.8485" "series L 1.8485" "shunt C 0.7654" "load 1"]
     prototype_file [join [lreplace $lines $index $index {*}$line] \n]\n
+}
+
+# The case file NAME with its line NUMBER replaced by LINE, as a fresh prototype file
+proc case_variant {name number line} {
+    set lines [split [slurp tests/cases/$name] \n]
+    prototype_file [join [lreplace $lines $number-1 $number-1 $line] \n]
+}
+
+# COUNT elements of value 1, alternating from a series L
+proc alternating {count} {
+    set text ""
+    for {set k 0} {$k < $count} {incr k} {
+        append text [expr {$k % 2 ? "shunt C 1" : "series L 1"}] \n
+    }
+    return $text
 }
 
 # Read PATH; return {1 message} on a refusal, {0 dict} otherwise
@@ -68,12 +84,14 @@ test prototype-1.1 {wave_lp4 reads: Butterworth, 5 MHz, terminations 1, L1 C1 L2
 } -result {butterworth 5 1 1 {{L1 series L 0.7654} {C1 shunt C 1.8485} {L2 series L 1.8485} {C2 shunt C 0.7654}}}
 
 test prototype-1.2 {statements may come in any order around the ladder, split over lines, with comments} -body {
-    set p [::odeladder::prototype::read [prototype_file "# a comment\nsource 1\nseries L \\\n   0.7654 ;# first\ncutoff_mhz 5\n\nshunt C {1.8485}\nload 1\napproximation butterworth\n"]]
+    # No approximation: 0.7654 and 1.8485 are not the order-2 Butterworth values
+    set p [::odeladder::prototype::read [prototype_file "# a comment\nsource 1\nseries L \\\n   0.7654 ;# first\ncutoff_mhz 5\n\nshunt C {1.8485}\nload 1\n"]]
     list [dict get $p cutoff_mhz] [lmap e [dict get $p elements] {list [dict get $e name] [dict get $e value] [dict get $e line]}]
 } -result {5 {{L1 0.7654 3} {C1 1.8485 7}}}
 
 test prototype-1.3 {a value just above zero is taken; zero and a value just below are refused} -body {
-    list [lindex [try_read [variant 3 {{series L 1e-12}}]] 0] \
+    # 1e-12 is no Butterworth value, so that file names no approximation
+    list [lindex [try_read [variant 3 {{series L 1e-12}} ""]] 0] \
         [try_read [set p0 [variant 3 {{series L 0}}]]] [lindex [try_read [variant 3 {{series L -1e-12}}]] 0]
 } -match glob -result {0 {1 {prototype: *: line 4: series L = '0' is not a positive number}} 1}
 
@@ -132,6 +150,9 @@ set cases {
     prototype_namespaced.tcl       {line 6: '::tcl::mathop::*' is not a prototype statement (a prototype has approximation, cutoff_mhz, source, series, shunt, load)}
     prototype_after_load.tcl       {line 11: an element after the load (line 10): the ladder runs from source to load}
     prototype_open_brace.tcl       {line 6: the statement is not closed (an open brace, bracket or quote, or a backslash at the end)}
+    prototype_doubled_series.tcl   {line 8: two series arms in a row (series L on line 7, then series L): a ladder alternates series and shunt arms}
+    prototype_reordered.tcl        {line 8: two series arms in a row (series L on line 7, then series L): a ladder alternates series and shunt arms}
+    prototype_doubled_shunt.tcl    {line 9: two shunt arms in a row (shunt C on line 8, then shunt L): a ladder alternates series and shunt arms}
 }
 
 test prototype-2.1 {every bad case is refused by the reader, naming its file and line} -body {
@@ -182,16 +203,18 @@ test prototype-2.5 {a safe interpreter's commands, namespaced ones and a runaway
 
 test prototype-2.6 {a ladder of as many statements as the limit reads; one more is refused} -body {
     set limit $::odeladder::prototype::statement_limit
-    set at "approximation butterworth\ncutoff_mhz 5\nsource 1\n[string repeat "series L 1\n" [expr {$limit - 4}]]load 1\n"
-    set above "approximation butterworth\ncutoff_mhz 5\nsource 1\n[string repeat "series L 1\n" [expr {$limit - 3}]]load 1\n"
+    # Alternating arms and no approximation, because the reader checks both
+    set at "cutoff_mhz 5\nsource 1\n[alternating [expr {$limit - 3}]]load 1\n"
+    set above "cutoff_mhz 5\nsource 1\n[alternating [expr {$limit - 2}]]load 1\n"
     list [llength [dict get [::odeladder::prototype::read [prototype_file $at]] elements]] \
         [lindex [try_read [prototype_file $above]] 1]
-} -match glob -result {996 {prototype: *: line 1001: more than 1000 statements}}
+} -match glob -result {997 {prototype: *: line 1001: more than 1000 statements}}
 
 test prototype-2.7 {a file over the size limit and a statement over the length limit are refused before any statement runs} -body {
     set size $::odeladder::prototype::size_limit
     set length $::odeladder::prototype::length_limit
-    set body "approximation butterworth\ncutoff_mhz 5\nsource 1\nseries L 1\nload 1\n"
+    # No approximation: series L 1 is not the order-1 Butterworth value
+    set body "cutoff_mhz 5\nsource 1\nseries L 1\nload 1\n"
     # A comment line pads the file to an exact size
     set pad [expr {$size - [string length $body] - 2}]
     set fits "#[string repeat x $pad]\n$body"
@@ -285,6 +308,105 @@ test prototype-3.6 {--out naming a folder is usage; a write that can't start exi
     lassign [tool $work prototype butterworth 2 --out none/made.tcl] status out err
     list $folder $blocked [list $status $out [file exists [file join $work none]]]
 } -result {{2 {} {}} {1 {} 1 0 1} {1 {} 0}}
+
+# Alternation and Butterworth values
+
+test prototype-4.1 {two arms of one side in a row are refused at the second whatever their kinds or approximation; other kinds alternating read} -body {
+    list [lindex [try_read [variant 4 {{series C 1.8485}}]] 1] \
+        [lindex [try_read [variant 5 {{shunt L 1.8485}}]] 1] \
+        [lindex [try_read [variant 4 {{series C 1.8485}} ""]] 1] \
+        [lindex [try_read [variant 4 {{series C 1.8485}} chebyshev]] 1] \
+        [lindex [try_read [variant 4 {{shunt L 1.8485}}]] 0]
+} -match glob -result {{prototype: *: line 5: two series arms in a row (series L on line 4, then series C): a ladder alternates series and shunt arms} {prototype: *: line 6: two shunt arms in a row (shunt C on line 5, then shunt L): a ladder alternates series and shunt arms} {*line 5: two series arms in a row *} {*line 5: two series arms in a row *} 0}
+
+test prototype-4.2 {wave_lp4's L2 just over 0.1 % above or below 1.847759 is refused, just under 0.1 % reads} -body {
+    set result {}
+    foreach value {1.84961 1.84960 1.84591 1.84592} {
+        lappend result [try_read [variant 5 [list "series L $value"]]]
+    }
+    lmap r $result {expr {[lindex $r 0] ? [lindex $r 1] : "read"}}
+} -match glob -result {{prototype: *: line 6: series L 1.84961 is not the order-4 Butterworth value 1.847759 (0.11 % off, 0.1 % allowed)} read {prototype: *: line 6: series L 1.84591 is not the order-4 Butterworth value 1.847759 (0.11 % off, 0.1 % allowed)} read}
+
+test prototype-4.3 {terminations 2: L is divided and C multiplied by 2 before the check, with the same 0.1 % either way} -body {
+    set result {}
+    foreach {number line} {9 {series L 3.69922} 9 {series L 3.6992} 9 {series L 3.69182} 9 {series L 3.69184}
+                           8 {shunt C 0.924805} 8 {shunt C 0.9248} 8 {shunt C 0.922955} 8 {shunt C 0.92296}} {
+        set r [try_read [case_variant prototype_scaled.tcl $number $line]]
+        lappend result [expr {[lindex $r 0] ? [lindex $r 1] : "read"}]
+    }
+    lappend result [lindex [try_read tests/cases/prototype_scaled.tcl] 0]
+} -match glob -result {{prototype: *: line 9: series L 3.69922 is not the order-4 Butterworth value 3.695518 at terminations 2 (0.11 % off, 0.1 % allowed)} read {prototype: *: line 9: series L 3.69182 is not the order-4 Butterworth value 3.695518 at terminations 2 (0.11 % off, 0.1 % allowed)} read {prototype: *: line 8: shunt C 0.924805 is not the order-4 Butterworth value 0.9238795 at terminations 2 (0.11 % off, 0.1 % allowed)} read {prototype: *: line 8: shunt C 0.922955 is not the order-4 Butterworth value 0.9238795 at terminations 2 (0.11 % off, 0.1 % allowed)} read 0}
+
+test prototype-4.4 {order 1: exactly 0.1 % off 2 reads either way, 0.1005 % is refused either way} -body {
+    set result {}
+    foreach value {2.002 1.998 2.00201 1.99799} {
+        set r [try_read [prototype_file "approximation butterworth\ncutoff_mhz 1\nsource 1\nseries L $value\nload 1\n"]]
+        lappend result [expr {[lindex $r 0] ? [lindex $r 1] : "read"}]
+    }
+    set result
+} -match glob -result {read read {prototype: *: line 4: series L 2.00201 is not the order-1 Butterworth value 2 (0.11 % off, 0.1 % allowed)} {prototype: *: line 4: series L 1.99799 is not the order-1 Butterworth value 2 (0.11 % off, 0.1 % allowed)}}
+
+test prototype-4.5 {a shunt-first Butterworth ladder reads; its first element is held to g_1 like a series-first one} -body {
+    set p [::odeladder::prototype::read tests/cases/prototype_shunt_first.tcl]
+    list [lmap e [dict get $p elements] {list [dict get $e name] [dict get $e arm] [dict get $e value]}] \
+        [lindex [try_read [case_variant prototype_shunt_first.tcl 7 {shunt  C      1.8485}]] 1]
+} -match glob -result {{{C1 shunt 0.7654} {L1 series 1.8485} {C2 shunt 1.8485} {L2 series 0.7654}} {prototype: *: line 7: shunt C 1.8485 is not the order-4 Butterworth value 0.7653669 (141.52 % off, 0.1 % allowed)}}
+
+test prototype-4.6 {of two values off, the first in the ladder is named, whichever is further off} -body {
+    set result {}
+    foreach {first last} {0.8 0.77 0.77 0.8} {
+        set r [try_read [prototype_file "approximation butterworth\ncutoff_mhz 5\nsource 1\nseries L $first\nshunt C 1.8485\nseries L 1.8485\nshunt C $last\nload 1\n"]]
+        lappend result [lindex $r 1]
+    }
+    set result
+} -match glob -result {{*line 4: series L 0.8 is not the order-4 Butterworth value 0.7653669 (4.53 % off, 0.1 % allowed)} {*line 4: series L 0.77 is not the order-4 Butterworth value 0.7653669 (0.61 % off, 0.1 % allowed)}}
+
+test prototype-4.7 {a file without an approximation and a chebyshev file read as given} -body {
+    set result {}
+    foreach name {prototype_unnamed.tcl prototype_chebyshev.tcl} {
+        set p [::odeladder::prototype::read tests/cases/$name]
+        lappend result [dict get $p approximation] [lmap e [dict get $p elements] {dict get $e value}]
+    }
+    set result
+} -result {{} {0.8 1.9 1.9 0.8} chebyshev {1.5963 1.0967 1.5963}}
+
+test prototype-4.10 {caps on a file without an approximation says so in its first line} -body {
+    lassign [tool $work caps [file join $root tests cases prototype_unnamed.tcl] --gm-us 627] status out err
+    list $status [lindex [split $out \n] 0] $err
+} -match glob -result {0 {*/prototype_unnamed.tcl: no approximation, 4 elements, fc = 5 MHz, gm = 627 uS (port resistance 1594.9 ohm)} {}}
+
+test prototype-4.11 {a butterworth ladder with series C or shunt L, which the generator does not make, reads as given} -body {
+    # The high-pass of wave_lp4: every element 1/g_k, series C and shunt L
+    set p [::odeladder::prototype::read [prototype_file "approximation butterworth\ncutoff_mhz 5\nsource 1\nseries C 1.3066\nshunt L 0.5412\nseries C 0.5412\nshunt L 1.3066\nload 1\n"]]
+    list [dict get $p approximation] [lmap e [dict get $p elements] {dict get $e name}] \
+        [lindex [try_read [prototype_file "approximation butterworth\ncutoff_mhz 5\nsource 1\nseries L 1.3066\nshunt C 0.5412\nseries L 0.5412\nshunt C 1.3066\nload 1\n"]] 0]
+} -result {butterworth {C1 L1 C2 L2} 1}
+
+test prototype-4.8 {butterworth of order 100 is checked; of order 101, above what the generator makes, it reads as given} -body {
+    set limit $::odeladder::prototype::order_limit
+    set at "approximation butterworth\ncutoff_mhz 5\nsource 1\n[alternating $limit]load 1\n"
+    set above "approximation butterworth\ncutoff_mhz 5\nsource 1\n[alternating [expr {$limit + 1}]]load 1\n"
+    list [lindex [try_read [prototype_file $at]] 1] \
+        [llength [dict get [::odeladder::prototype::read [prototype_file $above]] elements]]
+} -match glob -result {{prototype: *: line 4: series L 1 is not the order-100 Butterworth value 0.03141463 (* % off, 0.1 % allowed)} 101}
+
+test prototype-4.9 {every order from 1 to 100 of the generator, from either arm, reads back with the values it wrote} -body {
+    set bad {}
+    foreach first {series shunt} {
+        for {set order 1} {$order <= $::odeladder::prototype::order_limit} {incr order} {
+            set text [::odeladder::prototype::butterworth $order 5 $first]
+            set r [try_read [prototype_file $text]]
+            if {[lindex $r 0]} {
+                lappend bad [lindex $r 1]
+                continue
+            }
+            set written [lmap line [lsearch -all -inline -regexp [split $text \n] {^(series|shunt)}] {lindex $line 2}]
+            set values [lmap e [dict get [lindex $r 1] elements] {dict get $e value}]
+            if {$values ne $written || [llength $values] != $order} { lappend bad "$first $order" }
+        }
+    }
+    set bad
+} -result {}
 
 file delete -force $work
 cleanupTests

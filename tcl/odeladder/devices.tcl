@@ -228,12 +228,17 @@ proc ::odeladder::devices::page {tables source run plots} {
         string cat [dict get $corner name] " ([dict get $corner process], [dict get $corner temp] °C)"
     }]
     set dropped {}
+    set artefacts {}
     foreach pair $tables {
+        set name [dict get [lindex $pair 0] name]
         set count 0
         if {[dict exists [lindex $pair 1] header dropped_points]} {
             regexp {^\d+} [dict get [lindex $pair 1] header dropped_points] count
         }
-        if {$count > 0} { lappend dropped "$count points at [dict get [lindex $pair 0] name]" }
+        if {$count > 0} { lappend dropped "$count points at $name" }
+        regexp {^\d+} [dict get [lindex $pair 1] header artefact_points] count
+        set limit [::odeladder::gmid::thermal_limit_per_v [dict get [lindex $pair 1] header temp_c]]
+        lappend artefacts [format "%d at %s (above %.1f /V)" $count $name $limit]
     }
 
     # What the tables are
@@ -249,12 +254,18 @@ proc ::odeladder::devices::page {tables source run plots} {
         append text [Paragraph "The tables leave out the points at the bottom of a sweep where the
             model gives no current or no gm ([Words $dropped])."]
     }
+    append text [Paragraph "Some points of the sweeps have a gm/ID above q/kT, the weak-inversion
+        limit that no MOSFET passes. They lie in deep subthreshold, mostly on the long nfets at a
+        high VSB, and are model artefacts. The tables keep them and count them in their headers
+        ([Words $artefacts] points), but a lookup by gm/ID never answers on them."]
     append text [Paragraph "The operating point (ID, gm, gds, vth, vdsat) comes from one DC sweep.
         The gate capacitances come from an AC run at [Hertz $::odeladder::gmid::ac_hz] at every step,
         in which the gate is driven by 1 V and the drain by j V, so the imaginary part of the gate
         current gives Cgg and its real part Cgd. The noise columns are the drain current noise of a
         noise run at every step, at [Hertz $low_hz], [Hertz $mid_hz] and [Hertz $high_hz], divided
-        by gm squared to refer it to the gate. Pfet figures are magnitudes."]
+        by gm squared to refer it to the gate. Like ID/W and the capacitances they are per unit
+        width: the tables hold the noise of a 1 µm wide device in V²·µm/Hz, and a device W µm wide
+        has 1/W of it. Pfet figures are magnitudes."]
     append text [Paragraph [Run $header $run]]
 
     # The tables
@@ -262,8 +273,11 @@ proc ::odeladder::devices::page {tables source run plots} {
     append text [Paragraph "Every figure on this page is at |VDS| = $vds_v V. The L of a column is
         given in its heading, and the thresholds and the gm/ID range are at L = $cell_l_um µm. Every
         device is W = $width µm wide. The threshold is the model's vth operating value, which the
-        table holds at every VGS, taken at gm/ID = $gm_id_per_v /V. The gm/ID range runs from the
-        greatest value on the curve at VSB = $vsb_low V down to the least at a higher VGS. fT is
+        table holds at every VGS, taken at gm/ID = $gm_id_per_v /V. The gm/ID range is that of the
+        falling branch at VSB = $vsb_low V, the one a lookup by gm/ID answers on. It starts at the
+        last maximum before strong inversion, the moderate-inversion peak, and ends at the least
+        value at a higher VGS. On the nfet the weak-inversion values at lower VGS are passed
+        over, because the model's gm/ID falls from them, dips and rises again. fT is
         gm/(2π Cgg) at gm/ID = $gm_id_per_v /V and VSB = $vsb_low V. The 1/f corner is taken at the
         same point from a fit S = S_white + K/f^a through the three noise columns, at L =
         [Words $flicker_lengths_um] µm, the lengths of the cell's signal and bias devices. The
@@ -364,7 +378,7 @@ proc ::odeladder::devices::Whole {table device l_um vds_v vsb_v} {
 }
 
 # Return the rows of DEVICE at L_UM, |VDS| and VSB in TABLE as lines "gm/ID (1/V) fT (MHz)" for
-# gnuplot, from the greatest gm/ID up in VGS and with fT above the plot's floor.
+# gnuplot, from the peak of the falling branch up in VGS and with fT above the plot's floor.
 proc ::odeladder::devices::Falling {table device l_um vds_v vsb_v} {
     variable plot_ft_floor_mhz
     set rows [::odeladder::gmid::Rows $table $device $l_um $vds_v $vsb_v]

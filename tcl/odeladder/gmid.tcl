@@ -7,7 +7,9 @@
 # the drain by j so that one run gives both Cgg (the imaginary part of the gate current) and Cgd
 # (its real part); the drain noise from a noise run at every step, whose per-device output noise
 # is the drain current noise because every drain current reaches the output through its own 1-ohm
-# transresistance. Pfet figures are magnitudes.
+# transresistance. Pfet figures are magnitudes. Every column but gm/ID, gds/ID, vth and vdsat is
+# per unit width: ID/W, Cgg/W and Cgd/W per um, and the gate-referred noise as that of a 1 um
+# device (V^2 um/Hz), which a device W um wide has W times less of.
 #
 #     set table [odeladder::gmid::load build/gmid tt]
 #     odeladder::gmid::lookup $table nfet 2 1.65 0 gm_id_per_v 10     ;# dict of every column
@@ -27,10 +29,13 @@ namespace eval ::odeladder::gmid {
     variable noise_hz {10e3 1e6 100e6}
     # Columns of a table, in order: the point, then the figures
     variable keys {device l_um vds_v vsb_v vgs_v}
-    variable figures {id_w_a_um gm_id_per_v gds_id_per_v cgg_w_f_um cgd_w_f_um vth_v vdsat_v
-        svg_10k_v2_hz svg_1m_v2_hz svg_100m_v2_hz}
+    variable noise_columns {svg_10k_v2um_hz svg_1m_v2um_hz svg_100m_v2um_hz}
+    variable figures [list id_w_a_um gm_id_per_v gds_id_per_v cgg_w_f_um cgd_w_f_um vth_v vdsat_v \
+        {*}$noise_columns]
+    # Columns interpolated geometrically: they change by decades over a sweep
+    variable geometric [list id_w_a_um {*}$noise_columns]
     # Header fields every table names
-    variable header_fields {corner process temp_c model_file ngspice width_um}
+    variable header_fields {corner process temp_c model_file ngspice width_um artefact_points}
     # Two grid values closer than this are the same
     variable same_v 1e-9
 }
@@ -213,7 +218,7 @@ proc ::odeladder::gmid::Collect {folder points step_v} {
             foreach pick $picks hz $noise_hz {
                 set row [lindex $noise [expr {$per_step * $k + $pick}]]
                 if {abs([lindex $row 0] / $hz - 1) > 1e-6} { error "gmid: $folder noise.dat: frequency [lindex $row 0], not $hz" }
-                lappend densities [expr {[lindex $row [expr {1 + $p}]] / $gm / $gm}]
+                lappend densities [expr {[lindex $row [expr {1 + $p}]] / $gm / $gm * $width_um}]
             }
             lappend rows [list $device $l_um $vds $vsb $vgs \
                 [expr {$id / $width_um}] [expr {$gm / $id}] [expr {$gds / $id}] \
@@ -281,11 +286,16 @@ proc ::odeladder::gmid::build {limits corners out runs jobs {points {}} {step_v 
         lassign [Collect $folder $points $step_v] rows dropped
         set name [dict get $corner name]
         set path [file join $out $name.csv]
+        set temp_c [dict get $corner temp]
+        set limit [thermal_limit_per_v $temp_c]
+        set artefacts [llength [lmap row $rows {if {[lindex $row 6] > $limit} {set row} else continue}]]
         Write $path.new [dict create corner $name process [dict get $corner process] \
-            temp_c [dict get $corner temp] model_file $model ngspice $version \
+            temp_c $temp_c model_file $model ngspice $version \
             width_um $::odeladder::gmid::width_um limits $limits vgs_step_v $step_v \
             ac_hz $::odeladder::gmid::ac_hz noise_hz [join $::odeladder::gmid::noise_hz] \
-            dropped_points "$dropped (below threshold, where the model gives no current or no gm)"] $rows
+            dropped_points "$dropped (below threshold, where the model gives no current or no gm)" \
+            artefact_points "$artefacts (gm/ID above q/kT = [format %.2f $limit] /V, a model artefact;\
+                kept, but never part of the branch a lookup by gm/ID answers on)"] $rows
         file rename -force $path.new $path
         lappend written $path
     }
@@ -339,6 +349,13 @@ proc ::odeladder::gmid::load {folder corner} {
     }
     if {[dict get $header process] ni $::odeladder::spice::processes} {
         error "gmid: $path: process '[dict get $header process]' is not one of the kit's ($::odeladder::spice::processes)"
+    }
+    set temp_c [dict get $header temp_c]
+    if {![regexp $::odeladder::spice::number $temp_c] || $temp_c < -273.15 || $temp_c > 1000} {
+        error "gmid: $path: temp_c '$temp_c' is not a temperature in degrees Celsius"
+    }
+    if {![regexp {^\d+( |$)} [dict get $header artefact_points]]} {
+        error "gmid: $path: artefact_points '[dict get $header artefact_points]' does not start with a count"
     }
     set names [split [lindex $lines $n-1] ,]
     set index [dict create]
@@ -427,13 +444,20 @@ proc ::odeladder::gmid::Curves {table device} {
     return $curves
 }
 
+# Return q/kT in 1/V at TEMP_C degrees Celsius: the weak-inversion limit of gm/ID that no MOSFET
+# passes (n = 1).
+proc ::odeladder::gmid::thermal_limit_per_v {temp_c} {
+    expr {1.602176634e-19 / (1.380649e-23 * ($temp_c + 273.15))}
+}
+
 # Return a dict of every column (vgs_v and the figures) of DEVICE at L_UM, VDS_V, VSB_V where
 # the column BY (vgs_v or gm_id_per_v) is VALUE, interpolated between the two table points
-# around it: ID/W geometrically, the others linearly. gm/ID is looked up on the curve's falling
-# side, from its greatest value up in VGS. A value outside the table fails; nothing is
-# extrapolated.
+# around it: ID/W and the noise geometrically, the others linearly. gm/ID is looked up on the
+# curve's falling branch only (see Branch) and a value above the branch's peak is refused. A
+# value outside the table fails; nothing is extrapolated.
 proc ::odeladder::gmid::lookup {table device l_um vds_v vsb_v by value} {
     variable figures
+    variable geometric
     set rows [Rows $table $device $l_um $vds_v $vsb_v]
     if {![regexp $::odeladder::spice::number $value]} { error "gmid: $by '$value' is not a number" }
     set where "$device L = $l_um um, VDS = $vds_v V, VSB = $vsb_v V"
@@ -453,19 +477,23 @@ proc ::odeladder::gmid::lookup {table device l_um vds_v vsb_v by value} {
             set t [expr {($value - $a) / double($b - $a)}]
         }
         gm_id_per_v {
-            lassign [Falling $rows] peak trough
+            lassign [Branch $rows [Limit $table] $where] peak trough
             set top [lindex $rows $peak 2]
             set bottom [lindex $rows $trough 2]
-            if {$value > $top || $value < $bottom} {
+            if {$value > $top} {
+                error "gmid: gm/ID $value /V is above the peak of the falling branch ($top /V at VGS\
+                    [lindex $rows $peak 0] V) for $where"
+            }
+            if {$value < $bottom} {
                 error "gmid: gm/ID $value /V is past the table's edge ($bottom to $top /V) for $where;\
                     no extrapolation"
             }
-            for {set i $peak} {$i < $trough} {incr i} {
-                set a [lindex $rows $i 2]
-                set b [lindex $rows $i+1 2]
-                if {$value >= $b} { break }
+            for {set i $peak} {$i < $trough - 1} {incr i} {
+                if {$value >= [lindex $rows $i+1 2]} { break }
             }
-            set t [expr {$a == $b ? 0.0 : ($a - $value) / double($a - $b)}]
+            set a [lindex $rows $i 2]
+            set b [lindex $rows $i+1 2]
+            set t [expr {($a - $value) / double($a - $b)}]
         }
         default { error "gmid: lookup by '$by': only vgs_v or gm_id_per_v" }
     }
@@ -473,7 +501,7 @@ proc ::odeladder::gmid::lookup {table device l_um vds_v vsb_v by value} {
     set high [lindex $rows $i+1]
     set result [dict create]
     foreach column [concat vgs_v $figures] x $low y $high {
-        if {$column eq "id_w_a_um"} {
+        if {$column in $geometric} {
             dict set result $column [expr {$x * pow($y / $x, $t)}]
         } else {
             dict set result $column [expr {$x + $t * ($y - $x)}]
@@ -483,27 +511,60 @@ proc ::odeladder::gmid::lookup {table device l_um vds_v vsb_v by value} {
     return $result
 }
 
-# Return {PEAK TROUGH} for ROWS: the indices of the greatest gm/ID (the row's third value, after
-# VGS and ID/W) and of the least at or above it in VGS. The lookup by gm/ID runs between them.
-proc ::odeladder::gmid::Falling {rows} {
-    set peak 0
-    for {set i 1} {$i < [llength $rows]} {incr i} {
-        if {[lindex $rows $i 2] > [lindex $rows $peak 2]} { set peak $i }
+# Return q/kT of TABLE, from its header's temperature.
+proc ::odeladder::gmid::Limit {table} {
+    thermal_limit_per_v [dict get $table header temp_c]
+}
+
+# Return {PEAK TROUGH} for ROWS (each VGS, ID/W, gm/ID, ...): the indices that bound the falling
+# branch of gm/ID, the one a design uses. TROUGH is the least gm/ID at or above the VGS of the
+# greatest, and PEAK is found by walking back from TROUGH while gm/ID rises, so the branch
+# starts at the last local maximum before strong inversion and falls all the way to TROUGH.
+# Points above LIMIT (q/kT) end the walk and are never part of the branch. WHERE names the
+# curve in the message when no branch is left.
+#
+# The walk matters on the kit's long nfets: their gm/ID falls from a deep-subthreshold value
+# near VGS = 0, dips, rises to the moderate-inversion peak and falls again, and an answer taken
+# from the early part lies at currents of 1e-12 A/um.
+proc ::odeladder::gmid::Branch {rows limit {where "the curve"}} {
+    set top -1
+    for {set i 0} {$i < [llength $rows]} {incr i} {
+        set value [lindex $rows $i 2]
+        if {$value > $limit} { continue }
+        if {$top < 0 || $value > [lindex $rows $top 2]} { set top $i }
     }
-    set trough $peak
-    for {set i $peak} {$i < [llength $rows]} {incr i} {
-        if {[lindex $rows $i 2] < [lindex $rows $trough 2]} { set trough $i }
+    if {$top < 0} { error "gmid: every gm/ID of $where is above q/kT = [format %.2f $limit] /V" }
+    set trough $top
+    for {set i $top} {$i < [llength $rows]} {incr i} {
+        set value [lindex $rows $i 2]
+        if {$value <= $limit && $value < [lindex $rows $trough 2]} { set trough $i }
     }
+    set peak $trough
+    while {$peak > 0} {
+        set before [lindex $rows $peak-1 2]
+        if {$before > $limit || !($before > [lindex $rows $peak 2])} { break }
+        incr peak -1
+    }
+    if {$peak == $trough} { error "gmid: $where has no falling branch of gm/ID" }
     return [list $peak $trough]
 }
 
-# Return a dict of the gm/ID range of DEVICE at L_UM, VDS_V, VSB_V: gm_id_max (the greatest, with
-# vgs_at_max_v) and gm_id_min (the least at or above that VGS).
+# Return a dict of the falling branch of DEVICE at L_UM, VDS_V, VSB_V (see Branch): gm_id_max
+# (its peak, with vgs_at_max_v) and gm_id_min (its end), the gm/ID a lookup answers between.
 proc ::odeladder::gmid::range {table device l_um vds_v vsb_v} {
     set rows [Rows $table $device $l_um $vds_v $vsb_v]
-    lassign [Falling $rows] peak trough
+    lassign [Branch $rows [Limit $table] "$device L = $l_um um, VDS = $vds_v V, VSB = $vsb_v V"] peak trough
     return [dict create gm_id_max [lindex $rows $peak 2] vgs_at_max_v [lindex $rows $peak 0] \
         gm_id_min [lindex $rows $trough 2]]
+}
+
+# Return the gate-referred noise in V^2/Hz of a device W_UM wide at the looked-up POINT, from its
+# noise column COLUMN (one of noise_columns, per unit width).
+proc ::odeladder::gmid::gate_noise_v2_hz {point column w_um} {
+    variable noise_columns
+    if {$column ni $noise_columns} { error "gmid: '$column' is not a noise column ([join $noise_columns {, }])" }
+    if {![regexp $::odeladder::spice::number $w_um] || !($w_um > 0)} { error "gmid: width '$w_um' um is not positive" }
+    expr {[dict get $point $column] / double($w_um)}
 }
 
 # Return the transit frequency gm/(2 pi Cgg) in Hz of the looked-up point POINT.
@@ -519,10 +580,10 @@ proc ::odeladder::gmid::ft_hz {point} {
 proc ::odeladder::gmid::flicker_corner_hz {point} {
     variable noise_hz
     lassign $noise_hz low_hz mid_hz high_hz
-    set low [dict get $point svg_10k_v2_hz]
-    set mid [dict get $point svg_1m_v2_hz]
-    set high [dict get $point svg_100m_v2_hz]
-    set fail "gmid: noise $low, $mid and $high V^2/Hz at $low_hz, $mid_hz and $high_hz Hz fit no 1/f corner"
+    set low [dict get $point svg_10k_v2um_hz]
+    set mid [dict get $point svg_1m_v2um_hz]
+    set high [dict get $point svg_100m_v2um_hz]
+    set fail "gmid: noise $low, $mid and $high V^2 um/Hz at $low_hz, $mid_hz and $high_hz Hz fit no 1/f corner"
     if {!($low > $mid && $mid > $high && $high > 0)} { error $fail {} {GMID NOFIT} }
 
     # The floor starts at the top column and drops by the flicker left there; a few rounds settle it

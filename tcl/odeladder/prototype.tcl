@@ -17,15 +17,18 @@ namespace eval ::odeladder::prototype {
     variable length_limit 1024
     variable statement_limit 1000
     variable order_limit 100
+    # Largest relative difference of a Butterworth element from g_k
+    variable tolerance 0.001
 }
 
 # Read the prototype file PATH and return a dict:
-#   path, approximation, cutoff_mhz, source, load (normalised resistances, equal),
-#   elements (a list of dicts: name (L1, C1, ...), arm (series or shunt), kind (L or C),
-#   value (normalised), line).
+#   path, approximation ("" when the file names none), cutoff_mhz, source, load (normalised
+#   resistances, equal), elements (a list of dicts: name (L1, C1, ...), arm (series or shunt),
+#   kind (L or C), value (normalised), line).
 # A statement, its values and the whole file are checked; the first fault stops the read with
 # "prototype: PATH: line N: REASON" (N the statement's first line, or the file's last line for
-# something missing).
+# something missing). The arms must alternate, and a Butterworth ladder of an order the generator
+# makes must hold its g_k to the tolerance.
 proc ::odeladder::prototype::read {path} {
     variable statements
     variable size_limit
@@ -149,6 +152,11 @@ proc ::odeladder::prototype::Statement {name args} {
         if {[dict exists $found load]} {
             Refuse $path $line "an element after the load (line [dict get $found load line]): the ladder runs from source to load"
         }
+        set previous [lindex [dict get $state elements] end]
+        if {$previous ne "" && [dict get $previous arm] eq $name} {
+            Refuse $path $line "two $name arms in a row ($name [dict get $previous kind] on line\
+                [dict get $previous line], then $name $kind): a ladder alternates series and shunt arms"
+        }
         dict incr state count_$kind
         dict lappend state elements [dict create name $kind[dict get $state count_$kind] \
             arm $name kind $kind value $value line $line]
@@ -222,7 +230,7 @@ proc ::odeladder::prototype::Finish {path last} {
     if {![dict size $found] && ![llength $elements]} {
         Refuse $path $last "not a prototype: the file has no statement"
     }
-    foreach name {approximation cutoff_mhz source load} {
+    foreach name {cutoff_mhz source load} {
         if {![dict exists $found $name]} {
             Refuse $path $last "end of file without a '$name' statement"
         }
@@ -236,8 +244,47 @@ proc ::odeladder::prototype::Finish {path last} {
         Refuse $path [dict get $found load line] \
             "unequal terminations (source $source, load $load) are not supported yet: the wave equivalents take one port resistance"
     }
-    return [dict create path $path approximation [dict get $found approximation value] \
+    set approximation ""
+    if {[dict exists $found approximation]} { set approximation [dict get $found approximation value] }
+    if {$approximation eq "butterworth"} { Butterworth $path $source $elements }
+    return [dict create path $path approximation $approximation \
         cutoff_mhz [dict get $found cutoff_mhz value] source $source load $load elements $elements]
+}
+
+# Refuse the first of ELEMENTS that is more than the tolerance away from g_k, when the generator
+# makes a Butterworth ladder of their number and kinds (low-pass: series L and shunt C only). Each
+# value is first normalised to a port resistance of 1 from the termination SOURCE.
+proc ::odeladder::prototype::Butterworth {path source elements} {
+    variable order_limit
+    variable tolerance
+    set order [llength $elements]
+    if {$order > $order_limit} { return }
+    foreach element $elements {
+        if {[list [dict get $element arm] [dict get $element kind]] ni {{series L} {shunt C}}} { return }
+    }
+    set k 0
+    foreach element $elements {
+        incr k
+        set kind [dict get $element kind]
+        set value [dict get $element value]
+        set g [g_k $order $k]
+        set unit [expr {$kind eq "L" ? $value / double($source) : $value * $source}]
+        set off [expr {abs($unit - $g) / $g}]
+
+        # Allow 1e-12 for the rounding of the decimal, so that a value exactly at the tolerance reads
+        if {$off <= $tolerance + 1e-12} { continue }
+        set expected [format %.7g [expr {$kind eq "L" ? $g * $source : $g / double($source)}]]
+        set at [expr {$source == 1 ? "" : " at terminations $source"}]
+        # The difference is rounded up, so a refused value never shows as 0.10 % off
+        set percent [format %.2f [expr {ceil($off * 1e4 - 1e-6) / 100.0}]]
+        Refuse $path [dict get $element line] "[dict get $element arm] $kind $value is not the\
+            order-$order Butterworth value $expected$at ($percent % off, [expr {$tolerance * 100}] % allowed)"
+    }
+}
+
+# Butterworth element value g_k of a ladder of ORDER elements (1 ohm, 1 rad/s)
+proc ::odeladder::prototype::g_k {order k} {
+    expr {2.0 * sin((2 * $k - 1) * acos(-1) / (2.0 * $order))}
 }
 
 proc ::odeladder::prototype::Refuse {path line reason} {
@@ -257,7 +304,6 @@ proc ::odeladder::prototype::butterworth {order cutoff_mhz {first series}} {
     if {$first ni {series shunt}} {
         error "butterworth: first arm '$first' is neither series nor shunt"
     }
-    set pi [expr {acos(-1)}]
     set lines [list \
         "# Butterworth low-pass prototype, made by bin/odeladder prototype butterworth $order --cutoff-mhz $cutoff_mhz --first $first" \
         "# g_k = 2 sin((2k - 1) pi / 2N), normalised to 1 ohm and 1 rad/s" \
@@ -267,7 +313,7 @@ proc ::odeladder::prototype::butterworth {order cutoff_mhz {first series}} {
         "source        1"]
     set arm $first
     for {set k 1} {$k <= $order} {incr k} {
-        set g [expr {2.0 * sin((2 * $k - 1) * $pi / (2.0 * $order))}]
+        set g [g_k $order $k]
         set kind [expr {$arm eq "series" ? "L" : "C"}]
         lappend lines [format "%-6s %s      %.6f" $arm $kind $g]
         set arm [expr {$arm eq "series" ? "shunt" : "series"}]

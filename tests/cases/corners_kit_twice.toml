@@ -1,0 +1,10 @@
+# The kit given twice, both times the same.
+kind = "analog"
+kit = "sky130"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27

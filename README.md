@@ -21,7 +21,8 @@ From the project's root, as root on a Debian machine that has the EDA tools list
 
 The main job builds every view into `build/`. It first sweeps both devices at every corner of
 `signoff/dvcccta.limits.toml` into the gm/ID tables `build/gmid/CORNER.csv` (one ngspice run a
-corner, run side by side on the machine's cores) and writes the devices page
+corner, run side by side on every core the process may use, although `OMP_NUM_THREADS` is 1) and
+writes the devices page
 `build/doc/devices.md` with its plots from them. It then emits the schematic and symbol of `dvcccta`
 from `sizes/dvcccta.tcl` and the ports testbench `tb_ports.sch` from its description, netlists
 them with xschem into `build/netlist/dvcccta.spice` and `build/benches/ports.sp`, and draws
@@ -53,7 +54,7 @@ not installed yet, because its datasheets are a later build step (pending `odela
 | target | does |
 |---|---|
 | `make` / `make all` | `gmid`, `devices`, `netlist` then `layout` |
-| `make gmid` | `bin/odeladder gmid`: the gm/ID tables `build/gmid/CORNER.csv` of every corner (`--corner NAME` for fewer) |
+| `make gmid` | `bin/odeladder gmid`: the gm/ID tables `build/gmid/CORNER.csv` of every corner (`--corner NAME` for fewer, `--jobs N` for fewer runs at once) |
 | `make devices` | `bin/odeladder devices`: `build/doc/devices.md` and its plots from the tables |
 | `make netlist` | `bin/odeladder emit dvcccta` and `emit tb_ports`: schematics, symbol, netlist and bench deck in `build/` |
 | `make views` | copies the built views over the committed ones in `xschem/`, `netlist/`, `benches/` and `doc/` (the devices page) |

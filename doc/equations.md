@@ -124,9 +124,9 @@ a backslash at the end of a line and braces work as in Tcl. Nothing else runs. w
 
 | statement | meaning |
 |---|---|
-| `approximation NAME` | the approximation's name, for the reader |
+| `approximation NAME` | the approximation's name, optional |
 | `cutoff_mhz F` | the cut-off fc in MHz |
-| `source R`, `load R` | the normalised terminations; they must be equal |
+| `source R`, `load R` | the normalised terminations, which must be equal |
 | `series L e`, `series C e`, `shunt C e`, `shunt L e` | one element, listed from source to load |
 
 Each statement is given once, except the elements, which come between `source` and `load`. Values
@@ -139,8 +139,21 @@ yet, because each wave equivalent has one port resistance on both sides. A file 
 is refused as a whole, with its path and line, and `bin/odeladder` exits 1 without printing
 anything else.
 
-`bin/odeladder prototype butterworth N` writes the Butterworth prototype of order N from the
-closed form g_k = 2·sin((2k − 1)·π/(2N)). For N = 4 this gives 0.765367 and 1.847759. The
-specification's wave_lp4 prototype uses the tabulated 1.8485, which is 0.04 % higher. The tool
-uses a given prototype exactly as written, so `designs/wave_lp4.tcl` keeps the specification's
-values and is not generated.
+A ladder alternates series and shunt arms. Two series arms or two shunt arms in a row are refused
+at the second one, whatever their kinds, because a doubled line or a swapped pair would otherwise
+be sized as a different filter. Either arm may come first.
+
+`bin/odeladder prototype butterworth N` writes the Butterworth prototype of order N from the closed
+form g_k = 2·sin((2k − 1)·π/(2N)). For N = 4 this gives 0.765367 and 1.847759. When a file names
+`approximation butterworth` and holds what the generator makes, a low-pass ladder of series L and
+shunt C with 1 to 100 elements, the reader checks every element against g_k, with N the number of
+elements. The value is first normalised to a port resistance of 1 as above, and it must lie within
+0.1 % of g_k. The values are symmetric, so a ladder that starts with a shunt C is held to the same
+g_k as one that starts with a series L. For example, a series L of 1.9 in place of wave_lp4's L2 is
+refused as 2.83 % off 1.847759. The specification's wave_lp4 prototype uses the tabulated 1.8485,
+which is 0.04 % higher and reads. The tool then uses the value exactly as written, so
+`designs/wave_lp4.tcl` keeps the specification's values and is not generated.
+
+A file without an approximation statement, or with a name the tool cannot generate (such as
+`chebyshev`, `butterworth` with more than 100 elements or with a series C or shunt L), is read as
+given. Only the rules above apply to it, and the reader returns an empty approximation name.
