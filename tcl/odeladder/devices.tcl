@@ -239,6 +239,7 @@ proc ::odeladder::devices::page {tables source run plots} {
         regexp {^\d+} [dict get [lindex $pair 1] header artefact_points] count
         set limit [::odeladder::gmid::thermal_limit_per_v [dict get [lindex $pair 1] header temp_c]]
         lappend artefacts [format "%d at %s (above %.1f /V)" $count $name $limit]
+        if {[llength $artefacts] == 1} { lset artefacts 0 [regsub { at } [lindex $artefacts 0] { points at }] }
     }
 
     # What the tables are
@@ -256,8 +257,8 @@ proc ::odeladder::devices::page {tables source run plots} {
     }
     append text [Paragraph "Some points of the sweeps have a gm/ID above q/kT, the weak-inversion
         limit that no MOSFET passes. They lie in deep subthreshold, mostly on the long nfets at a
-        high VSB, and are model artefacts. The tables keep them and count them in their headers
-        ([Words $artefacts] points), but a lookup by gm/ID never answers on them."]
+        high VSB, and are model artefacts. The tables keep them and count them in their headers,
+        but a lookup by gm/ID never answers on them. The counts are [Words $artefacts]."]
     append text [Paragraph "The operating point (ID, gm, gds, vth, vdsat) comes from one DC sweep.
         The gate capacitances come from an AC run at [Hertz $::odeladder::gmid::ac_hz] at every step,
         in which the gate is driven by 1 V and the drain by j V, so the imaginary part of the gate
