@@ -11,13 +11,21 @@ steps. The corners are those of the cell's limits, in their order: tt (tt, 27 °
 The tables leave out the points at the bottom of a sweep where the model gives no current or no gm
 (2 points at ss_cold).
 
+Some points of the sweeps have a gm/ID above q/kT, the weak-inversion limit that no MOSFET passes.
+They lie in deep subthreshold, mostly on the long nfets at a high VSB, and are model artefacts. The
+tables keep them and count them in their headers, but a lookup by gm/ID never answers on them. The
+counts are 356 points at tt (above 38.7 /V), 274 at ss_hot (above 29.1 /V), 366 at ss_cold (above
+49.8 /V), 362 at ff_cold (above 49.8 /V), 312 at sf (above 38.7 /V) and 398 at fs (above 38.7 /V).
+
 The operating point (ID, gm, gds, vth, vdsat) comes from one DC sweep. The gate capacitances come
 from an AC run at 10 MHz at every step, in which the gate is driven by 1 V and the drain by j V, so
 the imaginary part of the gate current gives Cgg and its real part Cgd. The noise columns are the
 drain current noise of a noise run at every step, at 10 kHz, 1 MHz and 100 MHz, divided by gm
-squared to refer it to the gate. Pfet figures are magnitudes.
+squared to refer it to the gate. Like ID/W and the capacitances they are per unit width: the tables
+hold the noise of a 1 µm wide device in V²·µm/Hz, and a device W µm wide has 1/W of it. Pfet figures
+are magnitudes.
 
-The tables were made by make gmid at commit 592d007, with ngspice 45 and the model library
+The tables were made by make gmid at commit 2d04f55, with ngspice 45 and the model library
 `/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice`.
 
 ## Figures at every corner
@@ -25,11 +33,14 @@ The tables were made by make gmid at commit 592d007, with ngspice 45 and the mod
 Every figure on this page is at |VDS| = 1.65 V. The L of a column is given in its heading, and the
 thresholds and the gm/ID range are at L = 1 µm. Every device is W = 10 µm wide. The threshold is the
 model's vth operating value, which the table holds at every VGS, taken at gm/ID = 10 /V. The gm/ID
-range runs from the greatest value on the curve at VSB = 0 V down to the least at a higher VGS. fT
-is gm/(2π Cgg) at gm/ID = 10 /V and VSB = 0 V. The 1/f corner is taken at the same point from a fit
-S = S_white + K/f^a through the three noise columns, at L = 1 and 2 µm, the lengths of the cell's
-signal and bias devices. The models' flicker noise falls more slowly than 1/f, so a plain 1/f fit
-through two of the columns would read the white floor high and the corner low.
+range is that of the falling branch at VSB = 0 V, the one a lookup by gm/ID answers on. It starts at
+the last maximum before strong inversion, the moderate-inversion peak, and ends at the least value
+at a higher VGS. On the nfet the weak-inversion values at lower VGS are passed over, because the
+model's gm/ID falls from them, dips and rises again. fT is gm/(2π Cgg) at gm/ID = 10 /V and VSB = 0
+V. The 1/f corner is taken at the same point from a fit S = S_white + K/f^a through the three noise
+columns, at L = 1 and 2 µm, the lengths of the cell's signal and bias devices. The models' flicker
+noise falls more slowly than 1/f, so a plain 1/f fit through two of the columns would read the white
+floor high and the corner low.
 
 ### sky130_fd_pr__nfet_g5v0d10v5
 
@@ -38,7 +49,7 @@ through two of the columns would read the white floor high and the corner low.
 | tt | 0.815 | 1.280 | 18.7 | 0.562 | 6400 | 1290 | 270 | 74.7 | 2920 | 361 |
 | ss_hot | 0.729 | 1.206 | 14.1 | 0.553 | 3210 | 675 | 140 | 38.6 | 1010 | 129 |
 | ss_cold | 0.929 | 1.388 | 24.0 | 0.568 | 9110 | 1970 | 425 | 118 | 5970 | 803 |
-| ff_cold | 0.863 | 1.321 | 24.0 | 0.546 | 9810 | 2020 | 429 | 119 | 6380 | 829 |
+| ff_cold | 0.863 | 1.321 | 24.0 | 0.546 | 9810 | 2020 | 429 | 119 | 6380 | 830 |
 | sf | 0.740 | 1.205 | 18.7 | 0.540 | 6480 | 1300 | 271 | 75.1 | 2940 | 362 |
 | fs | 0.890 | 1.356 | 18.7 | 0.584 | 6330 | 1280 | 269 | 74.4 | 2910 | 359 |
 
@@ -46,12 +57,12 @@ through two of the columns would read the white floor high and the corner low.
 
 | corner | Vth, VSB = 0 V (V) | Vth, VSB = 1.65 V (V) | gm/ID max (1/V) | gm/ID min (1/V) | fT, L = 0.5 µm (MHz) | fT, L = 1 µm (MHz) | fT, L = 2 µm (MHz) | fT, L = 4 µm (MHz) | 1/f corner, L = 1 µm (kHz) | 1/f corner, L = 2 µm (kHz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.990 | 1.422 | 22.4 | 0.613 | 2790 | 718 | 140 | 38.8 | 222 | 31.0 |
-| ss_hot | 0.830 | 1.271 | 16.9 | 0.566 | 1750 | 460 | 96.1 | 25.5 | 91.0 | 14.4 |
-| ss_cold | 1.175 | 1.600 | 28.8 | 0.678 | 3560 | 912 | 184 | 49.6 | 435 | 58.3 |
-| ff_cold | 1.087 | 1.511 | 28.7 | 0.634 | 3790 | 962 | 191 | 51.4 | 477 | 62.2 |
+| tt | 0.990 | 1.422 | 22.4 | 0.613 | 2790 | 718 | 140 | 38.8 | 223 | 31.0 |
+| ss_hot | 0.830 | 1.271 | 16.9 | 0.566 | 1750 | 460 | 96.1 | 25.5 | 91.1 | 14.4 |
+| ss_cold | 1.175 | 1.600 | 28.8 | 0.678 | 3560 | 912 | 184 | 49.6 | 435 | 58.4 |
+| ff_cold | 1.087 | 1.511 | 28.7 | 0.634 | 3790 | 962 | 191 | 51.4 | 477 | 62.3 |
 | sf | 1.078 | 1.509 | 22.4 | 0.651 | 2720 | 704 | 136 | 37.9 | 217 | 30.0 |
-| fs | 0.903 | 1.334 | 22.4 | 0.577 | 2870 | 733 | 143 | 39.8 | 228 | 32.0 |
+| fs | 0.903 | 1.334 | 22.4 | 0.577 | 2870 | 733 | 143 | 39.8 | 228 | 32.1 |
 
 ## Body effect
 
