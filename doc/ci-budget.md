@@ -25,7 +25,8 @@ yet (pending `odeladder:wave_lp4:ci_budget_full`).
 ## Build step 2 (the gm/ID tables and the devices page)
 
 Run: the same command in a fresh clone of commit 7d436d2, pinned to cores 0 and 1. `make gmid`
-runs its six corners two at a time there, because `nproc` reads 2 under the pin.
+ran its six corners one after the other there, because `nproc` honoured the `OMP_NUM_THREADS=1`
+that CI exports (build step 2a).
 
 | stage | what runs | wall time, 2 cores |
 |---|---|---|
@@ -36,8 +37,8 @@ runs its six corners two at a time there, because `nproc` reads 2 under the pin.
 | whole `.ci/run` | | 385 s |
 
 The tables take half of the 8 minutes the plan gives the build. One corner alone (tt, one job)
-takes 46 s on an idle core of this machine, while under the pin the three rounds of two took
-245 s, about 80 s a round. Where the extra time goes has not been looked into.
+takes 46 s on an idle core of this machine, and the six corners one at a time account for the
+245 s.
 
 
 ## Build step 3 (the prototype reader and the capacitor equations)
@@ -55,3 +56,25 @@ Run: the same command in a clone of commit 55979ce, pinned to cores 0 and 1.
 The build took 19 s longer than in build step 2 with the same work. The two new test files take
 1.3 s together on one core, so the rest of the 19 s the tests gained is also the spread between
 runs on this machine (the last CI run of build step 2, at commit d751adf, took 432 s in all).
+
+## Build step 2a (repairs of the gm/ID tables and the input readers)
+
+`bin/odeladder gmid` now counts the cores with `nproc` run without `OMP_NUM_THREADS`, so the
+corners run side by side on every core the process may use, and it prints the count as
+`gmid_jobs`. Runs: the same command in fresh clones of commit e4cca6a, once pinned to cores 0 and
+1 and once on all 8 cores of this machine (no `taskset`).
+
+| stage | what runs | 2 cores | 8 cores |
+|---|---|---|---|
+| setup | `make setup`, unchanged | 2 s | 3 s |
+| build | `make -B all`: `make gmid` with 2 and 8 jobs (150 s and 58 s), the devices page, the dvcccta views and layout | 155 s | 63 s |
+| make test | 292 tcltest cases, now with the branch, artefact, width and job-count cases of the gm/ID reader and generator (one more direct ngspice run and three more small table builds), and the new prototype and corners cases | 92 s | 108 s |
+| signoff dvcccta | unchanged | 52 s | 33 s |
+| whole `.ci/run` | | 301 s | 207 s |
+
+The build on 2 cores fell from 270 s to 155 s. Two corners side by side take about as long as one
+alone: tt alone on core 0 took 45.5 s, tt and ss_cold on cores 0 and 1 took 48.3 s
+(`bin/odeladder gmid` under `OMP_NUM_THREADS=1` and `taskset`, at commit e4cca6a). The six
+corners on 8 cores take 58 s, not 46 s, so runs side by side still slow each other a little.
+`make test` runs one file at a time and gains nothing from more cores, so its 16 s between the two
+runs is the spread between runs on this machine.
