@@ -357,6 +357,13 @@ test gmid-5.5 {every gm/ID from range's least to its greatest looks up, the leas
     set got
 } -result {0 0 0 0}
 
+test gmid-5.8 {a curve whose every gm/ID is above q/kT fails, naming it} -body {
+    set pairs {}
+    foreach line [curve nfet 1] { lappend pairs [field $line vgs_v] 40 }
+    set t [lindex [try_load above [concat $head [list $columns] [with_gm_id $rows nfet 1 $pairs]]] 1]
+    list [catch {::odeladder::gmid::range $t nfet 1 1.65 0} m] $m [dict get [::odeladder::gmid::range $t pfet 1 1.65 0] vgs_at_max_v]
+} -result {1 {gmid: every gm/ID of nfet L = 1 um, VDS = 1.65 V, VSB = 0 V is above q/kT = 38.66 /V} 0.0000}
+
 # Reader: bad tables
 
 test gmid-6.1 {a missing table fails, naming the corner and the file} -body {
@@ -924,13 +931,13 @@ test gmid-10.2 {the header counts the points above q/kT, which the built branch 
 test gmid-10.3 {a table without an artefact count or with a garbled temperature fails} -body {
     set got {}
     foreach {from to} {{# artefact_points = } {# artefact_count = } {# artefact_points = 0} {# artefact_points = none}
-                       {# temp_c = 27} {# temp_c = 27C}} {
+                       {# temp_c = 27} {# temp_c = 27C} {# temp_c = 27} {# temp_c = -273.15}} {
         set header [lmap line $head {string map [list $from $to] $line}]
         set result [try_load header [concat $header [list $columns] $rows]]
         lappend got [lindex $result 0] [regsub {^gmid: \S+: } [lindex $result 1] ""]
     }
     set got
-} -result {1 {the header names no artefact_points} 1 {artefact_points 'none (gm/ID above q/kT = 38.66 /V, a model artefact; kept, but never part of the branch a lookup by gm/ID answers on)' does not start with a count} 1 {temp_c '27C' is not a temperature in degrees Celsius}}
+} -result {1 {the header names no artefact_points} 1 {artefact_points 'none (gm/ID above q/kT = 38.66 /V, a model artefact; kept, but never part of the branch a lookup by gm/ID answers on)' does not start with a count} 1 {temp_c '27C' is not a temperature in degrees Celsius} 1 {temp_c '-273.15' is not a temperature in degrees Celsius}}
 
 test gmid-10.4 {the default job count is the cores the process may run on, whatever OMP_NUM_THREADS says} -body {
     # Two corners of a three-step sweep; only the job line is read

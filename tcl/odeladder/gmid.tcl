@@ -351,7 +351,7 @@ proc ::odeladder::gmid::load {folder corner} {
         error "gmid: $path: process '[dict get $header process]' is not one of the kit's ($::odeladder::spice::processes)"
     }
     set temp_c [dict get $header temp_c]
-    if {![regexp $::odeladder::spice::number $temp_c] || $temp_c < -273.15 || $temp_c > 1000} {
+    if {![regexp $::odeladder::spice::number $temp_c] || $temp_c <= -273.15 || $temp_c > 1000} {
         error "gmid: $path: temp_c '$temp_c' is not a temperature in degrees Celsius"
     }
     if {![regexp {^\d+( |$)} [dict get $header artefact_points]]} {
