@@ -205,15 +205,15 @@ keeps the finding open.
      - The gm/ID lookup answers on a model artefact
      - blocks
      - **Handled.** A lookup by gm/ID answers only on the falling branch. It starts at the last
-       maximum before strong inversion, found by walking back from the curve's low end while
-       gm/ID rises, and a gm/ID above that peak is refused. Points above q/kT at the table's
+       maximum before strong inversion, found by walking back from the least gm/ID in strong
+       inversion while gm/ID rises, and a gm/ID above that peak is refused. Points above q/kT at the table's
        temperature end the walk and are counted in the table's header (356 of 31 776 points at
        tt, ``make gmid``). On the tt fixture, gm/ID = 18 on nfet L = 2 µm now lands between
        0.7 and 0.8 V instead of near 0.2 V, and 20 is refused.
      - ``tests/gmid.test``: gmid-3.3 and 3.4 (the fixture's artefact curve), 5.3 (an early and
        a late maximum in both orders of height), 5.6 (a point just below and just above q/kT,
-       and the same value at −40 °C), 5.7 (no branch), 9.8 (the answer at 10 mV steps against
-       a direct run, within 5 %), 10.2 (the header's count)
+       and the same value at −40 °C), 5.7 and 5.8 (no branch, every point above q/kT), 9.8 (the
+       answer at 10 mV steps against a direct run, within 5 %), 10.2 (the header's count)
    * - DR-26
      - Noise read at the wrong width
      - blocks
