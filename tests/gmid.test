@@ -279,7 +279,9 @@ test gmid-5.1 {lengths are least first with the rows in either order} -body {
         [::odeladder::gmid::lengths $table_reordered nfet] [::odeladder::gmid::lengths $table_reordered pfet]
 } -result {{nfet 2.0 1.65 0.0} {1.0 2.0} {1.0 2.0} {1.0 2.0} {1.0 2.0}}
 
-test gmid-5.2 {range gives each L its own greatest and least gm/ID, with the rows in either order} -body {
+test gmid-5.2 {range gives each L its own branch peak and end, with the rows in either order} -body {
+    # range now reports the falling branch, not the curve's overall greatest gm/ID, so the
+    # expected values come from the branch scan of extremes
     set bad {}
     foreach device {nfet pfet} {
         set maxima {}
