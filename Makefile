@@ -1,17 +1,20 @@
 # odeladder: build steps a designer can run one by one, from the project's root.
 #
 #   make            the main job: the gm/ID tables of every corner and the devices page, the
-#                   dvcccta views and the ports testbench, built into build/ (tables, schematic,
-#                   symbol, netlist, testbench schematic, bench deck, layout)
+#                   dvcccta views and the ports testbench, the MIM unit and capacitor tables,
+#                   the bias tree and wave_lp4 views and their ac and op testbenches, built into
+#                   build/ (tables, schematics, symbols, netlists, bench decks, layout)
 #   make gmid       the gm/ID tables build/gmid/CORNER.csv, one ngspice run a corner
 #   make devices    build/doc/devices.md and its plots from the tables
-#   make views      copies the built schematics, symbol, netlist, bench deck and devices page over
-#                   the committed ones in xschem/, netlist/, benches/ and doc/, after a change of
-#                   sizes, of a bench or of the tables
+#   make views      copies the built tables, schematics, symbols, netlists, bench decks and
+#                   devices page over the committed ones in sizes/, xschem/, netlist/, benches/
+#                   and doc/, after a change of sizes, of a bench or of the tables
 #   make test       unit tests and bench cases; the last line is 'N passed, N failed'
 #   make signoff    signoff run on every configuration (only SIGNOFF PASS is signed off)
 #   make ports      the ports bench on the schematic netlist at tt, while designing
 #   make headroom   the least saturation margin over corners and the bias range (doc/dvcccta.md)
+#   make biastree   the bias tree's margins, copies and output resistance at ss_cold and ss_hot
+#   make wave       the ac and op benches of wave_lp4 on the committed netlist at tt, while designing
 #   make lock       copies the locked specification into signoff/ (developers only; CI never does)
 #   make setup      installs the Debian packages the build uses and makes $HOME/.xschem
 
@@ -22,11 +25,12 @@ PDK       ?= sky130A
 export PDK_ROOT PDK
 MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SIZES     := sizes/dvcccta.tcl
-CONFIGS   := signoff/dvcccta.toml
+CONFIGS   := signoff/dvcccta.toml signoff/wave_lp4.toml
+DESIGN    := designs/wave_lp4.tcl
 # One thread a simulation
 export OMP_NUM_THREADS := 1
 
-.PHONY: all gmid devices netlist views layout test signoff ports headroom lock setup clean
+.PHONY: all gmid devices netlist views layout test signoff ports headroom biastree wave lock setup clean
 
 all: gmid devices netlist layout
 
@@ -46,8 +50,11 @@ build/doc/devices.md: build/gmid/tables.stamp bin/odeladder tcl/odeladder/device
 	  --run "make gmid at commit $(TREE)"
 
 # Schematic and symbol emitted from the sizes, netlisted by xschem; the ports testbench from its
-# description and the cell's symbol, netlisted by xschem into the bench deck.
-netlist: build/netlist/dvcccta.spice build/benches/ports.sp
+# description and the cell's symbol, netlisted by xschem into the bench deck. Then the filter:
+# the MIM unit measured, the capacitors sized from the ports bench at tt, the bias tree and the
+# cascade emitted, and its benches.
+netlist: build/netlist/dvcccta.spice build/benches/ports.sp build/netlist/wave_lp4.spice \
+    build/benches/ac.sp build/benches/op.sp
 build/xschem/dvcccta.sch build/xschem/dvcccta.sym build/netlist/dvcccta.spice &: \
     $(SIZES) bin/odeladder tcl/odeladder/*.tcl xschem/xschemrc
 	bin/odeladder emit dvcccta --sizes $(SIZES)
@@ -56,11 +63,37 @@ build/xschem/tb_ports.sch build/benches/ports.sp &: build/xschem/dvcccta.sym \
     bin/odeladder xschem/xschemrc
 	bin/odeladder emit tb_ports
 
+build/sizes/mim_unit.tcl: bin/odeladder tcl/odeladder/mim.tcl tcl/odeladder/spice.tcl
+	mkdir -p build/sizes
+	bin/odeladder mimunit --out $@ --runs build/mim
+build/sizes/wave_lp4.tcl: build/sizes/mim_unit.tcl $(DESIGN) netlist/dvcccta.spice benches/ports.sp \
+    bin/odeladder tcl/odeladder/mim.tcl tcl/odeladder/caps.tcl
+	bin/odeladder capsize --prototype $(DESIGN) --units build/sizes/mim_unit.tcl --out $@ \
+	  --runs build/capsize
+build/xschem/bias_tree.sch build/xschem/bias_tree.sym build/netlist/bias_tree.spice &: \
+    sizes/bias_tree.tcl $(DESIGN) bin/odeladder tcl/odeladder/*.tcl xschem/xschemrc
+	bin/odeladder emit bias_tree --prototype $(DESIGN)
+build/xschem/wave_lp4.sch build/xschem/wave_lp4.sym build/netlist/wave_lp4.spice &: \
+    build/sizes/wave_lp4.tcl build/sizes/mim_unit.tcl build/netlist/dvcccta.spice \
+    build/netlist/bias_tree.spice $(DESIGN) bin/odeladder tcl/odeladder/*.tcl xschem/xschemrc
+	bin/odeladder emit wave_lp4 --prototype $(DESIGN) --caps build/sizes/wave_lp4.tcl \
+	  --units build/sizes/mim_unit.tcl
+build/xschem/tb_ac.sch build/benches/ac.sp &: build/xschem/wave_lp4.sym tcl/odeladder/tb_wave.tcl \
+    tcl/odeladder/testbench.tcl tcl/odeladder/xschem.tcl bin/odeladder xschem/xschemrc
+	bin/odeladder emit tb_ac
+build/xschem/tb_op.sch build/benches/op.sp &: build/xschem/wave_lp4.sym tcl/odeladder/tb_wave.tcl \
+    tcl/odeladder/testbench.tcl tcl/odeladder/xschem.tcl bin/odeladder xschem/xschemrc
+	bin/odeladder emit tb_op
+
 # The committed views are the ones built here; signoff's rebuilt check compares them.
 views: netlist devices
 	cp build/xschem/dvcccta.sch build/xschem/dvcccta.sym build/xschem/tb_ports.sch xschem/
-	cp build/netlist/dvcccta.spice netlist/
-	cp build/benches/ports.sp benches/
+	cp build/xschem/bias_tree.sch build/xschem/bias_tree.sym xschem/
+	cp build/xschem/wave_lp4.sch build/xschem/wave_lp4.sym xschem/
+	cp build/xschem/tb_ac.sch build/xschem/tb_op.sch xschem/
+	cp build/netlist/dvcccta.spice build/netlist/bias_tree.spice build/netlist/wave_lp4.spice netlist/
+	cp build/benches/ports.sp build/benches/ac.sp build/benches/op.sp benches/
+	cp build/sizes/mim_unit.tcl build/sizes/wave_lp4.tcl sizes/
 	cp build/doc/devices.md build/doc/devices_*.png doc/
 
 # Magic layout from the same sizes; writes build/layout/ only: dvcccta.{mag,gds} and the
@@ -82,6 +115,13 @@ ports: netlist
 
 headroom: netlist
 	bin/odeladder headroom --netlist build/netlist/dvcccta.spice
+
+biastree: build/netlist/bias_tree.spice
+	bin/odeladder biastree --netlist build/netlist/bias_tree.spice
+
+wave:
+	signoff sim signoff/wave_lp4.toml ac --corner tt --schematic
+	signoff sim signoff/wave_lp4.toml op --corner tt --schematic
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -47,10 +47,13 @@ keeps the finding open.
    * - DR-4
      - AC benches cannot see an unstable filter
      - blocks
-     - **Not built.** There is no filter bench yet. The ac bench with its decay check is build
-       step 3a, and the network's natural frequencies come with the prediction model.
-     - Open: ``odeladder:wave_lp4:bench_ac``, ``odeladder:predict``,
-       ``odeladder:fault:ib2_halved``
+     - **Partly.** The ac bench runs a 20 mV step on vin first and prints ``decays``, and a
+       network that does not settle prints no cut-off and no attenuation. A network planted
+       unstable (k = 1.41) reads ``decays = 0`` and ``fc_mhz = 0`` although the bench's AC alone
+       reads 4.59 MHz on it. The network's natural frequencies come with the prediction model.
+     - ``tests/wave_benches.test``: wb-1.1 to wb-1.4, wb-2.2, wb-3.1 and wb-3.2; the ac bench in
+       the wave_lp4 signoff run (``decays = 0`` at every corner, doc/wave_lp4.md). Open:
+       ``odeladder:predict``, ``odeladder:fault:ib2_halved``
    * - DR-5
      - The guard-ring rule passes a deleted ring in an array
      - process
@@ -109,16 +112,20 @@ keeps the finding open.
    * - DR-11
      - Summer wiring unstated
      - degrades
-     - **Not built.** The plan now has the summer's first cell invert X. The filter schematic
-       that carries it is build step 3a.
-     - Open: ``odeladder:wave_lp4:schematic``, ``odeladder:predict``
+     - **Handled.** The summer's first cell inverts X and the second subtracts the inverse, in the
+       cascade, the emitted schematic and its netlist. Ideal stages in that cascade follow the
+       Butterworth response within 0.001 dB, and a swapped summer is far from it.
+     - ``tests/wave.test``: wave-1.4, wave-2.1, wave-2.2, wave-2.5 and wave-5.1
    * - DR-12
      - Stage peaking makes the delay-free rings oscillate
      - blocks
-     - **Open.** The first cut peaks under the filter's load and its ring margin is negative. The
-       stage bench and a second cut that rolls off as one pole are build step 3b.
-     - Open: ``dvcccta:spec:stage_peaking``, ``dvcccta:spec:loop_margin``,
-       ``odeladder:wave_lp4:bench_ac``
+     - **Open.** The first cut peaks under the filter's load and its ring margin is negative, and
+       the emitted network of sixteen first-cut cells does not settle at any corner (l1_b2 swings
+       433 to 626 mV pp after the step). The stage bench and a second cut that rolls off as one
+       pole are build step 3b.
+     - The ac bench in the wave_lp4 signoff run (doc/wave_lp4.md, section Figures). Open:
+       ``dvcccta:spec:stage_peaking``, ``dvcccta:spec:loop_margin``,
+       ``wave_lp4:spec:cutoff``, ``wave_lp4:spec:attenuation``
    * - DR-13
      - Mirror offset turns the cubic term into HD2
      - blocks
@@ -135,11 +142,13 @@ keeps the finding open.
    * - DR-15
      - psrr, noise, thd and op pass an oscillating filter
      - blocks
-     - **Not built.** Every filter bench must run a step first and void its figures when the
-       network does not settle, and the first cut is the case that must fail psrr and noise.
-       The benches are build step 3a.
-     - Open: ``odeladder:wave_lp4:bench_psrr``, ``odeladder:wave_lp4:bench_noise``,
-       ``odeladder:wave_lp4:bench_thd``, ``odeladder:wave_lp4:bench_op``
+     - **Partly.** The step and its settle test are one procedure that every wave_lp4 bench
+       emits first. The op bench voids idd_ma and vos_mv through a measure that cannot be found
+       when the network does not settle, so on the first cut neither figure exists at any corner
+       or sample. The psrr, noise and thd benches are the second half of build step 3a.
+     - ``tests/wave_benches.test``: wb-2.3 and wb-3.3; the op bench in the wave_lp4 signoff run.
+       Open: ``odeladder:wave_lp4:bench_psrr``, ``odeladder:wave_lp4:bench_noise``,
+       ``odeladder:wave_lp4:bench_thd``
    * - DR-16
      - The stage bench is loaded more heavily than any ring node
      - blocks
@@ -252,10 +261,13 @@ keeps the finding open.
    * - SR-1
      - vcm carries every cell's X signal current
      - blocks
-     - **Not built.** The datasheet gives a maximum vcm source resistance, and every filter
-       bench puts it, plus the on-chip vcm line's resistance, in series with vcm. The filter
-       benches are build step 3a.
-     - Open: ``odeladder:wave_lp4:vcm_source``
+     - **Partly.** Every filter bench drives vcm through Rvs = 1 Ω, the largest source
+       resistance the datasheet will allow, and Rvl = 1 Ω for the on-chip line (20 squares of
+       metal4, doc/wave_lp4.md). Whether the rows hold with them can be seen only once the
+       network settles, and the line's value is an estimate until the layout is extracted.
+     - ``benches/ac.sp`` and ``benches/op.sp``; ``tests/wave_benches.test`` wb-2.2 (the
+       behavioural network through both resistors). Open: ``wave_lp4:spec:attenuation``,
+       ``odeladder:wave_lp4:layout``
    * - SR-2
      - The translinear loop does not fit 3.0 V at ss_cold
      - blocks

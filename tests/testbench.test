@@ -262,8 +262,8 @@ test tb-quoting-5 {the title goes first, as written, braces and quotes too} -bod
 # (c) refusals: a message naming the element, and no view left
 set cell_nodes {{in vcm vcm out out out ib1 ib2 vdd 0}}
 foreach {id subs pattern} [list \
-    kind-unknown [list {capacitor  Cl} {resistor   Cl}] \
-        {testbench kind_unknown: element Cl: unknown kind 'resistor' (known: capacitor, instance, isource, vsource)} \
+    kind-unknown [list {capacitor  Cl} {inductor   Cl}] \
+        {testbench kind_unknown: element Cl: unknown kind 'inductor' (known: capacitor, instance, isource, resistor, vsource)} \
     value-missing [list {{out 0}        {cload}} {{out 0}}] \
         {testbench value_missing: element Cl: no value} \
     value-missing-cell [list "$cell_nodes    dvcccta" $cell_nodes] \

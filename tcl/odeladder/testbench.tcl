@@ -14,9 +14,10 @@ namespace eval ::odeladder::testbench {
         vsource   {symbol vsource.sym letter V pins {p m}} \
         isource   {symbol isource.sym letter I pins {p m}} \
         capacitor {symbol capa.sym letter C pins {p m}} \
+        resistor  {symbol res.sym letter R pins {p m}} \
         instance  {symbol {} letter X pins {}}]
-    # capa.sym's format ends in m=@m, which its template sets to 1.
-    variable line_suffix [dict create capacitor { m=1}]
+    # The formats of capa.sym and res.sym end in m=@m, which their templates set to 1.
+    variable line_suffix [dict create capacitor { m=1} resistor { m=1}]
     # Pin offsets of xschem's two-terminal symbols, unrotated
     variable two_pin_xy {p {0 -30} m {0 30}}
 
@@ -41,10 +42,11 @@ proc ::odeladder::testbench::Block {text} {
 # Record bench NAME from BODY, a dict of four texts, each a block between braces:
 #   title     the deck's first line
 #   comment   comment lines, netlisted right after the title
-#   elements  one element a line, KIND NAME {NODES} VALUE, where KIND is vsource, isource or
-#             capacitor (xschem's vsource.sym, isource.sym, capa.sym) or instance (a project
-#             cell by its symbol, VALUE being the cell's name). VALUE is the rest of the line,
-#             as SPICE text. A line '# words' starts a group, a row of the schematic.
+#   elements  one element a line, KIND NAME {NODES} VALUE, where KIND is vsource, isource,
+#             capacitor or resistor (xschem's vsource.sym, isource.sym, capa.sym, res.sym) or
+#             instance (a project cell by its symbol, VALUE being the cell's name). VALUE is
+#             the rest of the line, as SPICE text. A line '# words' starts a group, a row of
+#             the schematic.
 #   control   the ngspice .control block
 # The calling file is kept as the bench's source. The texts are checked when the bench is
 # emitted.

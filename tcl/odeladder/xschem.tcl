@@ -53,17 +53,19 @@ proc ::odeladder::xschem::DeviceAttrs {dev} {
 }
 
 # Return the text of the schematic of cell CELL: DEVICES (device table), PINS (port order),
-# GENERATED (the first-line note). Placement in xschem units: ports in a column at x = -240,
-# devices in one column per group, each terminal a short wire ending in a lab_pin. Records come
-# in the order xschem saves them (texts, wires, instances), so a save in xschem moves only the
-# first-line note (to the header's second line).
-proc ::odeladder::xschem::SchematicText {cell devices pins generated} {
+# GENERATED (the first-line note); GROUPS, the device groups in column order, and INPUT_PINS,
+# the ports drawn as ipin, default to the dvcccta's (variables groups and input_pins).
+# Placement in xschem units: ports in a column at x = -240, devices in one column per group,
+# each terminal a short wire ending in a lab_pin. Records come in the order xschem saves them
+# (texts, wires, instances), so a save in xschem moves only the first-line note (to the
+# header's second line).
+proc ::odeladder::xschem::SchematicText {cell devices pins generated {groups ""} {input_pins ""}} {
     variable symbol
     variable pin_xy
-    variable groups
     variable col_pitch
     variable row_pitch
-    variable input_pins
+    if {$groups eq ""} { set groups $::odeladder::xschem::groups }
+    if {$input_pins eq ""} { set input_pins $::odeladder::xschem::input_pins }
     set out [Header $generated]
     append out "K \{\}\nV \{\}\nS \{\}\nE \{\}\n"
     set wires {}
@@ -223,13 +225,16 @@ proc ::odeladder::xschem::RunXschem {sch netdir rcfile args} {
     return $output
 }
 
-# Check the netlist text TEXT of cell CELL against PINS and DEVICES: the .subckt line has the
-# ports in pin order, and each device is one line with the device table's nets, model, L, W
-# (µm, one unit), nf and m (units), and there are no other devices. Fails naming the difference.
+# Check the netlist text TEXT of cell CELL against PINS and DEVICES: the .subckt line (with its
+# continuation lines) has the ports in pin order, and each device is one line with the device
+# table's nets, model, L, W (µm, one unit), nf and m (units), and there are no other devices.
+# Fails naming the difference.
 proc ::odeladder::xschem::CheckNetlist {text cell pins devices} {
     variable model
     set ports {}
     set found [dict create]
+    # xschem breaks a long line into continuation lines ('+ ...'); join them first.
+    regsub -all {\n\+} $text { } text
     foreach line [split $text \n] {
         set line [string trim $line]
         if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name rest]} {

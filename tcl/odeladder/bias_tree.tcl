@@ -1,0 +1,388 @@
+# odeladder::bias_tree -- the bias tree of wave_lp4: the iref pin into one NMOS diode (mr), its
+# copy (mrc) into one PMOS diode (mpd), and for every cell of the cascade a PMOS source of one
+# unit into its ib1 pin (mpa<i>) and one of ib2_units units into its ib2 pin (mpb<i>). Each
+# cell's ib1 and ib2 pins are NMOS diodes to vss, so every output sits at one NMOS gate-source
+# voltage and IB2 = 8 * IB1 is a unit count. A cascode does not fit: at ss, -40 C and 3.0 V a
+# PMOS cascode over the 60 uA end of the range would leave its drain below the cell's diode.
+#
+# One device table feeds the schematic and the check, as the dvcccta table does. The check
+# loads the tree with the cells of netlist/dvcccta.spice at the corners of the specification
+# that the tree finds hardest (ss_cold, ss_hot), at both ends of the iref range and at nominal.
+
+namespace eval ::odeladder::bias_tree {
+    variable cell bias_tree
+    # Least |VDS| - |VDSAT| of every device of the tree, mV
+    variable limit_mv 100
+    # Each ib1 output against iref, as a fraction. The first cut copies iref 6.4 % high at the
+    # low end of the range at ss_hot: the drains of mrc and of the outputs sit about 1.45 V
+    # further from their sources than the diodes' (8 um devices still read 5.9 %). The tuning
+    # sets iref for the cut-off, so a copy error moves the map from iref to fc, which the tune
+    # bench owns; this limit catches a broken copy, not that map.
+    variable copy_tolerance 0.10
+    # The cell wants IB2 = 8 * IB1 (architecture section 2: gm*Rx = sqrt(IB2 / (8 * IB1))); the
+    # check holds each cell's IB2 / (ib2_ratio * IB1) - 1 within ratio_tolerance, as a fraction.
+    # The ratio is the architecture's, not the sizes file's ib2_units, so a wrong unit count fails.
+    variable ib2_ratio 8
+    variable ratio_tolerance 0.005
+    # Least I * dV / dI of every output over a supply step (its supply sensitivity as a voltage), V
+    variable supply_min_v 20
+    variable supply_step_v 0.1
+    # Corners of the check, by name in the limits file
+    variable corners {ss_cold ss_hot}
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+
+# Return the pins of a tree feeding COUNT cells: iref, ib1_1..ib1_COUNT, ib2_1..ib2_COUNT, vdd, vss.
+proc ::odeladder::bias_tree::pins {count} {
+    set pins {iref}
+    foreach bank {ib1 ib2} {
+        for {set i 1} {$i <= $count} {incr i} { lappend pins ${bank}_$i }
+    }
+    lappend pins vdd vss
+    return $pins
+}
+
+# Return the device table of a tree feeding COUNT cells from SIZES (odeladder::sizes::read of
+# PATH), in the form of odeladder::dvcccta::devices (group bias for NMOS, pmir for PMOS).
+proc ::odeladder::bias_tree::devices {sizes path count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "bias_tree: '$count' cells is not a positive count"
+    }
+    set req ::odeladder::sizes::require
+    foreach k {nref pbias} {
+        set w($k) [$req $sizes $path ${k}_w_um]
+        set l($k) [$req $sizes $path ${k}_l_um]
+        set nf($k) [$req $sizes $path ${k}_nf integer]
+    }
+    set ib2_units [$req $sizes $path ib2_units integer]
+    if {$ib2_units < 1} { error "bias_tree: $path: ib2_units '$ib2_units' is not a positive count" }
+    set rows [list \
+        [list mr  nfet iref iref vss vss nref 1 bias] \
+        [list mrc nfet pg   iref vss vss nref 1 bias] \
+        [list mpd pfet pg   pg   vdd vdd pbias 1 pmir]]
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend rows [list mpa$i pfet ib1_$i pg vdd vdd pbias 1 pmir]
+    }
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend rows [list mpb$i pfet ib2_$i pg vdd vdd pbias $ib2_units pmir]
+    }
+    set table {}
+    foreach row $rows {
+        lassign $row name kind d g s b unit units group
+        lappend table [dict create name $name kind $kind d $d g $g s $s b $b \
+            w_um $w($unit) l_um $l($unit) nf $nf($unit) units $units group $group]
+    }
+    return $table
+}
+
+# Return the range of the sizes: a dict nominal lo hi of iref in uA. Fails unless lo < nominal < hi.
+proc ::odeladder::bias_tree::range {sizes path} {
+    set req ::odeladder::sizes::require
+    set nominal [$req $sizes $path iref_ua]
+    set lo [$req $sizes $path iref_lo_ua]
+    set hi [$req $sizes $path iref_hi_ua]
+    if {!($lo > 0 && $lo < $nominal && $nominal < $hi)} {
+        error "bias_tree: $path: the iref range $lo, $nominal, $hi uA is not 0 < lo < nominal < hi"
+    }
+    return [dict create nominal $nominal lo $lo hi $hi]
+}
+
+# Return the symbol text of a tree with PINS: iref on the left, the outputs down the right at a
+# pitch of 20, vdd on top and vss at the bottom. The order of the pin records is the order of
+# the .subckt ports.
+proc ::odeladder::bias_tree::SymbolText {pins generated} {
+    set outputs [lsearch -all -inline -regexp $pins {^ib[12]_}]
+    set half [expr {10 * [llength $outputs]}]
+    set top [expr {-$half - 20}]
+    set bottom [expr {$half + 20}]
+    set out [::odeladder::xschem::Header $generated]
+    append out "K \{type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n\}\n"
+    append out "V \{\}\nS \{\}\nE \{\}\n"
+    set lines {}
+    set boxes {}
+    set texts {}
+    foreach p $pins {
+        if {$p eq "vdd"} {
+            set px 0; set py [expr {$top - 20}]
+            set line [list 0 $py 0 $top]; set txt [list 0 [expr {$top + 4}] 0 0]; set hc {hcenter=true}
+        } elseif {$p eq "vss"} {
+            set px 0; set py [expr {$bottom + 20}]
+            set line [list 0 $bottom 0 $py]; set txt [list 0 [expr {$bottom - 16}] 0 0]; set hc {hcenter=true}
+        } elseif {$p eq "iref"} {
+            set px -100; set py 0
+            set line {-100 0 -80 0}; set txt {-76 -6 0 0}; set hc {}
+        } else {
+            set px 100; set py [expr {-$half + 10 + 20 * [lsearch $outputs $p]}]
+            set line [list 80 $py 100 $py]; set txt [list 76 [expr {$py - 6}] 0 1]; set hc {}
+        }
+        set dir [expr {$p eq "iref" ? "in" : "inout"}]
+        lappend boxes [format "B 5 %.1f %.1f %.1f %.1f \{name=%s dir=%s\}" \
+            [expr {$px - 2.5}] [expr {$py - 2.5}] [expr {$px + 2.5}] [expr {$py + 2.5}] $p $dir]
+        lappend lines "L 4 [join $line] \{\}"
+        lassign $txt tx ty trot tflip
+        lappend texts [format "T \{%s\} %s %s %s %s 0.2 0.2 \{%s\}" $p $tx $ty $trot $tflip $hc]
+    }
+    append out [join $lines \n] \n [join $boxes \n] \n
+    append out "P 4 5 -80 $top 80 $top 80 $bottom -80 $bottom -80 $top \{\}\n"
+    append out [join $texts \n] \n
+    append out "T \{@symname\} 0 -30 0 0 0.3 0.3 \{hcenter=true\}\n"
+    append out "T \{@name\} 0 -10 0 0 0.25 0.25 \{hcenter=true\}\n"
+    return $out
+}
+
+# Emit the tree for COUNT cells from the sizes file SIZES_PATH: OUT_DIR/bias_tree.sch and .sym,
+# netlisted by xschem (rc file RCFILE) into NET_DIR/bias_tree.spice and checked against the
+# device table. As odeladder::xschem::emit_dvcccta does, nothing is renamed into place unless
+# the netlist passes its check. Returns files and xschem_ms.
+proc ::odeladder::bias_tree::emit {sizes_path count out_dir net_dir rcfile root} {
+    variable cell
+    set sizes [::odeladder::sizes::read $sizes_path]
+    set devices [devices $sizes $sizes_path $count]
+    range $sizes $sizes_path
+    set pins [pins $count]
+
+    file mkdir $out_dir $net_dir
+    set stage [file join $out_dir .$cell.emit.[pid]]
+    file delete -force $stage
+    file mkdir $stage
+    set code [catch {
+        set src [::odeladder::xschem::Rel $sizes_path $root]
+        set gen "Generated by bin/odeladder emit from $src for $count cells; do not edit"
+        set sch [file join $stage $cell.sch]
+        set sym [file join $stage $cell.sym]
+        ::odeladder::xschem::WriteFile $sch \
+            [::odeladder::xschem::SchematicText $cell $devices $pins $gen {bias pmir} {iref}]
+        ::odeladder::xschem::WriteFile $sym [SymbolText $pins $gen]
+        set t0 [clock milliseconds]
+        ::odeladder::xschem::RunXschem $sch $stage $rcfile
+        set xschem_ms [expr {[clock milliseconds] - $t0}]
+        set f [open [file join $stage $cell.spice] r]
+        set text [read $f]
+        close $f
+        ::odeladder::xschem::CheckNetlist $text $cell $pins $devices
+        set head "** Netlisted by xschem from $cell.sch (lvs_netlist, top_is_subckt),\
+            emitted by bin/odeladder emit from $src; do not edit"
+        set text [::odeladder::xschem::Retitle $text $head $root $stage]
+        set nettmp [file join $net_dir .$cell.spice.[pid]]
+        ::odeladder::xschem::WriteFile $nettmp $text
+        set written [::odeladder::xschem::Install [list $sch [file join $out_dir $cell.sch] \
+                                                   $sym [file join $out_dir $cell.sym] \
+                                                   $nettmp [file join $net_dir $cell.spice]]]
+    } message options]
+    file delete -force $stage
+    if {[info exists nettmp]} { file delete -force $nettmp }
+    if {$code} { return -options $options $message }
+    return [list files $written xschem_ms $xschem_ms]
+}
+
+# The check
+
+# Return the model instance path of device NAME of KIND in the tree instance xbt.
+proc ::odeladder::bias_tree::Instance {name kind} {
+    return "@m.xbt.x$name.msky130_fd_pr__${kind}_g5v0d10v5"
+}
+
+# Return the text of the check's deck: the tree of DEVICES for COUNT cells, each output through
+# a zero-volt meter into the ib1 or ib2 pin of its own dvcccta (every signal pin on vcm), at
+# VDD_V. For each iref of IREFS_UA (uA) it prints, after one op at VDD_V, iref_P_ua, the margin
+# of every device margin_P_NAME_mv, vds_P_NAME_v, each output ib1_P_I_ua and ib2_P_I_ua and the
+# output voltages v_ib1_P_I_v; after one op at VDD_V + STEP_V, each output again as
+# ib1up_P_I_ua and ib2up_P_I_ua. P counts the irefs from 1.
+proc ::odeladder::bias_tree::Deck {devices count irefs_ua vdd_v step_v} {
+    set tree [list xbt {*}[lmap pin [pins $count] {
+        expr {$pin eq "vss" ? 0 : ($pin in {iref vdd} ? $pin : "t$pin")}
+    }] bias_tree]
+    set lines [list "* bias tree check (written by odeladder::bias_tree)" \
+        "vdd vdd 0 $vdd_v" "vcm vcm 0 {vdd/2}" "iref vdd iref [lindex $irefs_ua 0]u" [join $tree]]
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend lines "vm1_$i tib1_$i ib1_$i 0" "vm2_$i tib2_$i ib2_$i 0" \
+            "xc$i vcm vcm vcm vcm vcm vcm ib1_$i ib2_$i vdd 0 dvcccta"
+    }
+    lappend lines ".control"
+    set k 0
+    foreach iref $irefs_ua {
+        incr k
+        lappend lines "alter iref dc = ${iref}e-6" "alter vdd dc = $vdd_v" "op" \
+            "let figure = 1e6*@iref\[dc\]" "echo iref_${k}_ua = \$&figure"
+        foreach dev $devices {
+            set name [dict get $dev name]
+            set m [Instance $name [dict get $dev kind]]
+            lappend lines "let figure = 1000*(abs($m\[vds\]) - abs($m\[vdsat\]))" \
+                "echo margin_${k}_${name}_mv = \$&figure" \
+                "let figure = $m\[vds\]" "echo vds_${k}_${name}_v = \$&figure"
+        }
+        for {set i 1} {$i <= $count} {incr i} {
+            lappend lines "let figure = 1e6*i(vm1_$i)" "echo ib1_${k}_${i}_ua = \$&figure" \
+                "let figure = 1e6*i(vm2_$i)" "echo ib2_${k}_${i}_ua = \$&figure" \
+                "let figure = v(ib1_$i)" "echo v_ib1_${k}_${i}_v = \$&figure"
+        }
+        lappend lines "alter vdd dc = [expr {$vdd_v + $step_v}]" "op"
+        for {set i 1} {$i <= $count} {incr i} {
+            lappend lines "let figure = 1e6*i(vm1_$i)" "echo ib1up_${k}_${i}_ua = \$&figure" \
+                "let figure = 1e6*i(vm2_$i)" "echo ib2up_${k}_${i}_ua = \$&figure"
+        }
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Return the figure names the deck of Deck prints.
+proc ::odeladder::bias_tree::Names {devices count irefs_ua} {
+    set names {}
+    for {set k 1} {$k <= [llength $irefs_ua]} {incr k} {
+        lappend names iref_${k}_ua
+        foreach dev $devices {
+            lappend names margin_${k}_[dict get $dev name]_mv vds_${k}_[dict get $dev name]_v
+        }
+        for {set i 1} {$i <= $count} {incr i} {
+            lappend names ib1_${k}_${i}_ua ib2_${k}_${i}_ua v_ib1_${k}_${i}_v \
+                ib1up_${k}_${i}_ua ib2up_${k}_${i}_ua
+        }
+    }
+    return $names
+}
+
+# Return VALUE when it is a finite number, else fail naming WHAT.
+proc ::odeladder::bias_tree::Number {what value} {
+    if {![regexp $::odeladder::spice::number $value]} {
+        error "bias_tree: $what is '$value', not a number"
+    }
+    return $value
+}
+
+# Return the points of FIGURES (from a deck of Deck): one dict a point with iref_ua (as applied),
+# margin (the least margin: {device mV}), copy (the worst ib1/iref - 1: {cell fraction}), ratio
+# (the worst IB2/(IB2_RATIO*IB1) - 1: {cell fraction}), supply (the least I*STEP_V/|dI| of every
+# output: {output V}). The worst is the one farthest from zero, the least the lowest; on equal
+# values the first in the order of the table. Fails on a missing or garbled figure or a current
+# that is not positive.
+proc ::odeladder::bias_tree::points {figures devices count irefs_ua ib2_ratio step_v} {
+    set points {}
+    for {set k 1} {$k <= [llength $irefs_ua]} {incr k} {
+        set get [list apply {{figures name} {
+            if {![dict exists $figures $name]} { error "bias_tree: no figure $name" }
+            ::odeladder::bias_tree::Number $name [dict get $figures $name]
+        }} $figures]
+        set iref [{*}$get iref_${k}_ua]
+        if {!($iref > 0)} { error "bias_tree: iref_${k}_ua is $iref, not a positive current" }
+        set margin {}
+        foreach dev $devices {
+            set name [dict get $dev name]
+            set value [{*}$get margin_${k}_${name}_mv]
+            if {$margin eq "" || $value < [lindex $margin 1]} { set margin [list $name $value] }
+        }
+        set copy {}
+        set ratio {}
+        set supply {}
+        for {set i 1} {$i <= $count} {incr i} {
+            set ib1 [{*}$get ib1_${k}_${i}_ua]
+            set ib2 [{*}$get ib2_${k}_${i}_ua]
+            foreach {name now} [list ib1_$i $ib1 ib2_$i $ib2] {
+                if {!($now > 0)} { error "bias_tree: $name reads $now uA at iref $iref uA, not a positive current" }
+                set bank [string range $name 0 2]
+                set up [{*}$get ${bank}up_${k}_${i}_ua]
+                set change [expr {abs($up - $now)}]
+                set volts [expr {$change > 0 ? double($now) * $step_v / $change : Inf}]
+                if {$supply eq "" || $volts < [lindex $supply 1]} { set supply [list $name $volts] }
+            }
+            set c [expr {double($ib1) / $iref - 1}]
+            if {$copy eq "" || abs($c) > abs([lindex $copy 1])} { set copy [list $i $c] }
+            set r [expr {double($ib2) / ($ib2_ratio * $ib1) - 1}]
+            if {$ratio eq "" || abs($r) > abs([lindex $ratio 1])} { set ratio [list $i $r] }
+        }
+        lappend points [dict create iref_ua $iref margin $margin copy $copy ratio $ratio supply $supply]
+    }
+    return $points
+}
+
+# Return the misses of the POINTS of corner CORNER against the limits, one line each; empty when
+# every point meets every limit.
+proc ::odeladder::bias_tree::misses {corner points} {
+    variable limit_mv
+    variable copy_tolerance
+    variable ratio_tolerance
+    variable ib2_ratio
+    variable supply_min_v
+    set out {}
+    foreach point $points {
+        set at "$corner, iref [format %g [dict get $point iref_ua]] uA"
+        lassign [dict get $point margin] device mv
+        if {$mv < $limit_mv} { lappend out [format "%s: margin %.1f mV at %s, under %g mV" $at $mv $device $limit_mv] }
+        lassign [dict get $point copy] i c
+        if {abs($c) > $copy_tolerance} {
+            lappend out [format "%s: ib1_%s is iref %+.2f %%, outside +-%g %%" $at $i [expr {100 * $c}] [expr {100 * $copy_tolerance}]]
+        }
+        lassign [dict get $point ratio] i r
+        if {abs($r) > $ratio_tolerance} {
+            lappend out [format "%s: IB2/(%g*IB1) of cell %s is 1 %+.3f %%, outside +-%g %%" $at $ib2_ratio $i [expr {100 * $r}] [expr {100 * $ratio_tolerance}]]
+        }
+        lassign [dict get $point supply] name v
+        if {$v < $supply_min_v} {
+            lappend out [format "%s: %s moves by its own value over %.2f V of supply, under %g V" $at $name $v $supply_min_v]
+        }
+    }
+    return $out
+}
+
+# Run the check at CORNER (a dict of odeladder::corners) in the new run folder FOLDER: the tree
+# of SIZES_PATH for COUNT cells from TREE_NETLIST, the cells from CELL_NETLIST. Returns the points.
+proc ::odeladder::bias_tree::run {sizes_path count tree_netlist cell_netlist corner folder} {
+    variable supply_step_v
+    variable ib2_ratio
+    set sizes [::odeladder::sizes::read $sizes_path]
+    set devices [devices $sizes $sizes_path $count]
+    set range [range $sizes $sizes_path]
+    set irefs [list [dict get $range lo] [dict get $range nominal] [dict get $range hi]]
+    set vdd_v [dict get $corner vdd]
+    file mkdir [file dirname $folder]
+    set deck $folder.deck.sp
+    set f [open $deck w]
+    puts -nonewline $f [Deck $devices $count $irefs $vdd_v $supply_step_v]
+    close $f
+    set header [::odeladder::spice::header -process [dict get $corner process] \
+        -temp_c [dict get $corner temp] -vdd_v $vdd_v -include [list $tree_netlist $cell_netlist]]
+    set figures [::odeladder::spice::run_deck $deck $folder $header [Names $devices $count $irefs]]
+    return [points $figures $devices $count $irefs $ib2_ratio $supply_step_v]
+}
+
+# biastree [--sizes PATH] [--netlist PATH] [--cell PATH] [--limits PATH] [--prototype PATH] [--runs DIR]
+proc ::odeladder::bias_tree::cli_check {args} {
+    variable corners
+    variable root
+    variable ib2_ratio
+    set opts [dict create sizes [file join $root sizes bias_tree.tcl] \
+        netlist [file join $root netlist bias_tree.spice] cell [file join $root netlist dvcccta.spice] \
+        limits [file join $root signoff wave_lp4.limits.toml] \
+        prototype [file join $root designs wave_lp4.tcl] runs [file join $root build biastree]]
+    if {[llength $args] % 2} { return -code error -errorcode {ODELADDER USAGE} "biastree: options come as '--name value' pairs: $args" }
+    foreach {key value} $args {
+        set name [string range $key 2 end]
+        if {![string match --* $key] || ![dict exists $opts $name]} {
+            return -code error -errorcode {ODELADDER USAGE} "biastree: unknown option $key"
+        }
+        dict set opts $name $value
+    }
+    foreach name {sizes netlist cell limits prototype} {
+        if {![file isfile [dict get $opts $name]]} { error "biastree: [dict get $opts $name]: no such file" }
+    }
+    set count [llength [::odeladder::wave::cascade [::odeladder::prototype::read [dict get $opts prototype]]]]
+    set table [lindex [::odeladder::corners::read [dict get $opts limits]] 1]
+    set all {}
+    foreach name $corners {
+        set corner [::odeladder::corners::find $table $name]
+        set folder [file join [dict get $opts runs] $name]
+        file delete -force $folder $folder.deck.sp
+        set points [run [dict get $opts sizes] $count [dict get $opts netlist] [dict get $opts cell] $corner $folder]
+        foreach point $points {
+            lassign [dict get $point margin] device mv
+            lassign [dict get $point copy] ci c
+            lassign [dict get $point ratio] ri r
+            lassign [dict get $point supply] sn sv
+            puts [format "%s iref %g uA: margin %.1f mV (%s), ib1 %+.2f %% (cell %s), IB2/(%g*IB1) %+.3f %% (cell %s), supply %.1f V (%s)" \
+                $name [dict get $point iref_ua] $mv $device [expr {100 * $c}] $ci $ib2_ratio [expr {100 * $r}] $ri $sv $sn]
+        }
+        lappend all {*}[misses $name $points]
+    }
+    if {[llength $all]} { error "biastree: [join $all "\nbiastree: "]" }
+    puts "biastree = pass"
+}

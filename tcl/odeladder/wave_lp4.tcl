@@ -1,0 +1,366 @@
+# odeladder::wave_lp4 -- emits the filter as an xschem schematic and symbol: the cascade of
+# odeladder::wave, one dvcccta instance a cell, each lossy stage's capacitor as a count of
+# cap_mim_m3_1 units, and the bias tree feeding every cell its own ib1 and ib2.
+
+namespace eval ::odeladder::wave_lp4 {
+    variable cell wave_lp4
+    variable pins {vin vout vcm iref vdd vss}
+    variable inputs {vin vcm iref}
+    variable outputs {vout}
+    variable cap_symbol sky130_fd_pr/cap_mim_m3_1.sym
+    variable cap_model cap_mim_m3_1
+
+    # Placement (xschem units): one column an element, its cells top to bottom
+    variable column_pitch 560
+    variable row_pitch 320
+}
+
+# Return the dvcccta pins' nets of cascade cell CELL, biased from ib1_INDEX and ib2_INDEX.
+proc ::odeladder::wave_lp4::CellNets {cell index} {
+    set z [dict get $cell z]
+    return [dict create y1 [dict get $cell y1] y2 [dict get $cell y2] vcm vcm x vcm z $z o $z \
+        ib1 ib1_$index ib2 ib2_$index vdd vdd vss vss]
+}
+
+# Return the instances of the filter: CELLS from odeladder::wave::cascade, UNITS a dict
+# element -> unit count of its capacitor, UNIT_W and UNIT_L the unit's size in um. Each is a
+# dict of name symbol attributes nets (pin -> net) column row.
+proc ::odeladder::wave_lp4::instances {cells units unit_w_um unit_l_um} {
+    variable cap_symbol
+    variable cap_model
+    set list {}
+    set index 0
+    set elements {}
+    set row 0
+    foreach cell $cells {
+        incr index
+        set element [dict get $cell element]
+        if {$element ni $elements} {
+            lappend elements $element
+            set row 0
+        }
+        set column [llength $elements]
+        lappend list [dict create name [dict get $cell name] symbol dvcccta.sym attributes {} \
+            nets [CellNets $cell $index] column $column row $row]
+        incr row
+        if {[dict get $cell cd]} {
+            if {![dict exists $units $element]} {
+                error "wave_lp4: no capacitor units for element $element"
+            }
+            set count [dict get $units $element]
+            if {![string is integer -strict $count] || $count < 1} {
+                error "wave_lp4: element $element has '$count' capacitor units, not a count"
+            }
+            set name xc_[string tolower $element]
+            lappend list [dict create name $name symbol $cap_symbol \
+                attributes [format {model=%s W=%s L=%s MF=%d spiceprefix=X} $cap_model \
+                    [::odeladder::xschem::Num $unit_w_um] [::odeladder::xschem::Num $unit_l_um] $count] \
+                nets [dict create c0 [dict get $cell z] c1 vss] column $column row 4]
+        }
+    }
+    set bias [dict create iref iref vdd vdd vss vss]
+    for {set i 1} {$i <= $index} {incr i} {
+        dict set bias ib1_$i ib1_$i
+        dict set bias ib2_$i ib2_$i
+    }
+    lappend list [dict create name xbias symbol bias_tree.sym attributes {} nets $bias \
+        column 0 row 0]
+    return $list
+}
+
+# Return the pins {name x y} of the symbol SYMBOL, found in the folders LIBRARY.
+proc ::odeladder::wave_lp4::SymbolPins {symbol library} {
+    foreach dir $library {
+        set path [file join $dir $symbol]
+        if {[file isfile $path]} { return [::odeladder::testbench::SymbolPins $path] }
+    }
+    error "wave_lp4: symbol $symbol is in none of [join $library {, }]"
+}
+
+# Return the schematic text: INSTANCES (from instances), symbols found in LIBRARY, GENERATED
+# the first-line note. Every instance pin is a short wire to a lab_pin of its net.
+proc ::odeladder::wave_lp4::SchematicText {instances library generated} {
+    variable cell
+    variable pins
+    variable inputs
+    variable outputs
+    variable column_pitch
+    variable row_pitch
+    set texts [format "T \{%s\} -400 -400 0 0 0.4 0.4 \{\}\n" "$cell (generated: do not edit)"]
+    append texts [format "T \{%s\} -400 -360 0 0 0.25 0.25 \{\}\n" $generated]
+    set wires {}
+    set insts {}
+
+    # Ports
+    set y -200
+    set k 0
+    foreach pin $pins {
+        set sym [expr {$pin in $inputs ? "ipin.sym" : ($pin in $outputs ? "opin.sym" : "iopin.sym")}]
+        append insts [format "C \{%s\} -400 %d 0 0 \{name=p%d lab=%s\}\n" $sym $y [incr k] $pin]
+        incr y 40
+    }
+
+    # Instances, each pin a wire to a label
+    set label 0
+    foreach instance $instances {
+        set pin_list [SymbolPins [dict get $instance symbol] $library]
+        set x [expr {[dict get $instance column] * $column_pitch}]
+        set y [expr {[dict get $instance row] * $row_pitch}]
+        if {[dict get $instance column] == 0} { set x -120 }
+        set attributes "name=[dict get $instance name]"
+        if {[dict get $instance attributes] ne ""} { append attributes " [dict get $instance attributes]" }
+        append insts [format "C \{%s\} %d %d 0 0 \{%s\}\n" [dict get $instance symbol] $x $y $attributes]
+        set nets [dict get $instance nets]
+        if {[llength $pin_list] != [dict size $nets]} {
+            error "wave_lp4: [dict get $instance name] has [dict size $nets] nets for the\
+                [llength $pin_list] pins of [dict get $instance symbol]"
+        }
+        foreach pin $pin_list {
+            lassign $pin name dx dy
+            if {![dict exists $nets $name]} {
+                error "wave_lp4: [dict get $instance name]: no net for pin $name"
+            }
+            set net [dict get $nets $name]
+            set px [expr {$x + round($dx)}]
+            set py [expr {$y + round($dy)}]
+            if {$dx < 0} {
+                set lx [expr {$px - 20}]
+                set flip 0
+            } else {
+                set lx [expr {$px + 20}]
+                set flip 1
+            }
+            append wires [format "N %d %d %d %d \{lab=%s\}\n" \
+                [expr {min($px, $lx)}] $py [expr {max($px, $lx)}] $py $net]
+            append insts [format "C \{lab_pin.sym\} %d %d 0 %d \{name=l%d lab=%s\}\n" \
+                $lx $py $flip [incr label] $net]
+        }
+    }
+    set out [::odeladder::xschem::Header $generated]
+    append out "K \{\}\nV \{\}\nS \{\}\nE \{\}\n"
+    return $out$texts$wires$insts
+}
+
+# Return the symbol text: inputs on the left, vout on the right, vdd on top, vss below. The
+# order of the pin records is the order of the .subckt ports.
+proc ::odeladder::wave_lp4::SymbolText {generated} {
+    variable pins
+    variable inputs
+    variable outputs
+    set out [::odeladder::xschem::Header $generated]
+    append out "K \{type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n\}\n"
+    append out "V \{\}\nS \{\}\nE \{\}\n"
+    set lines {}
+    set boxes {}
+    set texts {}
+    set left 0
+    foreach pin $pins {
+        if {$pin eq "vdd"} {
+            set xy {0 -100}; set line {0 -100 0 -80}; set text {0 -76 0 0}; set extra {hcenter=true}
+        } elseif {$pin eq "vss"} {
+            set xy {0 100}; set line {0 80 0 100}; set text {0 64 0 0}; set extra {hcenter=true}
+        } elseif {$pin in $outputs} {
+            set xy {100 0}; set line {80 0 100 0}; set text {76 -6 0 1}; set extra {}
+        } else {
+            set y [expr {-40 + 40 * $left}]
+            incr left
+            set xy [list -100 $y]; set line [list -100 $y -80 $y]
+            set text [list -76 [expr {$y - 6}] 0 0]; set extra {}
+        }
+        lassign $xy px py
+        set dir [expr {$pin in $inputs ? "in" : ($pin in $outputs ? "out" : "inout")}]
+        lappend boxes [format "B 5 %.1f %.1f %.1f %.1f \{name=%s dir=%s\}" \
+            [expr {$px - 2.5}] [expr {$py - 2.5}] [expr {$px + 2.5}] [expr {$py + 2.5}] $pin $dir]
+        lappend lines "L 4 [join $line] \{\}"
+        lassign $text tx ty rotation flip
+        lappend texts [format "T \{%s\} %s %s %s %s 0.2 0.2 \{%s\}" $pin $tx $ty $rotation $flip $extra]
+    }
+    append out [join $lines \n] \n [join $boxes \n] \n
+    append out "P 4 5 -80 -80 80 -80 80 80 -80 80 -80 -80 \{\}\n"
+    append out [join $texts \n] \n
+    append out "T \{@symname\} 0 -30 0 0 0.3 0.3 \{hcenter=true\}\n"
+    append out "T \{@name\} 0 -10 0 0 0.25 0.25 \{hcenter=true\}\n"
+    return $out
+}
+
+# Return a dict NAME -> list of statement lines (comments and blanks dropped, continuation
+# lines joined) of every .subckt in the netlist TEXT. A name defined twice or a .subckt
+# without .ends fails.
+proc ::odeladder::wave_lp4::Subcircuits {text} {
+    set blocks [dict create]
+    set current {}
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} { continue }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} { error "netlist: a continuation line opens the file" }
+            lset lines end "[lindex $lines end] [string trim [string range $line 1 end]]"
+            continue
+        }
+        lappend lines $line
+    }
+    foreach line $lines {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            if {$current ne ""} { error "netlist: .subckt $name inside .subckt $current" }
+            if {[dict exists $blocks $name]} { error "netlist: .subckt $name is there twice" }
+            set current $name
+            dict set blocks $name [list $line]
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            if {$current eq ""} { error "netlist: .ends without .subckt" }
+            dict lappend blocks $current $line
+            set current {}
+        } elseif {$current ne ""} {
+            dict lappend blocks $current $line
+        }
+    }
+    if {$current ne ""} { error "netlist: .subckt $current has no .ends" }
+    return $blocks
+}
+
+# Return the lines expected of INSTANCES in the netlist, in the symbols' pin order (from
+# LIBRARY), as a dict name -> line.
+proc ::odeladder::wave_lp4::ExpectedLines {instances library} {
+    variable cap_model
+    set lines [dict create]
+    foreach instance $instances {
+        set name [dict get $instance name]
+        set nets [dict get $instance nets]
+        set order [lmap pin [SymbolPins [dict get $instance symbol] $library] {dict get $nets [lindex $pin 0]}]
+        set symbol [dict get $instance symbol]
+        if {[string match *cap_mim_m3_1.sym $symbol]} {
+            set attributes [dict get $instance attributes]
+            regexp {W=(\S+)} $attributes -> w
+            regexp {L=(\S+)} $attributes -> l
+            regexp {MF=(\S+)} $attributes -> mf
+            dict set lines $name "X$name [join $order] sky130_fd_pr__$cap_model W=$w L=$l m=$mf"
+        } else {
+            dict set lines $name "$name [join $order] [file rootname [file tail $symbol]]"
+        }
+    }
+    return $lines
+}
+
+# Check the netlist TEXT: the .subckt wave_lp4 has the pins in order and exactly the lines of
+# INSTANCES; the bodies of the subcircuits named in CELLS (name -> netlist text) equal those
+# netlists' bodies. Fails naming the difference.
+proc ::odeladder::wave_lp4::CheckNetlist {text instances library cells} {
+    variable cell
+    variable pins
+    set blocks [Subcircuits $text]
+    if {![dict exists $blocks $cell]} { error "netlist: no .subckt $cell" }
+    set body [dict get $blocks $cell]
+    set ports [lrange [regexp -all -inline {\S+} [lindex $body 0]] 2 end]
+    if {$ports ne $pins} { error "netlist: .subckt $cell ports are '$ports', expected '$pins'" }
+    set want [ExpectedLines $instances $library]
+    set got [dict create]
+    foreach line [lrange $body 1 end-1] {
+        set name [lindex $line 0]
+        regsub {^X(xc_)} $name {\1} key
+        if {[dict exists $got $key]} { error "netlist: $name is there twice" }
+        dict set got $key [join [regexp -all -inline {\S+} $line]]
+    }
+    foreach name [dict keys $want] {
+        if {![dict exists $got $name]} { error "netlist: instance $name is missing" }
+        if {[dict get $got $name] ne [dict get $want $name]} {
+            error "netlist: '[dict get $got $name]', expected '[dict get $want $name]'"
+        }
+    }
+    foreach name [dict keys $got] {
+        if {![dict exists $want $name]} { error "netlist: '[dict get $got $name]' is not in the cascade" }
+    }
+    foreach {name netlist} $cells {
+        set other [Subcircuits $netlist]
+        if {![dict exists $other $name]} { error "netlist: the $name netlist has no .subckt $name" }
+        if {![dict exists $blocks $name]} { error "netlist: no .subckt $name under $cell" }
+        if {[dict get $blocks $name] ne [dict get $other $name]} {
+            error "netlist: .subckt $name differs from the $name netlist"
+        }
+    }
+}
+
+# Return the netlist TEXT with the path on each of xschem's '** sym_path:' and '** sch_path:'
+# lines of the cells below the top cut to the file's name, so that the netlist built in any
+# folder equals the committed one. The first line, the top's own, is left to Retitle.
+proc ::odeladder::wave_lp4::Unpath {text} {
+    set lines [split $text \n]
+    set out [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\*\* (sym|sch)_path: (.*)$} $line -> kind path]} {
+            set line "** ${kind}_path: [file tail $path]"
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+# Emit the filter from PROTOTYPE_PATH, the capacitor table CAPS_PATH and the MIM unit table
+# UNIT_PATH: write OUT_DIR/wave_lp4.sch and .sym and, netlisted by xschem (rc file RCFILE) with
+# the cells' symbols and schematics from SYMDIR, NET_DIR/wave_lp4.spice. The netlist holds the
+# dvcccta and bias_tree subcircuits too, and each must equal its own netlist in NET_DIR. As
+# emit_dvcccta does, nothing is renamed into place unless the netlist passes its check.
+proc ::odeladder::wave_lp4::emit {prototype_path caps_path unit_path symdir out_dir net_dir rcfile root} {
+    variable cell
+    set prototype [::odeladder::prototype::read $prototype_path]
+    set cells [::odeladder::wave::cascade $prototype]
+    set elements [lmap c $cells {if {![dict get $c cd]} continue; dict get $c element}]
+    set units [::odeladder::mim::read_cap_table $caps_path $elements]
+    set unit [::odeladder::mim::read_unit_table $unit_path]
+    set instances [instances $cells $units [dict get $unit w_um] [dict get $unit l_um]]
+    set kit [file join [::odeladder::wave_lp4::KitSymbols]]
+    set library [list $symdir $kit]
+    set others {}
+    foreach name {dvcccta bias_tree} {
+        set path [file join $net_dir $name.spice]
+        if {![file isfile $path]} { error "wave_lp4: $path is missing; emit $name first" }
+        set f [open $path r]
+        lappend others $name [read $f]
+        close $f
+    }
+
+    file mkdir $out_dir $net_dir
+    set stage [file join $out_dir .$cell.emit.[pid]]
+    file delete -force $stage
+    file mkdir $stage
+    set code [catch {
+        # The size tables are named by file alone: make builds from build/sizes/ what the
+        # committed views name as sizes/, and the rebuilt check holds the two equal.
+        set sources "[::odeladder::xschem::Rel $prototype_path $root] and the size tables\
+            [file tail $caps_path] and [file tail $unit_path]"
+        set note "Generated by bin/odeladder emit from $sources; do not edit"
+        set sch [file join $stage $cell.sch]
+        set sym [file join $stage $cell.sym]
+        ::odeladder::xschem::WriteFile $sch [SchematicText $instances $library $note]
+        ::odeladder::xschem::WriteFile $sym [SymbolText $note]
+        set t0 [clock milliseconds]
+        ::odeladder::xschem::RunXschem $sch $stage $rcfile -library [list $stage $symdir]
+        set xschem_ms [expr {[clock milliseconds] - $t0}]
+        set f [open [file join $stage $cell.spice] r]
+        set text [read $f]
+        close $f
+        CheckNetlist $text $instances $library $others
+        set head "** Netlisted by xschem from $cell.sch (lvs_netlist, top_is_subckt),\
+            emitted by bin/odeladder emit from $sources; do not edit"
+        set text [::odeladder::xschem::Retitle [Unpath $text] $head $root $stage]
+        set nettmp [file join $net_dir .$cell.spice.[pid]]
+        ::odeladder::xschem::WriteFile $nettmp $text
+        set written [::odeladder::xschem::Install [list $sch [file join $out_dir $cell.sch] \
+                                                   $sym [file join $out_dir $cell.sym] \
+                                                   $nettmp [file join $net_dir $cell.spice]]]
+    } message options]
+    file delete -force $stage
+    if {[info exists nettmp]} { file delete -force $nettmp }
+    if {$code} { return -options $options $message }
+    return [list files $written xschem_ms $xschem_ms]
+}
+
+# Return the kit's xschem symbol folder.
+proc ::odeladder::wave_lp4::KitSymbols {} {
+    set root /opt/pdk
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} { set root $::env(PDK_ROOT) }
+    set pdk sky130A
+    if {[info exists ::env(PDK)] && $::env(PDK) ne ""} { set pdk $::env(PDK) }
+    set dir [file join $root $pdk libs.tech xschem]
+    if {![file isdirectory $dir]} { error "wave_lp4: the kit's xschem symbols $dir are missing" }
+    return $dir
+}

@@ -7,8 +7,11 @@ on SKY130, built from DVCCCTA cells (`sky130_fd_pr__nfet_g5v0d10v5` / `pfet_g5v0
 
 Today the repository holds the gm/ID tables of the two thick-oxide devices at every locked corner,
 the first central cell, `dvcccta`, from circuit to layout to sign-off, with its ports
-testbench, and the ladder prototype reader with the capacitor equations
-(`bin/odeladder caps designs/wave_lp4.tcl --gm-us 627`, derived in `doc/equations.md`).
+testbench, the ladder prototype reader with the capacitor equations
+(`bin/odeladder caps designs/wave_lp4.tcl --gm-us 627`, derived in `doc/equations.md`), and
+`wave_lp4` at schematic level: the emitted cascade of sixteen cells with its MIM capacitors and
+bias tree, and its ac and op testbenches (`doc/wave_lp4.md`). The first-cut cell makes that
+network oscillate, so the filter's rows fail for now.
 Everything of the plan not built or not met yet stands in `signoff/pending`, one row each with
 its reason; CI prints that list.
 
@@ -25,8 +28,10 @@ corner, run side by side on every core the process may use, although `OMP_NUM_TH
 writes the devices page
 `build/doc/devices.md` with its plots from them. It then emits the schematic and symbol of `dvcccta`
 from `sizes/dvcccta.tcl` and the ports testbench `tb_ports.sch` from its description, netlists
-them with xschem into `build/netlist/dvcccta.spice` and `build/benches/ports.sp`, and draws
-`build/layout/dvcccta.gds` with Magic. The committed copies in `xschem/`, `netlist/`,
+them with xschem into `build/netlist/dvcccta.spice` and `build/benches/ports.sp`. It measures
+the MIM unit on the kit's model, runs the ports bench at tt for the capacitor counts, and emits
+the bias tree, `wave_lp4` and the ac and op testbenches into `build/xschem/`, `build/netlist/`,
+`build/benches/` and `build/sizes/`. Last it draws `build/layout/dvcccta.gds` with Magic. The committed copies in `xschem/`, `netlist/`,
 `benches/` and `doc/devices.md` are what a reviewer reads and what signoff simulates. After a change of sizes or of a
 bench, `make views` copies the built ones over them, and signoff's `rebuilt` check fails while
 the two differ. `make signoff` runs the sign-off, and `.ci/run` does all of it, as CI does.
@@ -56,27 +61,34 @@ not installed yet, because its datasheets are a later build step (pending `odela
 | `make` / `make all` | `gmid`, `devices`, `netlist` then `layout` |
 | `make gmid` | `bin/odeladder gmid`: the gm/ID tables `build/gmid/CORNER.csv` of every corner (`--corner NAME` for fewer, `--jobs N` for fewer runs at once) |
 | `make devices` | `bin/odeladder devices`: `build/doc/devices.md` and its plots from the tables |
-| `make netlist` | `bin/odeladder emit dvcccta` and `emit tb_ports`: schematics, symbol, netlist and bench deck in `build/` |
-| `make views` | copies the built views over the committed ones in `xschem/`, `netlist/`, `benches/` and `doc/` (the devices page) |
+| `make netlist` | `bin/odeladder emit dvcccta` and `emit tb_ports`, then `mimunit` and `capsize` (the MIM unit and the capacitor counts), `emit bias_tree`, `emit wave_lp4`, `emit tb_ac` and `emit tb_op`: schematics, symbols, netlists, size tables and bench decks in `build/` |
+| `make views` | copies the built views over the committed ones in `xschem/`, `netlist/`, `benches/`, `sizes/` (the two generated tables) and `doc/` (the devices page) |
 | `make layout` | `layout/dvcccta.tcl` in Magic: `build/layout/dvcccta.{mag,gds}` |
 | `make test` | `tclsh tests/all.tcl` |
 | `make ports` | the `ports` bench on the committed schematic netlist at tt (`signoff sim`; run `make views` first after a change) |
 | `make headroom` | `bin/odeladder headroom` on the built netlist: the least saturation margin over four corners, the bias range and the input common mode; exits 1 below 100 mV |
-| `make signoff` | `signoff run signoff/dvcccta.toml` |
+| `make biastree` | `bin/odeladder biastree` on the built bias tree: margins, copies, IB2/(8·IB1) and supply figure at ss_cold and ss_hot over the iref range; exits 1 on a miss |
+| `make wave` | the ac and op benches of wave_lp4 on the committed schematic netlist at tt (`signoff sim`) |
+| `make signoff` | `signoff run` on `signoff/dvcccta.toml` and `signoff/wave_lp4.toml` |
 | `make lock` | copies `../shared/lock` into the project (for developers; CI never names `../shared`) |
 
 ## Where things are
 
     bin/odeladder          CLI (tclsh); bin/odeladder help lists its subcommands
     tcl/odeladder/         the package: sizes reader, dvcccta device table, xschem and testbench
-                           emitters, bench descriptions (tb_ports.tcl), ngspice runner, headroom
-                           check, corners of a limits file, gm/ID tables and their reader,
-                           devices page, prototype reader and Butterworth generator, wave
-                           equivalents and capacitor equations (caps.tcl)
+                           emitters, bench descriptions (tb_ports.tcl, tb_wave.tcl), ngspice
+                           runner, headroom check, corners of a limits file, gm/ID tables and
+                           their reader, devices page, prototype reader and Butterworth
+                           generator, wave equivalents and capacitor equations (caps.tcl), the
+                           wave cascade (wave.tcl), MIM unit and capacitor counts (mim.tcl), the
+                           bias tree and its check (bias_tree.tcl), the wave_lp4 emitter
     designs/wave_lp4.tcl   the filter's input: its normalised ladder prototype and cut-off
     sizes/dvcccta.tcl      the cell's sizes (hand-sized first cut; the sizing engine will write it)
+    sizes/bias_tree.tcl    the bias tree's sizes and the iref range (hand-sized)
+    sizes/mim_unit.tcl     the MIM unit measured on the kit's model (generated)
+    sizes/wave_lp4.tcl     the capacitor counts from the ports bench's gamma*gm (generated)
     xschem/  netlist/      emitted schematics and symbol; xschem's netlist (the LVS reference)
-    benches/ports.sp       the ports bench, netlisted by xschem from xschem/tb_ports.sch
+    benches/               the ports, ac and op benches, netlisted by xschem from xschem/tb_*.sch
     layout/dvcccta.tcl     Magic layout generator
     signoff/               configurations, the locked limits (exact copies), pending
     tests/                 tcltest files; cases/ own inputs
@@ -85,5 +97,5 @@ not installed yet, because its datasheets are a later build step (pending `odela
 
 The prototype file, the four wave equivalents and both capacitor equations are in
 `doc/equations.md`. The devices' thresholds, gm/ID ranges, fT and 1/f corners per corner are in
-`doc/devices.md`. The circuit, its figures and their runs are in `doc/dvcccta.md`. How each finding of the plan's
+`doc/devices.md`. The circuit, its figures and their runs are in `doc/dvcccta.md`, and the filter's in `doc/wave_lp4.md`. How each finding of the plan's
 design review is handled is in `doc/design_review.rst`.
