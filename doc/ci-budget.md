@@ -78,3 +78,20 @@ alone: tt alone on core 0 took 45.5 s, tt and ss_cold on cores 0 and 1 took 48.3
 corners on 8 cores take 58 s, not 46 s, so runs side by side still slow each other a little.
 `make test` runs one file at a time and gains nothing from more cores, so its 16 s between the two
 runs is the spread between runs on this machine.
+
+## Build step 3a, first half (wave_lp4 at schematic level, the ac and op benches)
+
+Run: the same command in a fresh clone of commit ff73437, pinned to cores 0 and 1.
+
+| stage | what runs | wall time, 2 cores |
+|---|---|---|
+| setup | `make setup`, unchanged | 2 s |
+| build | `make -B all`, now with the MIM unit (one ngspice AC run), the capacitor counts (the ports bench at tt), the bias tree, wave_lp4 and the tb_ac and tb_op views | 125 s |
+| make test | 385 tcltest cases, now with the wave cascade and its emitter, the MIM unit and counts, the bias tree check (four ngspice runs at ss_hot) and the ac and op benches on the passive ladder and the behavioural networks | 104 s |
+| signoff dvcccta | unchanged | 54 s |
+| signoff wave_lp4 | lock, rebuilt (12 views), the ac and op benches at 6 corners and in 30 mismatch samples at tt on the schematic netlist: 72 ngspice runs, each a 500 ns transient of about 600 devices at 0.1 ns and a short AC or op | 415 s |
+| whole `.ci/run` | | 700 s |
+
+The 72 runs of the wave_lp4 sign-off take 415 s on 2 cores, about 11.5 s of wall time each.
+The network oscillates, so the AC and the op point after the guard are short, and a network that
+settles will take longer in the ac bench only by its AC sweep.
