@@ -2,8 +2,9 @@
 #
 #   make            the main job: the gm/ID tables of every corner and the devices page, the
 #                   dvcccta views and the ports testbench, the MIM unit and capacitor tables,
-#                   the bias tree and wave_lp4 views and their ac and op testbenches, built into
-#                   build/ (tables, schematics, symbols, netlists, bench decks, layout)
+#                   the bias tree and wave_lp4 views and their ac, op, thd, noise and psrr
+#                   testbenches, built into build/ (tables, schematics, symbols, netlists,
+#                   bench decks, layout)
 #   make gmid       the gm/ID tables build/gmid/CORNER.csv, one ngspice run a corner
 #   make devices    build/doc/devices.md and its plots from the tables
 #   make views      copies the built tables, schematics, symbols, netlists, bench decks and
@@ -14,7 +15,7 @@
 #   make ports      the ports bench on the schematic netlist at tt, while designing
 #   make headroom   the least saturation margin over corners and the bias range (doc/dvcccta.md)
 #   make biastree   the bias tree's margins, copies and output resistance at ss_cold and ss_hot
-#   make wave       the ac and op benches of wave_lp4 on the committed netlist at tt, while designing
+#   make wave       the wave_lp4 benches on the committed netlist at tt, while designing
 #   make lock       copies the locked specification into signoff/ (developers only; CI never does)
 #   make setup      installs the Debian packages the build uses and makes $HOME/.xschem
 
@@ -53,8 +54,9 @@ build/doc/devices.md: build/gmid/tables.stamp bin/odeladder tcl/odeladder/device
 # description and the cell's symbol, netlisted by xschem into the bench deck. Then the filter:
 # the MIM unit measured, the capacitors sized from the ports bench at tt, the bias tree and the
 # cascade emitted, and its benches.
+WAVE_BENCHES := ac op thd noise psrr
 netlist: build/netlist/dvcccta.spice build/benches/ports.sp build/netlist/wave_lp4.spice \
-    build/benches/ac.sp build/benches/op.sp
+    $(WAVE_BENCHES:%=build/benches/%.sp)
 build/xschem/dvcccta.sch build/xschem/dvcccta.sym build/netlist/dvcccta.spice &: \
     $(SIZES) bin/odeladder tcl/odeladder/*.tcl xschem/xschemrc
 	bin/odeladder emit dvcccta --sizes $(SIZES)
@@ -78,21 +80,19 @@ build/xschem/wave_lp4.sch build/xschem/wave_lp4.sym build/netlist/wave_lp4.spice
     build/netlist/bias_tree.spice $(DESIGN) bin/odeladder tcl/odeladder/*.tcl xschem/xschemrc
 	bin/odeladder emit wave_lp4 --prototype $(DESIGN) --caps build/sizes/wave_lp4.tcl \
 	  --units build/sizes/mim_unit.tcl
-build/xschem/tb_ac.sch build/benches/ac.sp &: build/xschem/wave_lp4.sym tcl/odeladder/tb_wave.tcl \
+# One pattern rule makes both the schematic and the deck of a wave_lp4 bench
+build/xschem/tb_%.sch build/benches/%.sp: build/xschem/wave_lp4.sym tcl/odeladder/tb_wave.tcl \
     tcl/odeladder/testbench.tcl tcl/odeladder/xschem.tcl bin/odeladder xschem/xschemrc
-	bin/odeladder emit tb_ac
-build/xschem/tb_op.sch build/benches/op.sp &: build/xschem/wave_lp4.sym tcl/odeladder/tb_wave.tcl \
-    tcl/odeladder/testbench.tcl tcl/odeladder/xschem.tcl bin/odeladder xschem/xschemrc
-	bin/odeladder emit tb_op
+	bin/odeladder emit tb_$*
 
 # The committed views are the ones built here; signoff's rebuilt check compares them.
 views: netlist devices
 	cp build/xschem/dvcccta.sch build/xschem/dvcccta.sym build/xschem/tb_ports.sch xschem/
 	cp build/xschem/bias_tree.sch build/xschem/bias_tree.sym xschem/
 	cp build/xschem/wave_lp4.sch build/xschem/wave_lp4.sym xschem/
-	cp build/xschem/tb_ac.sch build/xschem/tb_op.sch xschem/
+	cp $(WAVE_BENCHES:%=build/xschem/tb_%.sch) xschem/
 	cp build/netlist/dvcccta.spice build/netlist/bias_tree.spice build/netlist/wave_lp4.spice netlist/
-	cp build/benches/ports.sp build/benches/ac.sp build/benches/op.sp benches/
+	cp build/benches/ports.sp $(WAVE_BENCHES:%=build/benches/%.sp) benches/
 	cp build/sizes/mim_unit.tcl build/sizes/wave_lp4.tcl sizes/
 	cp build/doc/devices.md build/doc/devices_*.png doc/
 
@@ -120,8 +120,8 @@ biastree: build/netlist/bias_tree.spice
 	bin/odeladder biastree --netlist build/netlist/bias_tree.spice
 
 wave:
-	signoff sim signoff/wave_lp4.toml ac --corner tt --schematic
-	signoff sim signoff/wave_lp4.toml op --corner tt --schematic
+	for bench in $(WAVE_BENCHES); do \
+	  signoff sim signoff/wave_lp4.toml $$bench --corner tt --schematic || exit 1; done
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

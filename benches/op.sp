@@ -51,15 +51,15 @@ print decays settle_vout_mv settle_ring_mv
 set guard_plot = $curplot
 
 if decays eq 1
-  let void_mv = 0
+  let void_figure = 0
 else
   echo "note: the network does not settle after the step; its operating point is void"
   meas tran guard_void when guard_vout = 1e3
-  let void_mv = guard_void
+  let void_figure = guard_void
 end
 op
-let idd_ma = -1000*vdd#branch + {$guard_plot}.void_mv
-let vos_mv = 1000*(v(vout) - v(vcm)) + {$guard_plot}.void_mv
+let idd_ma = -1000*vdd#branch + {$guard_plot}.void_figure
+let vos_mv = 1000*(v(vout) - v(vcm)) + {$guard_plot}.void_figure
 print idd_ma vos_mv
 .endc
 

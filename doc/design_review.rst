@@ -78,7 +78,7 @@ keeps the finding open.
      - blocks
      - **Open.** The first cut misses the per-stage HD3 target of 0.05 % at 100 mV by far, and
        no linearised transconductor fits its headroom yet. The linearity study is build step 3c.
-     - Open: ``odeladder:dvcccta:linearity``, ``odeladder:wave_lp4:bench_thd``,
+     - Open: ``odeladder:dvcccta:linearity``, ``wave_lp4:spec:thd``,
        ``odeladder:dvcccta:ports_step5``
    * - DR-8
      - Noise budget missing
@@ -142,13 +142,14 @@ keeps the finding open.
    * - DR-15
      - psrr, noise, thd and op pass an oscillating filter
      - blocks
-     - **Partly.** The step and its settle test are one procedure that every wave_lp4 bench
-       emits first. The op bench voids idd_ma and vos_mv through a measure that cannot be found
-       when the network does not settle, so on the first cut neither figure exists at any corner
-       or sample. The psrr, noise and thd benches are the second half of build step 3a.
-     - ``tests/wave_benches.test``: wb-2.3 and wb-3.3; the op bench in the wave_lp4 signoff run.
-       Open: ``odeladder:wave_lp4:bench_psrr``, ``odeladder:wave_lp4:bench_noise``,
-       ``odeladder:wave_lp4:bench_thd``
+     - **Handled.** The step and its settle test are one procedure that every wave_lp4 bench
+       emits first, and the op, thd, noise and psrr benches void their figures through a measure
+       that cannot succeed when the network does not settle. On the first cut none of their
+       figures exists at any corner, so the thd, noise and psrr rows fail. The thd bench also
+       voids its figures when more than 0.1 % of the output lies between the harmonic bins.
+     - ``tests/signal_benches.test``: planted-thd, planted-noise and planted-psrr (the
+       behavioural network at k = 1.41), thd-1.4 to thd-1.6, guard-1.1 and guard-1.2;
+       ``tests/wave_benches.test`` wb-3.3; the wave_lp4 signoff run (doc/wave_lp4.md)
    * - DR-16
      - The stage bench is loaded more heavily than any ring node
      - blocks

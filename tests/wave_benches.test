@@ -11,15 +11,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require odeladder
 
-# The committed benches once they exist, the built ones until then
-proc bench {name} {
-    set committed [file join $::root benches $name.sp]
-    if {[file isfile $committed]} { return $committed }
-    return [file join $::root build benches $name.sp]
-}
-set ac_deck [bench ac]
-set op_deck [bench op]
-
 set netlist [file join $root netlist wave_lp4.spice]
 set design [file join $root designs wave_lp4.tcl]
 set caps_sizes [file join $root sizes wave_lp4.tcl]
@@ -28,87 +19,18 @@ set passive [file join $root tests cases wave_passive.spice]
 set behavioural [file join $root tests cases wave_behavioural.spice]
 set work [file join $root build tests wave_benches-[pid]]
 file delete -force $work
+source [file join $root tests wave_helpers.tcl]
+set ac_deck [bench ac]
+set op_deck [bench op]
 
 set ac_names {decays settle_vout_mv settle_ring_mv gain_db fc_mhz atten_4fc_db peak_db}
 set void_names {decays settle_vout_mv settle_ring_mv fc_mhz atten_4fc_db}
 set op_names {decays idd_ma vos_mv}
 
-proc slurp {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc spit {path text} {
-    file mkdir [file dirname $path]
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-    return $path
-}
-
-# Return the text of PATH with each PATTERN -> REPLACEMENT of SUBS applied (regsub, line by
-# line); fails unless each pattern matches exactly one line.
-proc variant {path subs} {
-    set lines [split [slurp $path] \n]
-    foreach {pattern replacement} $subs {
-        set hits [lsearch -all -regexp $lines $pattern]
-        if {[llength $hits] != 1} {
-            error "variant: '$pattern' matches [llength $hits] lines of $path, not one"
-        }
-        set i [lindex $hits 0]
-        lset lines $i [regsub -- $pattern [lindex $lines $i] $replacement]
-    }
-    return [join $lines \n]
-}
-
-# Run DECK with the files INCLUDES (and the parameter line PARAMS) in the run folder of test
-# NAME and return its figures NAMES.
-proc run {name deck includes names {params {}}} {
-    set header [odeladder::spice::header -process {} -vdd_v 3.3 -include $includes]
-    if {$params ne ""} { append header $params\n }
-    return [odeladder::spice::run_deck $deck [file join $::work $name run] $header $names]
-}
-
 # Run DECK on the passive ladder with the substitutions SUBS.
 proc passive {name deck names {subs {}}} {
     set path [spit [file join $::work $name case wave_passive.spice] [variant $::passive $subs]]
     return [run $name $deck [list $path] $names]
-}
-
-# Sizes the capacitors were drawn at: gm_gamma_us and mim_unit_ff
-proc sizing {} {
-    set caps [odeladder::sizes::read $::caps_sizes]
-    set unit [odeladder::sizes::read $::unit_sizes]
-    return [dict create \
-        gm_gamma_us [odeladder::sizes::require $caps $::caps_sizes gm_gamma_us] \
-        mim_unit_ff [odeladder::sizes::require $unit $::unit_sizes mim_unit_ff_typical]]
-}
-
-# Return the lines of the .subckt wave_lp4 block of the emitted netlist. The transistor cells
-# that follow it must stay out of the run, so only this block is taken.
-proc block {} {
-    if {![file isfile $::netlist]} { error "block: $::netlist: no such file" }
-    # xschem breaks a long line into continuation lines ('+ ...'); join them first.
-    set lines [split [regsub -all {\n\+} [slurp $::netlist] { }] \n]
-    set starts [lsearch -all -regexp $lines {(?i)^\s*\.subckt\s+wave_lp4\s}]
-    if {[llength $starts] != 1} {
-        error "block: $::netlist holds [llength $starts] .subckt wave_lp4 blocks, not one"
-    }
-    set start [lindex $starts 0]
-    set end [lsearch -start $start -regexp $lines {(?i)^\s*\.ends\M}]
-    if {$end < 0} { error "block: $::netlist: .subckt wave_lp4 has no .ends" }
-    return [lrange $lines $start $end]
-}
-
-# Run DECK on the emitted cascade with behavioural cells at GM_RX.
-proc behavioural {name deck names gm_rx} {
-    set network [spit [file join $::work $name case wave_lp4.spice] "[join [block] \n]\n"]
-    set sizes [sizing]
-    set params [format {.param gm_gamma_us=%s gm_rx=%s mim_unit_ff=%s} \
-        [dict get $sizes gm_gamma_us] $gm_rx [dict get $sizes mim_unit_ff]]
-    return [run $name $deck [list $network $::behavioural] $names $params]
 }
 
 # Return the ac bench with its settle guard taken out (decays set to 1), written for test NAME.
@@ -124,18 +46,6 @@ proc ac_alone {name} {
         error "ac_alone: $::ac_deck runs a transient outside its settle guard"
     }
     return [spit [file join $::work $name ac_alone.sp] [join $lines \n]]
-}
-
-# Return "name: got G, want W +- T" for each figure of WANT (name -> {value tolerance}) that
-# FIGURES misses. Empty when all agree.
-proc misfits {figures want} {
-    set bad {}
-    dict for {name pair} $want {
-        lassign $pair w tolerance
-        set g [dict get $figures $name]
-        if {!(abs($g - $w) <= $tolerance)} { lappend bad "$name: got $g, want $w +- $tolerance" }
-    }
-    return $bad
 }
 
 # Return the fc tolerance of the behavioural network as a fraction: the largest error

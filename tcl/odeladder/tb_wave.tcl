@@ -1,5 +1,5 @@
-# Benches of wave_lp4 (bin/odeladder emit tb_ac and tb_op make tb_ac.sch, ac.sp, tb_op.sch and
-# op.sp of them). Every one starts with the same settle guard.
+# Benches of wave_lp4: ac, op, thd, noise and psrr (bin/odeladder emit tb_NAME makes
+# tb_NAME.sch and NAME.sp). Every one starts with the same settle guard.
 
 namespace eval ::odeladder::tb_wave {
     # A net inside the delay-free ring of L1 and C1: B2 of L1, which is A1 of C1
@@ -19,6 +19,21 @@ namespace eval ::odeladder::tb_wave {
 
     variable iref_ua 15
     variable load_pf 2
+
+    # thd: a sine on vin after the guard, harmonics of the last period, and the share of the
+    # last thd_periods periods outside the harmonics
+    variable thd_freq_hz 1e6
+    variable thd_amplitude_v 0.1
+    variable thd_step_ns 0.5
+    variable thd_stop_us 5
+    variable thd_periods 3
+    variable harmonics 9
+    variable spur_limit_pct 0.1
+
+    # noise and psrr
+    variable noise_from_hz 10e3
+    variable noise_to_hz 10e6
+    variable psrr_at_hz 1e6
 }
 
 # Return the guard's control lines: the step response, settle_vout_mv, settle_ring_mv and
@@ -46,6 +61,25 @@ if settle_vout_mv le @LIMIT
 end
 print decays settle_vout_mv settle_ring_mv
 set guard_plot = $curplot}]
+}
+
+# Return the control lines that follow the guard in every bench that prints figures of a
+# settled network: void_figure is 0 when the network settles, else it rests on a measure that
+# cannot succeed, so every figure made from it fails and the run is void. WHY ends the note.
+proc ::odeladder::tb_wave::void {why} {
+    return [string map [list @WHY $why @FAIL [fail guard_void]] {if decays eq 1
+  let void_figure = 0
+else
+  echo "note: the network does not settle after the step; @WHY"
+  @FAIL
+  let void_figure = guard_void
+end}]
+}
+
+# Return the measure NAME that cannot succeed (vout never leaves the guard's window 1 kV off
+# vcm), taken in the guard's plot.
+proc ::odeladder::tb_wave::fail {name} {
+    return "meas tran $name when guard_vout = 1e3"
 }
 
 # Return the comment lines that state the guard and the sources, shared by the benches.
@@ -77,14 +111,23 @@ proc ::odeladder::tb_wave::Conditions {} {
 *   @LIMIT mV (settle_vout_mv, settle_ring_mv), else 0.}]
 }
 
-# Return the element lines shared by the benches, with vin's source VIN_VALUE.
-proc ::odeladder::tb_wave::Elements {vin_value} {
+# Return the element lines shared by the benches, with vin's source VIN_VALUE. With SINE, a
+# second source Vsig (a sine of zero amplitude until the bench alters it) sits in series
+# between Vin and vcms.
+proc ::odeladder::tb_wave::Elements {vin_value {sine 0}} {
     variable vcm_source_ohm
     variable vcm_line_ohm
     variable iref_ua
     variable load_pf
+    variable thd_freq_hz
+    if {$sine} {
+        set input [format {vsource    Vin     {vin vsig}     %s
+vsource    Vsig    {vsig vcms}    sin(0 0 %g)} $vin_value $thd_freq_hz]
+    } else {
+        set input [format {vsource    Vin     {vin vcms}     %s} $vin_value]
+    }
     return [string map [list @RS $vcm_source_ohm @RL $vcm_line_ohm @IREF $iref_ua \
-        @LOAD $load_pf @VIN $vin_value] {# supply, vcm and bias
+        @LOAD $load_pf @INPUT $input] {# supply, vcm and bias
 vsource    Vdd     {vdd 0}        {vdd}
 vsource    Vcm     {vcms 0}       {vdd/2}
 resistor   Rvs     {vcms vcml}    @RS
@@ -92,7 +135,7 @@ resistor   Rvl     {vcml vcm}     @RL
 isource    Iref    {vdd iref}     @IREFu
 
 # the filter, its input and load
-vsource    Vin     {vin vcms}     @VIN
+@INPUT
 capacitor  Cl      {vout 0}       @LOADp
 instance   x1      {vin vout vcm iref vdd 0}                        wave_lp4}]
 }
@@ -160,18 +203,194 @@ elements [::odeladder::tb_wave::Elements [::odeladder::tb_wave::Step]] \
 control [string cat {
 .control
 set num_threads=1
-} [::odeladder::tb_wave::guard] {
-
-if decays eq 1
-  let void_mv = 0
-else
-  echo "note: the network does not settle after the step; its operating point is void"
-  meas tran guard_void when guard_vout = 1e3
-  let void_mv = guard_void
-end
+} [::odeladder::tb_wave::guard] "\n\n" [::odeladder::tb_wave::void "its operating point is void"] {
 op
-let idd_ma = -1000*vdd#branch + {$guard_plot}.void_mv
-let vos_mv = 1000*(v(vout) - v(vcm)) + {$guard_plot}.void_mv
+let idd_ma = -1000*vdd#branch + {$guard_plot}.void_figure
+let vos_mv = 1000*(v(vout) - v(vcm)) + {$guard_plot}.void_figure
 print idd_ma vos_mv
 .endc
 }]]
+
+# Return the thd bench's control lines after the guard: the sine, the harmonics of the last
+# period by fourier, and the share outside the harmonics by its own sums over whole periods.
+proc ::odeladder::tb_wave::ThdControl {} {
+    variable thd_freq_hz
+    variable thd_amplitude_v
+    variable thd_step_ns
+    variable thd_stop_us
+    variable thd_periods
+    variable harmonics
+    variable spur_limit_pct
+    set period_points [expr {round(1e9 / $thd_freq_hz / $thd_step_ns)}]
+    set last [expr {round($thd_stop_us * 1e3 / $thd_step_ns) - 1}]
+    set first [expr {$last + 1 - $thd_periods * $period_points}]
+    set last_from_us [expr {$thd_stop_us - 1e6 / $thd_freq_hz}]
+    return [string map [list @FREQ [format %g $thd_freq_hz] @AMPLITUDE $thd_amplitude_v \
+        @STEP $thd_step_ns @STOP $thd_stop_us @GRID $period_points @FIRST $first @LAST $last \
+        @FROM $last_from_us @HARMONICS $harmonics @NFREQS [expr {$harmonics + 1}] \
+        @SPUR $spur_limit_pct \
+        @VOID [::odeladder::tb_wave::void "the sine is not run and its figures are void"]] {@VOID
+
+if decays eq 1
+  * the sine in place of the step, settled before the periods that are analysed
+  alter @vin[pwl] = [ 0 0 1 0 ]
+  alter @vsig[sin] = [ 0 @AMPLITUDE @FREQ ]
+  tran @STEPn @STOPu 0 @STEPn
+  set sine_plot = $curplot
+  meas tran vout_pp pp v(vout) from=@FROMu to=@STOPu
+
+  * power outside dc and harmonics 1 to @HARMONICS over the last whole periods, on a uniform grid
+  linearize v(vout)
+  set uniform_plot = $curplot
+  let t = time[@FIRST,@LAST]
+  let w = v(vout)[@FIRST,@LAST]
+  let w = w - mean(w)
+  let total = mean(w*w)
+  let inside = 0
+  let fundamental = 0
+  let k = 1
+  while k le @HARMONICS
+    let phase = 2*pi*k*@FREQ*t
+    let power = 2*(mean(w*sin(phase))^2 + mean(w*cos(phase))^2)
+    if k eq 1
+      let fundamental = power
+    end
+    let inside = inside + power
+    let k = k + 1
+  end
+  let outside = total - inside
+  if outside lt 0
+    let outside = 0
+  end
+  let spur_pct = 100*sqrt(outside/fundamental)
+  if spur_pct gt @SPUR
+    echo "note: more than @SPUR % of the output is outside the harmonics; the harmonic figures are void"
+    meas tran spur_measure when v(vout) = 1e3
+    let spur_void = spur_measure
+  else
+    let spur_void = 0
+  end
+
+  * harmonics of the last period
+  setplot $sine_plot
+  set fourgridsize = @GRID
+  set nfreqs = @NFREQS
+  fourier @FREQ v(vout)
+  let harm = fourier11[1]
+  let vout_pp_mv = 1000*vout_pp
+  let spur_pct = {$uniform_plot}.spur_pct
+  let thd_pct = thd11 + {$uniform_plot}.spur_void
+  let hd2_pct = 100*harm[2]/harm[1] + {$uniform_plot}.spur_void
+  let hd3_pct = 100*harm[3]/harm[1] + {$uniform_plot}.spur_void
+  print vout_pp_mv spur_pct
+  print thd_pct hd2_pct hd3_pct
+else
+  let thd_pct = void_figure
+  print thd_pct
+end}]
+}
+
+::odeladder::testbench::define thd [list \
+title {
+* thd bench of wave_lp4: settle guard, then a 1 MHz sine and its harmonics
+} \
+comment "[::odeladder::tb_wave::Conditions]
+*
+* After the guard vin carries a sine of 0.1 V amplitude (200 mVpp) at 1 MHz about vcms, from
+*   Vsig in series with Vin. Transient to 5 us with a fixed step of 0.5 ns, then:
+*   vout_pp_mv   peak-to-peak vout over the last period, mV
+*   thd_pct      ngspice fourier over the last period, harmonics 2 to 9 against the first, %
+*   hd2_pct      second harmonic against the first, %
+*   hd3_pct      third harmonic against the first, %
+*   spur_pct     rms of the output outside dc and harmonics 1 to 9 over the last three
+*                periods, against the rms of the fundamental, %. fourier sees only its bins, so
+*                a spur or an oscillation between them shows here. Above 0.1 % the harmonic
+*                figures rest on a measure that cannot succeed and the run is void.
+* A network that does not decay runs no sine: its figures are void as the op bench's are." \
+elements [::odeladder::tb_wave::Elements [::odeladder::tb_wave::Step] 1] \
+control [string cat {
+.control
+set num_threads=1
+} [::odeladder::tb_wave::guard] "\n\n" [::odeladder::tb_wave::ThdControl] {
+.endc
+}]]
+
+::odeladder::testbench::define noise [list \
+title {
+* noise bench of wave_lp4: settle guard, then the output noise
+} \
+comment "[::odeladder::tb_wave::Conditions]
+*
+* Noise at vout against vin, 10 kHz to 10 MHz, 100 points a decade, after the guard:
+*   vn_uvrms     output noise integrated over the band, uVrms
+*   vn_1m_nv     output noise density at 1 MHz, nV/rtHz
+* The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which ngspice reports as a
+* density of nan. A band with a density that is not positive everywhere voids the figures, as
+* a network that does not decay does." \
+elements [::odeladder::tb_wave::Elements [::odeladder::tb_wave::Step]] \
+control [string cat {
+.control
+set num_threads=1
+} [::odeladder::tb_wave::guard] "\n\n" [::odeladder::tb_wave::void "its noise is void"] [string map \
+    [list @FROM [format %g $::odeladder::tb_wave::noise_from_hz] @TO [format %g $::odeladder::tb_wave::noise_to_hz] \
+          @FAIL [::odeladder::tb_wave::fail density_measure]] {
+
+noise v(vout) vin dec 100 @FROM @TO
+set noise_totals = $curplot
+setplot previous
+set spectrum_plot = $curplot
+let density = onoise_spectrum
+* nan fails every comparison, so a nan anywhere fails the mean
+let density_good = 0
+if mean(density) gt 0
+  if vecmin(density) gt 0
+    let density_good = 1
+  end
+end
+setplot $guard_plot
+let density_good = {$spectrum_plot}.density_good
+if density_good eq 1
+  let density_void = 0
+else
+  echo "note: the output noise density is negative or nan somewhere in the band; the noise is void"
+  @FAIL
+  let density_void = density_measure
+end
+setplot $spectrum_plot
+let vn_1m_nv = 1e9*density[200] + {$guard_plot}.void_figure + {$guard_plot}.density_void
+let vn_uvrms = 1e6*{$noise_totals}.onoise_total + {$guard_plot}.void_figure + {$guard_plot}.density_void
+print vn_uvrms vn_1m_nv
+.endc
+}]]]
+
+::odeladder::testbench::define psrr [list \
+title {
+* psrr bench of wave_lp4: settle guard, then the rejection of vdd at 1 MHz
+} \
+comment "[::odeladder::tb_wave::Conditions]
+*
+* AC at 1 MHz after the guard, first from vin (vdd quiet), then from vdd (vin at vcms):
+*   gain_1m_db       vout/vin, dB
+*   vdd_gain_1m_db   vout/vdd, dB
+*   psrr_1m_db       gain_1m_db - vdd_gain_1m_db, dB
+* vcm and iref come from ideal sources, so only vdd carries the ripple." \
+elements [::odeladder::tb_wave::Elements [::odeladder::tb_wave::Step]] \
+control [string cat {
+.control
+set num_threads=1
+} [::odeladder::tb_wave::guard] "\n\n" [::odeladder::tb_wave::void "its rejection is void"] [string map \
+    [list @AT [format %g $::odeladder::tb_wave::psrr_at_hz]] {
+
+ac lin 1 @AT @AT
+let gain = v(vout)/(v(vin) - v(vcms))
+set signal_plot = $curplot
+alter vin acmag = 0
+alter vdd acmag = 1
+ac lin 1 @AT @AT
+let vdd_gain = v(vout)/v(vdd)
+let gain_1m_db = db({$signal_plot}.gain) + {$guard_plot}.void_figure
+let vdd_gain_1m_db = db(vdd_gain) + {$guard_plot}.void_figure
+let psrr_1m_db = gain_1m_db - vdd_gain_1m_db
+print gain_1m_db vdd_gain_1m_db psrr_1m_db
+.endc
+}]]]

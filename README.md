@@ -10,7 +10,7 @@ the first central cell, `dvcccta`, from circuit to layout to sign-off, with its 
 testbench, the ladder prototype reader with the capacitor equations
 (`bin/odeladder caps designs/wave_lp4.tcl --gm-us 627`, derived in `doc/equations.md`), and
 `wave_lp4` at schematic level: the emitted cascade of sixteen cells with its MIM capacitors and
-bias tree, and its ac and op testbenches (`doc/wave_lp4.md`). The first-cut cell makes that
+bias tree, and its ac, op, thd, noise and psrr testbenches (`doc/wave_lp4.md`). The first-cut cell makes that
 network oscillate, so the filter's rows fail for now.
 Everything of the plan not built or not met yet stands in `signoff/pending`, one row each with
 its reason; CI prints that list.
@@ -30,7 +30,7 @@ writes the devices page
 from `sizes/dvcccta.tcl` and the ports testbench `tb_ports.sch` from its description, netlists
 them with xschem into `build/netlist/dvcccta.spice` and `build/benches/ports.sp`. It measures
 the MIM unit on the kit's model, runs the ports bench at tt for the capacitor counts, and emits
-the bias tree, `wave_lp4` and the ac and op testbenches into `build/xschem/`, `build/netlist/`,
+the bias tree, `wave_lp4` and its five testbenches into `build/xschem/`, `build/netlist/`,
 `build/benches/` and `build/sizes/`. Last it draws `build/layout/dvcccta.gds` with Magic. The committed copies in `xschem/`, `netlist/`,
 `benches/` and `doc/devices.md` are what a reviewer reads and what signoff simulates. After a change of sizes or of a
 bench, `make views` copies the built ones over them, and signoff's `rebuilt` check fails while
@@ -61,14 +61,14 @@ not installed yet, because its datasheets are a later build step (pending `odela
 | `make` / `make all` | `gmid`, `devices`, `netlist` then `layout` |
 | `make gmid` | `bin/odeladder gmid`: the gm/ID tables `build/gmid/CORNER.csv` of every corner (`--corner NAME` for fewer, `--jobs N` for fewer runs at once) |
 | `make devices` | `bin/odeladder devices`: `build/doc/devices.md` and its plots from the tables |
-| `make netlist` | `bin/odeladder emit dvcccta` and `emit tb_ports`, then `mimunit` and `capsize` (the MIM unit and the capacitor counts), `emit bias_tree`, `emit wave_lp4`, `emit tb_ac` and `emit tb_op`: schematics, symbols, netlists, size tables and bench decks in `build/` |
+| `make netlist` | `bin/odeladder emit dvcccta` and `emit tb_ports`, then `mimunit` and `capsize` (the MIM unit and the capacitor counts), `emit bias_tree`, `emit wave_lp4` and `emit tb_ac`, `tb_op`, `tb_thd`, `tb_noise` and `tb_psrr`: schematics, symbols, netlists, size tables and bench decks in `build/` |
 | `make views` | copies the built views over the committed ones in `xschem/`, `netlist/`, `benches/`, `sizes/` (the two generated tables) and `doc/` (the devices page) |
 | `make layout` | `layout/dvcccta.tcl` in Magic: `build/layout/dvcccta.{mag,gds}` |
 | `make test` | `tclsh tests/all.tcl` |
 | `make ports` | the `ports` bench on the committed schematic netlist at tt (`signoff sim`; run `make views` first after a change) |
 | `make headroom` | `bin/odeladder headroom` on the built netlist: the least saturation margin over four corners, the bias range and the input common mode; exits 1 below 100 mV |
 | `make biastree` | `bin/odeladder biastree` on the built bias tree: margins, copies, IB2/(8·IB1) and supply figure at ss_cold and ss_hot over the iref range; exits 1 on a miss |
-| `make wave` | the ac and op benches of wave_lp4 on the committed schematic netlist at tt (`signoff sim`) |
+| `make wave` | the ac, op, thd, noise and psrr benches of wave_lp4 on the committed schematic netlist at tt (`signoff sim`) |
 | `make signoff` | `signoff run` on `signoff/dvcccta.toml` and `signoff/wave_lp4.toml` |
 | `make lock` | copies `../shared/lock` into the project (for developers; CI never names `../shared`) |
 
@@ -88,7 +88,8 @@ not installed yet, because its datasheets are a later build step (pending `odela
     sizes/mim_unit.tcl     the MIM unit measured on the kit's model (generated)
     sizes/wave_lp4.tcl     the capacitor counts from the ports bench's gamma*gm (generated)
     xschem/  netlist/      emitted schematics and symbol; xschem's netlist (the LVS reference)
-    benches/               the ports, ac and op benches, netlisted by xschem from xschem/tb_*.sch
+    benches/               the ports bench and the five wave_lp4 benches, netlisted by xschem
+                           from xschem/tb_*.sch
     layout/dvcccta.tcl     Magic layout generator
     signoff/               configurations, the locked limits (exact copies), pending
     tests/                 tcltest files; cases/ own inputs

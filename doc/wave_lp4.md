@@ -172,20 +172,48 @@ of l1_b2 from 350 to 500 ns. `decays = 1` only when both are at most 1 mV.
 | bench | prints | when decays = 0 |
 |---|---|---|
 | ac | decays, settle_vout_mv, settle_ring_mv; AC 10 kHz to 100 MHz: gain_db at 100 kHz, fc_mhz at −3.01 dB from it, atten_4fc_db, peak_db | fc_mhz = 0 and atten_4fc_db = 0, no AC |
-| op | idd_ma (everything from vdd, the bias tree and iref included) and vos_mv = vout − vcm with vin at vcm | a measure that cannot be found voids both figures, so the run gives none |
+| op | idd_ma (everything from vdd, the bias tree and iref included) and vos_mv = vout − vcm with vin at vcm | void |
+| thd | a 1 MHz, 200 mVpp sine on vin, 5 µs at a fixed 0.5 ns step: vout_pp_mv and, by ngspice `fourier` over the last period, thd_pct (harmonics 2 to 9), hd2_pct, hd3_pct; spur_pct over the last three periods | void, and the sine is not run |
+| noise | `noise` 10 kHz to 10 MHz at vout: vn_uvrms integrated over the band, vn_1m_nv at 1 MHz | void |
+| psrr | AC at 1 MHz from vin, then from vdd: gain_1m_db, vdd_gain_1m_db and psrr_1m_db, their difference | void |
 
-The guard and the ac method are calibrated in `tests/wave_benches.test` on three circuits of
-`tests/cases/`. A passive doubly terminated LC ladder scaled to 5 MHz reads decays = 1, 5.00 MHz,
-48.16 dB at 4·fc and −6.02 dB of gain. A behavioural 16-cell network of the same cascade reads
-decays = 1, 0 dB, 5.00 MHz and 48.40 dB. The same network with gm·Rx = 0.71 (k = 1.41) reads
-decays = 0 and fc_mhz = 0, although the bench's AC alone reads 4.59 MHz and 45.7 dB on it.
+A void figure rests on a measure that cannot succeed, so ngspice fails it and the run prints no
+value for it, and its row fails as a figure. Without the guard an oscillating network passes the
+psrr and noise rows (finding DR-15).
+
+Two more checks void the figures of a network that settles. `fourier` reads only the harmonic
+bins of one period, so a spur or an oscillation between them would read as low distortion. The
+thd bench therefore sums the power at dc and at harmonics 1 to 9 over the last three periods on a
+uniform grid and compares it with the whole. The rest, as an rms against the fundamental's, is
+spur_pct, and above 0.1 % the harmonic figures are void. The kit gives a fully-on
+`nfet_g5v0d10v5` negative thermal noise, which ngspice reports as a density of nan, so the noise
+is void unless the density is positive over the whole band.
+
+Each method is calibrated on a circuit of `tests/cases/` whose answer is worked out by hand in
+the case file.
+
+| bench | circuit | hand figures | read | test |
+|---|---|---|---|---|
+| ac | passive doubly terminated LC ladder at 5 MHz | decays 1, −6.02 dB, 5.00 MHz, 48.16 dB | within 0.03 dB, 0.5 %, 0.2 dB | `tests/wave_benches.test` wb-1.1 |
+| ac | the emitted cascade on behavioural cells | decays 1, 0 dB, 5.00 MHz, 48.40 dB | within the rounding of the counts | wb-2.2 |
+| ac, op | the same with gm·Rx = 0.71 (k = 1.41) | decays 0, fc_mhz 0; op void | as stated, although the AC alone reads 4.59 MHz and 45.7 dB | wb-3.1 to wb-3.3 |
+| thd | x + 0.4·x² + 2·x³ | THD 2.0311 %, HD2 1.9704 %, HD3 0.4926 % | within 0.001 % | `tests/signal_benches.test` thd-1.2 |
+| thd | x + a3·x³ just past and just inside 1 % | 1.0100 % and 0.9900 % | within 0.0002 % | thd-1.3 |
+| thd | a linear stand-in | THD 0 | below 0.01 % | thd-1.1 |
+| thd | spurs at 4/3 MHz of 0.11 and 0.09 % | void and printed | spur_pct within 0.001 % | thd-1.4, thd-1.5 |
+| thd | an oscillation of 1 % at 149 MHz that starts after the guard | void | spur_pct within 5 % of 1 % | thd-1.6 |
+| noise | 10 kΩ with 10 pF | 19.264 µVrms, 10.902 nV/√Hz at 1 MHz | within 0.3 % | noise-1.1 |
+| noise | a fully-on nfet_g5v0d10v5 across the output | void | void | noise-1.2 |
+| psrr | a divider from vin and vdd just past and just inside 30 dB | 29.99 and 30.01 dB | within 0.0005 dB | psrr-1.1 |
+| thd, noise, psrr | the behavioural cascade with gm·Rx = 0.71 | void | void | planted-thd, planted-noise, planted-psrr |
 
 ## Figures
 
 Run: `signoff run signoff/wave_lp4.toml` on the schematic netlist of the views committed with this
-page, at the six locked corners and in 30 mismatch samples at tt (SIGNOFF OPEN).
+page, at the six locked corners and in 30 mismatch samples at tt (SIGNOFF OPEN). The settle
+guard reads the same in every bench, because each runs the same step on the same circuit.
 
-| corner | decays | vout swing, 350 to 500 ns | l1_b2 swing | fc_mhz | atten_4fc_db | idd_ma, vos_mv |
+| corner | decays | vout swing, 350 to 500 ns | l1_b2 swing | fc_mhz | atten_4fc_db | op, thd, noise, psrr |
 |---|---|---|---|---|---|---|
 | tt | 0 | 10.39 mV | 525.6 mV | 0 | 0 | void |
 | ss_hot | 0 | 10.11 mV | 626.5 mV | 0 | 0 | void |
@@ -193,10 +221,10 @@ page, at the six locked corners and in 30 mismatch samples at tt (SIGNOFF OPEN).
 | ff_cold | 0 | 11.07 mV | 449.5 mV | 0 | 0 | void |
 | sf | 0 | 10.50 mV | 529.9 mV | 0 | 0 | void |
 | fs | 0 | 10.28 mV | 521.5 mV | 0 | 0 | void |
-| 30 samples at tt | 0 in every one | 7.92 to 22.46 mV | 462.6 to 570.4 mV | 0 | | void |
+| 30 samples at tt (ac, op) | 0 in every one | 7.92 to 22.46 mV | 462.6 to 570.4 mV | 0 | | void |
 
 The network does not settle anywhere. The ring node swings about half a volt, which is the
 oscillation of the delay-free rings that the first cut's stage peaking causes (findings DR-12 and
 DR-16 in *Design review of the plan*). The cutoff, cutoff_mismatch and attenuation rows fail as
-figures, and the supply_current and offset stretch rows get no figure. The psrr, thd, noise and
-tune rows wait for their benches. Each of these stands in `signoff/pending`.
+figures, the psrr, thd and noise rows and the three stretch rows get no figure, and the thd bench
+runs no sine. The tune rows wait for their bench. Each of these stands in `signoff/pending`.
