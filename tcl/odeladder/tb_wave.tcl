@@ -147,25 +147,25 @@ proc ::odeladder::tb_wave::Step {} {
     return "pwl(0 0 ${step_at_ns}n 0 [expr {$step_at_ns + 1}]n ${step_mv}m) ac 1"
 }
 
-::odeladder::testbench::define ac [list \
-title {
-* ac bench of wave_lp4: settle guard, then the small-signal response
-} \
-comment "[::odeladder::tb_wave::Conditions]
-*
+# Record the wave_lp4 bench NAME: its TITLE line, the shared conditions and then COMMENT (comment
+# lines), the shared elements (SINE adds Vsig), and a control block of the guard, then BODY.
+proc ::odeladder::tb_wave::bench {name title comment body {sine 0}} {
+    ::odeladder::testbench::define $name [list \
+        title "\n* $title\n" \
+        comment "[Conditions]\n*\n[string trim $comment \n]" \
+        elements [Elements [Step] $sine] \
+        control "\n.control\nset num_threads=1\n[guard]\n\n[string trim $body \n]\n.endc\n"]
+}
+
+::odeladder::tb_wave::bench ac {ac bench of wave_lp4: settle guard, then the small-signal response} {
 * AC 10 kHz to 100 MHz, 100 points a decade, after the guard:
 *   gain_db       vout/vin at 100 kHz, dB
 *   fc_mhz        where the gain first falls 10*log10(2) dB below gain_db, MHz
 *   atten_4fc_db  gain_db minus the gain at 4*fc, dB
 *   peak_db       the greatest gain of the sweep minus gain_db, dB
 * A network that does not decay has no cut-off: fc_mhz = 0 and atten_4fc_db = 0 are printed
-* and the AC is not measured, so the rows fail as figures." \
-elements [::odeladder::tb_wave::Elements [::odeladder::tb_wave::Step]] \
-control [string cat {
-.control
-set num_threads=1
-} [::odeladder::tb_wave::guard] {
-
+* and the AC is not measured, so the rows fail as figures.
+} {
 if decays eq 1
   ac dec 100 10k 100Meg
   let gain = db(v(vout)/v(vin))
@@ -183,33 +183,20 @@ else
   let fc_mhz = 0
   let atten_4fc_db = 0
   print fc_mhz atten_4fc_db
-end
-.endc
-}]]
+end}
 
-::odeladder::testbench::define op [list \
-title {
-* op bench of wave_lp4: settle guard, then the operating point
-} \
-comment "[::odeladder::tb_wave::Conditions]
-*
+::odeladder::tb_wave::bench op {op bench of wave_lp4: settle guard, then the operating point} {
 * Operating point after the guard, vin at vcms:
 *   idd_ma   current out of Vdd: the cells, the bias tree and iref, mA
 *   vos_mv   v(vout) - v(vcm), the pin, mV
 * An oscillating network has no operating point worth a figure: when decays = 0 a measure
 * that cannot succeed (guard_void) is taken and both figures are made from it, so ngspice
-* fails them and the run is void." \
-elements [::odeladder::tb_wave::Elements [::odeladder::tb_wave::Step]] \
-control [string cat {
-.control
-set num_threads=1
-} [::odeladder::tb_wave::guard] "\n\n" [::odeladder::tb_wave::void "its operating point is void"] {
+* fails them and the run is void.
+} [string cat [::odeladder::tb_wave::void "its operating point is void"] {
 op
 let idd_ma = -1000*vdd#branch + {$guard_plot}.void_figure
 let vos_mv = 1000*(v(vout) - v(vcm)) + {$guard_plot}.void_figure
-print idd_ma vos_mv
-.endc
-}]]
+print idd_ma vos_mv}]
 
 # Return the thd bench's control lines after the guard: the sine, the harmonics of the last
 # period by fourier, and the share outside the harmonics by its own sums over whole periods.
@@ -290,12 +277,7 @@ else
 end}]
 }
 
-::odeladder::testbench::define thd [list \
-title {
-* thd bench of wave_lp4: settle guard, then a 1 MHz sine and its harmonics
-} \
-comment "[::odeladder::tb_wave::Conditions]
-*
+::odeladder::tb_wave::bench thd {thd bench of wave_lp4: settle guard, then a 1 MHz sine and its harmonics} {
 * After the guard vin carries a sine of 0.1 V amplitude (200 mVpp) at 1 MHz about vcms, from
 *   Vsig in series with Vin. Transient to 5 us with a fixed step of 0.5 ns, then:
 *   vout_pp_mv   peak-to-peak vout over the last period, mV
@@ -306,34 +288,16 @@ comment "[::odeladder::tb_wave::Conditions]
 *                periods, against the rms of the fundamental, %. fourier sees only its bins, so
 *                a spur or an oscillation between them shows here. Above 0.1 % the harmonic
 *                figures rest on a measure that cannot succeed and the run is void.
-* A network that does not decay runs no sine: its figures are void as the op bench's are." \
-elements [::odeladder::tb_wave::Elements [::odeladder::tb_wave::Step] 1] \
-control [string cat {
-.control
-set num_threads=1
-} [::odeladder::tb_wave::guard] "\n\n" [::odeladder::tb_wave::ThdControl] {
-.endc
-}]]
+* A network that does not decay runs no sine: its figures are void as the op bench's are.
+} [::odeladder::tb_wave::ThdControl] 1
 
-::odeladder::testbench::define noise [list \
-title {
-* noise bench of wave_lp4: settle guard, then the output noise
-} \
-comment "[::odeladder::tb_wave::Conditions]
-*
-* Noise at vout against vin, 10 kHz to 10 MHz, 100 points a decade, after the guard:
-*   vn_uvrms     output noise integrated over the band, uVrms
-*   vn_1m_nv     output noise density at 1 MHz, nV/rtHz
-* The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which ngspice reports as a
-* density of nan. A band with a density that is not positive everywhere voids the figures, as
-* a network that does not decay does." \
-elements [::odeladder::tb_wave::Elements [::odeladder::tb_wave::Step]] \
-control [string cat {
-.control
-set num_threads=1
-} [::odeladder::tb_wave::guard] "\n\n" [::odeladder::tb_wave::void "its noise is void"] [string map \
-    [list @FROM [format %g $::odeladder::tb_wave::noise_from_hz] @TO [format %g $::odeladder::tb_wave::noise_to_hz] \
-          @FAIL [::odeladder::tb_wave::fail density_measure]] {
+# Return the noise bench's control lines after the guard: the band's noise at vout, void unless
+# its density is positive over the whole band.
+proc ::odeladder::tb_wave::NoiseControl {} {
+    variable noise_from_hz
+    variable noise_to_hz
+    return [string map [list @FROM [format %g $noise_from_hz] @TO [format %g $noise_to_hz] \
+        @FAIL [fail density_measure] @VOID [void "its noise is void"]] {@VOID
 
 noise v(vout) vin dec 100 @FROM @TO
 set noise_totals = $curplot
@@ -359,27 +323,13 @@ end
 setplot $spectrum_plot
 let vn_1m_nv = 1e9*density[200] + {$guard_plot}.void_figure + {$guard_plot}.density_void
 let vn_uvrms = 1e6*{$noise_totals}.onoise_total + {$guard_plot}.void_figure + {$guard_plot}.density_void
-print vn_uvrms vn_1m_nv
-.endc
-}]]]
+print vn_uvrms vn_1m_nv}]
+}
 
-::odeladder::testbench::define psrr [list \
-title {
-* psrr bench of wave_lp4: settle guard, then the rejection of vdd at 1 MHz
-} \
-comment "[::odeladder::tb_wave::Conditions]
-*
-* AC at 1 MHz after the guard, first from vin (vdd quiet), then from vdd (vin at vcms):
-*   gain_1m_db       vout/vin, dB
-*   vdd_gain_1m_db   vout/vdd, dB
-*   psrr_1m_db       gain_1m_db - vdd_gain_1m_db, dB
-* vcm and iref come from ideal sources, so only vdd carries the ripple." \
-elements [::odeladder::tb_wave::Elements [::odeladder::tb_wave::Step]] \
-control [string cat {
-.control
-set num_threads=1
-} [::odeladder::tb_wave::guard] "\n\n" [::odeladder::tb_wave::void "its rejection is void"] [string map \
-    [list @AT [format %g $::odeladder::tb_wave::psrr_at_hz]] {
+# Return the psrr bench's control lines after the guard: the gain from vin, then from vdd.
+proc ::odeladder::tb_wave::PsrrControl {} {
+    variable psrr_at_hz
+    return [string map [list @AT [format %g $psrr_at_hz] @VOID [void "its rejection is void"]] {@VOID
 
 ac lin 1 @AT @AT
 let gain = v(vout)/(v(vin) - v(vcms))
@@ -391,6 +341,22 @@ let vdd_gain = v(vout)/v(vdd)
 let gain_1m_db = db({$signal_plot}.gain) + {$guard_plot}.void_figure
 let vdd_gain_1m_db = db(vdd_gain) + {$guard_plot}.void_figure
 let psrr_1m_db = gain_1m_db - vdd_gain_1m_db
-print gain_1m_db vdd_gain_1m_db psrr_1m_db
-.endc
-}]]]
+print gain_1m_db vdd_gain_1m_db psrr_1m_db}]
+}
+
+::odeladder::tb_wave::bench noise {noise bench of wave_lp4: settle guard, then the output noise} {
+* Noise at vout against vin, 10 kHz to 10 MHz, 100 points a decade, after the guard:
+*   vn_uvrms     output noise integrated over the band, uVrms
+*   vn_1m_nv     output noise density at 1 MHz, nV/rtHz
+* The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which ngspice reports as a
+* density of nan. A band with a density that is not positive everywhere voids the figures, as
+* a network that does not decay does.
+} [::odeladder::tb_wave::NoiseControl]
+
+::odeladder::tb_wave::bench psrr {psrr bench of wave_lp4: settle guard, then the rejection of vdd at 1 MHz} {
+* AC at 1 MHz after the guard, first from vin (vdd quiet), then from vdd (vin at vcms):
+*   gain_1m_db       vout/vin, dB
+*   vdd_gain_1m_db   vout/vdd, dB
+*   psrr_1m_db       gain_1m_db - vdd_gain_1m_db, dB
+* vcm and iref come from ideal sources, so only vdd carries the ripple.
+} [::odeladder::tb_wave::PsrrControl]
