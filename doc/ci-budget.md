@@ -95,3 +95,20 @@ Run: the same command in a fresh clone of commit ff73437, pinned to cores 0 and 
 The 72 runs of the wave_lp4 sign-off take 415 s on 2 cores, about 11.5 s of wall time each.
 The network oscillates, so the AC and the op point after the guard are short, and a network that
 settles will take longer in the ac bench only by its AC sweep.
+
+## Build step 3a, second half (the thd, noise and psrr benches)
+
+Run: the same command in a fresh clone of commit 9db3916, pinned to cores 0 and 1.
+
+| stage | what runs | wall time, 2 cores |
+|---|---|---|
+| setup | `make setup`, unchanged | 3 s |
+| build | `make -B all`, now with the tb_thd, tb_noise and tb_psrr views | 145 s |
+| make test | 400 tcltest cases, now with the thd, noise and psrr benches on their calibration cases and on the behavioural networks | 153 s |
+| signoff dvcccta | unchanged | 48 s |
+| signoff wave_lp4 | now 90 ngspice runs: the ac and op benches at 6 corners and 30 samples, and the thd, noise and psrr benches at 6 corners, each starting with the 500 ns guard | 623 s |
+| whole `.ci/run` | | 972 s |
+
+The first-cut network does not settle, so the thd bench runs no sine. Once it settles, each thd
+run adds a 5 µs transient at 0.5 ns (10 000 points, about 42 s for a network of this size on one
+core, from the design review's figure), which is about 2 minutes for the 6 corners on 2 cores.
