@@ -1,7 +1,7 @@
 # odeladder: build steps a designer can run one by one, from the project's root.
 #
 #   make            the main job: the gm/ID tables of every corner and the devices page, the
-#                   dvcccta views and the ports testbench, the MIM unit and capacitor tables,
+#                   dvcccta views and its ports and stage testbenches, the MIM unit and capacitor tables,
 #                   the bias tree and wave_lp4 views and their ac, op, thd, noise and psrr
 #                   testbenches, built into build/ (tables, schematics, symbols, netlists,
 #                   bench decks, layout)
@@ -13,6 +13,7 @@
 #   make test       unit tests and bench cases; the last line is 'N passed, N failed'
 #   make signoff    signoff run on every configuration (only SIGNOFF PASS is signed off)
 #   make ports      the ports bench on the schematic netlist at tt, while designing
+#   make stage      the stage bench (loaded subtractor and ring) on the schematic netlist at tt
 #   make headroom   the least saturation margin over corners and the bias range (doc/dvcccta.md)
 #   make biastree   the bias tree's margins, copies and output resistance at ss_cold and ss_hot
 #   make wave       the wave_lp4 benches on the committed netlist at tt, while designing
@@ -31,7 +32,7 @@ DESIGN    := designs/wave_lp4.tcl
 # One thread a simulation
 export OMP_NUM_THREADS := 1
 
-.PHONY: all gmid devices netlist views layout test signoff ports headroom biastree wave lock setup clean
+.PHONY: all gmid devices netlist views layout test signoff ports stage headroom biastree wave lock setup clean
 
 all: gmid devices netlist layout
 
@@ -50,12 +51,12 @@ build/doc/devices.md: build/gmid/tables.stamp bin/odeladder tcl/odeladder/device
 	bin/odeladder devices --limits $(LIMITS) --tables build/gmid --out build/doc \
 	  --run "make gmid at commit $(TREE)"
 
-# Schematic and symbol emitted from the sizes, netlisted by xschem; the ports testbench from its
-# description and the cell's symbol, netlisted by xschem into the bench deck. Then the filter:
+# Schematic and symbol emitted from the sizes, netlisted by xschem; the ports and stage testbenches
+# from their descriptions and the cell's symbol, netlisted by xschem into the bench decks. Then the filter:
 # the MIM unit measured, the capacitors sized from the ports bench at tt, the bias tree and the
 # cascade emitted, and its benches.
 WAVE_BENCHES := ac op thd noise psrr
-netlist: build/netlist/dvcccta.spice build/benches/ports.sp build/netlist/wave_lp4.spice \
+netlist: build/netlist/dvcccta.spice build/benches/ports.sp build/benches/stage.sp build/netlist/wave_lp4.spice \
     $(WAVE_BENCHES:%=build/benches/%.sp)
 build/xschem/dvcccta.sch build/xschem/dvcccta.sym build/netlist/dvcccta.spice &: \
     $(SIZES) bin/odeladder tcl/odeladder/*.tcl xschem/xschemrc
@@ -64,6 +65,10 @@ build/xschem/tb_ports.sch build/benches/ports.sp &: build/xschem/dvcccta.sym \
     tcl/odeladder/tb_ports.tcl tcl/odeladder/testbench.tcl tcl/odeladder/xschem.tcl \
     bin/odeladder xschem/xschemrc
 	bin/odeladder emit tb_ports
+build/xschem/tb_stage.sch build/benches/stage.sp &: build/xschem/dvcccta.sym \
+    tcl/odeladder/tb_stage.tcl tcl/odeladder/testbench.tcl tcl/odeladder/xschem.tcl \
+    bin/odeladder xschem/xschemrc
+	bin/odeladder emit tb_stage
 
 build/sizes/mim_unit.tcl: bin/odeladder tcl/odeladder/mim.tcl tcl/odeladder/spice.tcl
 	mkdir -p build/sizes
@@ -80,19 +85,21 @@ build/xschem/wave_lp4.sch build/xschem/wave_lp4.sym build/netlist/wave_lp4.spice
     build/netlist/bias_tree.spice $(DESIGN) bin/odeladder tcl/odeladder/*.tcl xschem/xschemrc
 	bin/odeladder emit wave_lp4 --prototype $(DESIGN) --caps build/sizes/wave_lp4.tcl \
 	  --units build/sizes/mim_unit.tcl
-# One pattern rule makes both the schematic and the deck of a wave_lp4 bench
+# One pattern rule makes both the schematic and the deck of a wave_lp4 bench (the explicit rules
+# of tb_ports and tb_stage above take precedence)
 build/xschem/tb_%.sch build/benches/%.sp: build/xschem/wave_lp4.sym tcl/odeladder/tb_wave.tcl \
     tcl/odeladder/testbench.tcl tcl/odeladder/xschem.tcl bin/odeladder xschem/xschemrc
 	bin/odeladder emit tb_$*
 
 # The committed views are the ones built here; signoff's rebuilt check compares them.
 views: netlist devices
-	cp build/xschem/dvcccta.sch build/xschem/dvcccta.sym build/xschem/tb_ports.sch xschem/
+	cp build/xschem/dvcccta.sch build/xschem/dvcccta.sym build/xschem/tb_ports.sch \
+	  build/xschem/tb_stage.sch xschem/
 	cp build/xschem/bias_tree.sch build/xschem/bias_tree.sym xschem/
 	cp build/xschem/wave_lp4.sch build/xschem/wave_lp4.sym xschem/
 	cp $(WAVE_BENCHES:%=build/xschem/tb_%.sch) xschem/
 	cp build/netlist/dvcccta.spice build/netlist/bias_tree.spice build/netlist/wave_lp4.spice netlist/
-	cp build/benches/ports.sp $(WAVE_BENCHES:%=build/benches/%.sp) benches/
+	cp build/benches/ports.sp build/benches/stage.sp $(WAVE_BENCHES:%=build/benches/%.sp) benches/
 	cp build/sizes/mim_unit.tcl build/sizes/wave_lp4.tcl sizes/
 	cp build/doc/devices.md build/doc/devices_*.png doc/
 
@@ -112,6 +119,9 @@ signoff: all
 
 ports: netlist
 	signoff sim signoff/dvcccta.toml ports --corner tt --schematic
+
+stage: netlist
+	signoff sim signoff/dvcccta.toml stage --corner tt --schematic
 
 headroom: netlist
 	bin/odeladder headroom --netlist build/netlist/dvcccta.spice

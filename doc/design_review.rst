@@ -153,10 +153,12 @@ keeps the finding open.
    * - DR-16
      - The stage bench is loaded more heavily than any ring node
      - blocks
-     - **Open.** The ports bench still loads Z with three Y gates and 100 fF, where a ring node
-       drives two. The stage bench with the real load is build step 3b.
-     - Open: ``dvcccta:spec:stage_peaking``, ``dvcccta:spec:loop_margin``,
-       ``odeladder:dvcccta:ports_load``
+     - **Handled.** The stage bench loads every ring node with exactly two Y gates and 50 fF of
+       wiring (the least until the block's extraction gives it), and the ports bench carries the
+       same load. The rows it judges wait for the second cut.
+     - ``benches/stage.sp`` and ``benches/ports.sp``; ``tests/stage.test`` st-1.1 (the planted
+       cell's 200 fF of ring node, two gates included) and ``tests/testbench.test`` tb-ports-7.
+       Open: ``dvcccta:spec:stage_peaking``, ``dvcccta:spec:loop_margin``
    * - DR-17
      - Stability over the bias range held only by a cell-level proxy
      - blocks
@@ -166,10 +168,12 @@ keeps the finding open.
    * - DR-18
      - stage_gain allows twice the drift that tuning tolerates, and a ring without gain passes
      - blocks
-     - **Not built.** The stage bench prints the drift for the locked row stage_drift, takes k
-       as the lower of the Y1 and Y2 gains, and prints no margin unless the ring's DC gain reads
-       −k1·k2. It is build step 3b.
-     - Open: ``dvcccta:spec:stage_drift``, ``dvcccta:spec:loop_margin``
+     - **Handled in the bench.** The stage bench prints the drift over 0.25, 1 and 4 times
+       nominal bias in one run for the locked row stage_drift (and fails when the bias did not
+       follow), takes k as the lower of the Y1 and Y2 gains, and prints no margin unless the
+       ring's DC gain reads −k1·k2 within 1 %. The first cut misses the rows.
+     - ``tests/stage.test``: st-4.1 to st-4.5 (k), st-5.1 to st-5.5 (drift), st-6.1 to st-6.5
+       (the ring check). Open: ``dvcccta:spec:stage_drift``, ``dvcccta:spec:loop_margin``
    * - DR-19
      - CI budget over 60 minutes
      - process

@@ -174,7 +174,7 @@ test tb-ports-6 {the comment block follows the title, unchanged} -body {
     set lines [split [slurp $deck] \n]
     set n [llength [split $comment \n]]
     list [expr {[join [lrange $lines 2 [expr {$n + 1}]] \n] eq $comment}] $n
-} -result {1 43}
+} -result {1 44}
 
 test tb-ports-7 {every element line of the description is in the deck once, in order} -body {
     set want [expected_lines [dict get $ports elements]]
@@ -183,7 +183,7 @@ test tb-ports-7 {every element line of the description is in the deck once, in o
     set before_control [lrange $lines 0 [lsearch -exact $lines .control]]
     set statements [lsearch -all -inline -regexp $before_control {^[A-Za-z]}]
     list [llength $want] [lsort -unique $counts] [expr {$statements eq $want}]
-} -result {31 1 1}
+} -result {28 1 1}
 
 test tb-ports-8 {the schematic uses xschem's own symbols and the cell's, and a 0 label} -body {
     set syms {}
@@ -220,6 +220,33 @@ test tb-ports-clone {a copy of the tool elsewhere builds the same five views int
         expr {[slurp [file join $clone build $built]] eq [slurp $here]}
     }
 } -result {1 1 1 1 1}
+
+# The stage bench: its params lines once, between the comment and the elements
+set stage_dir [scratch stage]
+set stage_run [odeladder emit tb_stage --out $stage_dir --symbols $symbols]
+set stage [::odeladder::testbench::description stage]
+
+test tb-stage-1 {emit tb_stage writes the schematic and the deck} -body {
+    list [lindex $stage_run 0] [entries $stage_dir]
+} -result {0 {stage.sp tb_stage.sch}}
+
+test tb-stage-2 {the params lines are in the deck once, after the comment, before the elements} -body {
+    set lines [split [slurp [file join $stage_dir stage.sp]] \n]
+    set params [split [dict get $stage params] \n]
+    set at [lmap line $params { lsearch -all -exact $lines $line }]
+    set comment_end [expr {[llength [split [dict get $stage comment] \n]] + 1}]
+    set first [lsearch -exact $lines [lindex [expected_lines [dict get $stage elements]] 0]]
+    list $params [expr {[lindex $at 0 0] > $comment_end}] [expr {[lindex $at end 0] < $first}] \
+        [lsort -unique [lmap hits $at { llength $hits }]]
+} -result {{{.param ibscale=1} {.param cwire=50f}} 1 1 1}
+
+test tb-stage-3 {every element line of the stage bench is in the deck once, in order} -body {
+    set want [concat [split [dict get $stage params] \n] [expected_lines [dict get $stage elements]]]
+    set lines [split [slurp [file join $stage_dir stage.sp]] \n]
+    set before_control [lrange $lines 0 [lsearch -exact $lines .control]]
+    set statements [lsearch -all -inline -regexp $before_control {^[.A-Za-z]}]
+    list [llength $want] [expr {[lrange $statements 0 end-1] eq $want}] [lindex $statements end]
+} -result {38 1 .control}
 
 # (b) the quoting bench: every text goes through xschem unchanged
 set quoting [::odeladder::testbench::description quoting]
@@ -329,7 +356,16 @@ test tb-refuse-keeps-old {a refused emit leaves the earlier views as they were} 
 
 test tb-define-key {a description with an unknown key is refused} -body {
     ::odeladder::testbench::define bad {title {* t} comment {} elements {} control {} extra {}}
-} -returnCodes error -result {testbench bad: unknown key 'extra' (known: title, comment, elements, control)}
+} -returnCodes error -result {testbench bad: unknown key 'extra' (known: title, comment, elements, control, params)}
+
+test tb-define-params {a params line that is not '.param NAME=VALUE' is refused when emitted} -body {
+    set desc [::odeladder::testbench::description quoting]
+    set body [dict create params "\n.param ibscale = 1\n"]
+    foreach k {title comment elements control} { dict set body $k \n[dict get $desc $k]\n }
+    ::odeladder::testbench::define bad_params $body
+    lassign [emit_into bad_params bad_params $symbols] code message left
+    list $code $message $left
+} -result {1 {testbench bad_params: params line 1 is not '.param NAME=VALUE'} {}}
 
 test tb-define-missing {a description without its control text is refused} -body {
     ::odeladder::testbench::define bad {title {* t} comment {} elements {}}

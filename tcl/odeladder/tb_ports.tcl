@@ -11,14 +11,15 @@ comment {
 *   supply {vdd} from signoff's corner (3.3 V at tt); vcm = vdd/2 from an ideal source.
 *   each cell: IB1 = 15 uA into ib1, IB2 = 8*IB1 = 120 uA into ib2, ideal sources off vdd.
 *   xdut, the stage as in the filter: x held at vcm by the 0 V source VX, o fed back into z
-*     (z -> VZ -> zl <- VO <- o), zl loaded by three Y gates (y1 of xl1..xl3, cells biased
-*     like the DUT with their other signal pins at vcm) and Cw = 100 fF of wiring.
+*     (z -> VZ -> zl <- VO <- o), zl loaded as a ring node of the filter: two Y gates (y1 of
+*     xl1 and xl2, cells biased like the DUT with their other signal pins at vcm) and
+*     Cw = 50 fF of wiring, the least we expect until the block's extraction gives it.
 *     xdut has its own supply Vddd, which carries nothing else: idd_ua.
 *   xa, the current transfer X -> Z: y1 and y2 on the DUT's inputs, x and z held at vcm by VXA
 *     and VZA, o at vcm. z is held so that Cz and Rz, which the Z-node model carries apart
 *     (cz_ff, rz_kohm: a later step), do not mix into alpha and its pole: a run of this deck
 *     on tests/cases/dvcccta_ideal.spice with Iz/Ix taken as i(VZ)/i(VX) on the loaded Z node
-*     read 358 MHz for the planted 300 MHz.
+*     read 391 MHz for the planted 300 MHz.
 *   xgm, the transconductor Z -> O: z = vcm + VZG, o held at vcm by VOG, x, y1, y2 at vcm.
 *
 * Runs, one operating point and four AC sweeps of 1 kHz to 10 GHz, 100 points a decade; the
@@ -67,17 +68,14 @@ isource    Ib1d    {vdd ib1d}     15u
 isource    Ib2d    {vdd ib2d}     120u
 instance   xdut    {y1 y2 vcm xd zd od ib1d ib2d vddd 0}            dvcccta
 
-# the Z-node load: three Y gates and the wiring
-capacitor  Cw      {zl 0}         100f
+# the Z-node load: two Y gates and the wiring
+capacitor  Cw      {zl 0}         50f
 isource    Ib1l1   {vdd ib1l1}    15u
 isource    Ib2l1   {vdd ib2l1}    120u
 instance   xl1     {zl vcm vcm vcm vcm vcm ib1l1 ib2l1 vdd 0}       dvcccta
 isource    Ib1l2   {vdd ib1l2}    15u
 isource    Ib2l2   {vdd ib2l2}    120u
 instance   xl2     {zl vcm vcm vcm vcm vcm ib1l2 ib2l2 vdd 0}       dvcccta
-isource    Ib1l3   {vdd ib1l3}    15u
-isource    Ib2l3   {vdd ib2l3}    120u
-instance   xl3     {zl vcm vcm vcm vcm vcm ib1l3 ib2l3 vdd 0}       dvcccta
 
 # the current transfer X -> Z, with x and z held at vcm
 vsource    VXA     {xa vcm}       0

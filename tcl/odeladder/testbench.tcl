@@ -5,9 +5,10 @@
 # the cells.
 
 namespace eval ::odeladder::testbench {
-    # Benches by name: dict of title comment elements control source
+    # Benches by name: dict of title comment params elements control source
     variable benches [dict create]
     variable keys {title comment elements control}
+    variable optional_keys {params}
 
     # Element kinds: xschem symbol, SPICE name letter, pins in symbol order
     variable kinds [dict create \
@@ -39,9 +40,11 @@ proc ::odeladder::testbench::Block {text} {
     return $text
 }
 
-# Record bench NAME from BODY, a dict of four texts, each a block between braces:
+# Record bench NAME from BODY, a dict of four or five texts, each a block between braces:
 #   title     the deck's first line
 #   comment   comment lines, netlisted right after the title
+#   params    optional: '.param NAME=VALUE' lines, netlisted after the comment (defaults that
+#             a run can override with a later .param or alterparam)
 #   elements  one element a line, KIND NAME {NODES} VALUE, where KIND is vsource, isource,
 #             capacitor or resistor (xschem's vsource.sym, isource.sym, capa.sym, res.sym) or
 #             instance (a project cell by its symbol, VALUE being the cell's name). VALUE is
@@ -53,6 +56,7 @@ proc ::odeladder::testbench::Block {text} {
 proc ::odeladder::testbench::define {name body} {
     variable benches
     variable keys
+    variable optional_keys
     if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
         error "testbench '$name': a bench name is lower-case letters, digits and _"
     }
@@ -60,14 +64,18 @@ proc ::odeladder::testbench::define {name body} {
         error "testbench $name: the description is not a list of keys and texts"
     }
     foreach key [dict keys $body] {
-        if {$key ni $keys} {
-            error "testbench $name: unknown key '$key' (known: [join $keys {, }])"
+        if {$key ni $keys && $key ni $optional_keys} {
+            error "testbench $name: unknown key '$key' (known: [join [concat $keys $optional_keys] {, }])"
         }
     }
     set bench [dict create source [info script]]
     foreach key $keys {
         if {![dict exists $body $key]} { error "testbench $name: no $key" }
         dict set bench $key [Block [dict get $body $key]]
+    }
+    foreach key $optional_keys {
+        dict set bench $key {}
+        if {[dict exists $body $key]} { dict set bench $key [Block [dict get $body $key]] }
     }
     dict set benches $name $bench
 }
@@ -128,12 +136,19 @@ proc ::odeladder::testbench::CheckTexts {bench desc} {
             error "testbench $bench: comment line $number does not start with '*'"
         }
     }
+    set number 0
+    foreach line [split [dict get $desc params] \n] {
+        incr number
+        if {![regexp {^\.param [A-Za-z_][A-Za-z0-9_]*=\S+$} $line]} {
+            error "testbench $bench: params line $number is not '.param NAME=VALUE'"
+        }
+    }
     set control [split [dict get $desc control] \n]
     if {[string trim [lindex $control 0]] ne ".control"
             || [string trim [lindex $control end]] ne ".endc"} {
         error "testbench $bench: the control text must run from .control to .endc"
     }
-    foreach key {title comment control} {
+    foreach key {title comment params control} {
         CheckText $bench $key [dict get $desc $key]
     }
 }
@@ -230,8 +245,8 @@ proc ::odeladder::testbench::ElementLine {element} {
 
 # Return the schematic text of bench BENCH (tb_BENCH.sch): ELEMENTS from Elements, DESC its
 # description, GENERATED the first-line note. A row per group, elements left to right, each pin
-# a short wire to a lab_pin; the comment block (netlisted at the top, place=header) and the
-# control block below the rows.
+# a short wire to a lab_pin; the comment and params blocks (netlisted at the top, place=header)
+# and the control block below the rows.
 proc ::odeladder::testbench::SchematicText {bench elements desc generated} {
     variable two_pin_pitch
     variable instance_pitch
@@ -293,6 +308,10 @@ proc ::odeladder::testbench::SchematicText {bench elements desc generated} {
         append insts [format "C \{code_shown.sym\} 0 %d 0 0 \{name=comment only_toplevel=false\
             place=header value=%s\}\n" $y [Quote [dict get $desc comment]]]
     }
+    if {[dict get $desc params] ne ""} {
+        append insts [format "C \{code_shown.sym\} 700 %d 0 0 \{name=params only_toplevel=false\
+            place=header value=%s\}\n" $y [Quote [dict get $desc params]]]
+    }
     append insts [format "C \{code_shown.sym\} 1400 %d 0 0 \{name=control only_toplevel=false\
         value=%s\}\n" $y [Quote [dict get $desc control]]]
 
@@ -313,9 +332,9 @@ proc ::odeladder::testbench::FindOnce {text block what} {
 }
 
 # Check the deck TEXT (first line already the title) of bench BENCH against its description
-# DESC and ELEMENTS: the title first, the comment block and the control block each once and
-# unchanged, and apart from comments exactly the element lines in order, then .end. Fails
-# naming the difference.
+# DESC and ELEMENTS: the title first, the comment, params and control blocks each once and
+# unchanged, and apart from comments exactly the params lines and the element lines in order,
+# then .end. Fails naming the difference.
 proc ::odeladder::testbench::CheckDeck {bench text desc elements title} {
     set lines [split $text \n]
     if {[lindex $lines 0] ne $title} { error "deck: the first line is not the title" }
@@ -328,6 +347,11 @@ proc ::odeladder::testbench::CheckDeck {bench text desc elements title} {
     if {[dict get $desc comment] ne ""} {
         set comment_at [FindOnce $text [dict get $desc comment] "comment block"]
     }
+    set params [dict get $desc params]
+    set params_at $comment_at
+    if {$params ne ""} {
+        set params_at [FindOnce $text $params "params block"]
+    }
     set control [dict get $desc control]
     set control_at [FindOnce $text $control "control block"]
 
@@ -338,17 +362,18 @@ proc ::odeladder::testbench::CheckDeck {bench text desc elements title} {
         if {[string trim $line] eq "" || [string index $line 0] eq "*"} { continue }
         lappend got $line
     }
-    set want [lmap element $elements {ElementLine $element}]
-    lappend want .end
+    set want {}
+    if {$params ne ""} { set want [split $params \n] }
+    lappend want {*}[lmap element $elements {ElementLine $element}] .end
     if {$got ne $want} {
         foreach g $got w $want {
             if {$g ne $w} { error "deck: line '$g' where '$w' was expected" }
         }
     }
-    set first [string first "\n[lindex $want 0]\n" $text]
+    set first [string first "\n[ElementLine [lindex $elements 0]]\n" $text]
     set last [string first "\n[lindex $want end-1]\n" $text]
-    if {!($comment_at < $first && $last < $control_at)} {
-        error "deck: the order is not title, comment, elements, control"
+    if {!($comment_at <= $params_at && $params_at < $first && $last < $control_at)} {
+        error "deck: the order is not title, comment, params, elements, control"
     }
 }
 

@@ -18,8 +18,8 @@
 **     ph_vx_deg = -atan(5/200) = -1.4321 deg
 **     alpha (z held at vcm, so Cz carries no current) = 0.9, fp_xz_mhz = 300,
 **     ph_xz_deg = -atan(5/300) = -0.9548 deg
-**     k: on the Z node Iz = Io, alpha*beta1*vy1/Rx = gm_gamma*vz (180 fF against 1.1 mS
-**     is 1e-6 at 1 kHz), so k = alpha*beta1/(gm_gamma*Rx) = 0.9*0.97/1.1 = 0.79364
+**     k: on the Z node Iz = Io, alpha*beta1*vy1/Rx = gm_gamma*vz (130 fF against 1.1 mS
+**     is 7e-7 at 1 kHz), so k = alpha*beta1/(gm_gamma*Rx) = 0.9*0.97/1.1 = 0.79364
 **   run B, AC on y2: Ix = -beta2*vy2/(Rx*(1 + s/w_vx)), beta2 = 0.95
 **   run D, AC on z of the second cell: Io = 1.1 mS*vz/(1 + s/w_zo)
 **     gm_gamma_us = 1100, fp_zo_mhz = 400, ph_zo_deg = -atan(5/400) = -0.7162 deg
