@@ -258,6 +258,24 @@ test st-5.5 {a stage whose IB1 ignores ibscale: an error line and no k_drift_pct
         [printed $log k_q]
 } -result {1 1 0 1}
 
+# A run at another bias (signoff appends '.param ibscale=X' for the at-rows): the stage's figures
+# at that bias, a note in place of the drift figures, and no failure
+test st-5.6 {a run at ibscale 4: k and the ring at that bias, a note and no drift figures} -body {
+    set deck_text [variant {{^\.param ibscale=1$} {.param ibscale=4}} $deck]
+    set dir [folder at_4]
+    set path [file join $dir cell dvcccta.spice]
+    spill $path [variant {{^(Go o vss POLY\(2\) no vss ib1 vss 0 1m 0 0) 0 (0 0 0) 0$} "\\1 7.64u \\2 -0.767u"}]
+    spill [file join $dir deck stage.sp] $deck_text
+    set header [odeladder::spice::header -process {} -temp_c 27 -vdd_v 3.3 -include [list $path]]
+    set got [odeladder::spice::run_deck [file join $dir deck stage.sp] [file join $dir run] $header \
+        {vos_mv k1 k2 k peak_db ring_dc loop_margin_db}]
+    set log [slurp [file join $dir run run.log]]
+    # go(4) = 1m + 4*7.64u - 16*0.767u, so k = 1m/go(4)
+    set want [expr {1e-3 / (1e-3 + 4 * 7.64e-6 - 16 * 0.767e-6)}]
+    list [misfits $got [dict create k [list $want 1e-6]]] \
+        [regexp {note: this run is at ibscale = 4} $log] [printed $log k_drift_pct] [printed $log k_q]
+} -result {{} 1 0 0}
+
 # Runs that must fail: a cut y2 gate, a ring that does not read -k1*k2, a cell without a z
 # pin and a missing cell file
 test st-6.1 {a cut y2 gate: error lines, no peak_db, no loop_margin_db, the run fails} -body {

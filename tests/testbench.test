@@ -246,7 +246,7 @@ test tb-stage-3 {every element line of the stage bench is in the deck once, in o
     set before_control [lrange $lines 0 [lsearch -exact $lines .control]]
     set statements [lsearch -all -inline -regexp $before_control {^[.A-Za-z]}]
     list [llength $want] [expr {[lrange $statements 0 end-1] eq $want}] [lindex $statements end]
-} -result {38 1 .control}
+} -result {39 1 .control}
 
 # (b) the quoting bench: every text goes through xschem unchanged
 set quoting [::odeladder::testbench::description quoting]

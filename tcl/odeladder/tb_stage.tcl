@@ -21,9 +21,11 @@ comment {
 *     wired as xa is with its z and o on zr (a load gate and Cw), a load gate and Cw.
 *     T = v(zb)/v(ra) reads -k1*k2 at low frequency.
 *
-* Runs: an operating point, two AC sweeps of 1 kHz to 10 GHz, 100 points a decade (AC on Vy1
-* and Vt, then on Vy2 and Vt), and for ibscale 0.25, 1 and 4 the two transfers of the stage at
-* 1 kHz after alterparam and reset.
+* Runs: an operating point, two AC sweeps of 1 kHz to 10 GHz, 40 points a decade (AC on Vy1
+* and Vt, then on Vy2 and Vt), and, in a run at nominal bias (ibscale = 1) only, the two
+* transfers of the stage at 1 kHz for ibscale 0.25 and 4 after alterparam and reset. A run at
+* another ibscale prints a note in place of the drift figures (k_q, k_4, ib1_q_ua, ib1_4_ua,
+* k_drift_pct), which belong to the nominal run. Vibs carries ibscale as a node voltage.
 *
 * Figures (name = number, in the unit of the name):
 *   vos_mv          1000*(v(zs) - vcm) at the operating point
@@ -34,8 +36,8 @@ comment {
 *   ring_dc         Re(T) at 1 kHz
 *   f180_mhz        where the phase of T(f)/T(1 kHz), unwrapped, first reaches -180 deg
 *   loop_margin_db  -20*log10|T| at f180
-*   k_q, k_1, k_4   k at ibscale 0.25, 1 and 4;  ib1_q_ua, ib1_1_ua, ib1_4_ua: the stage's
-*                   IB1 in each of those runs
+*   k_q, k_1, k_4   k at ibscale 0.25, 1 and 4 (k_1 is k of the sweeps);  ib1_q_ua, ib1_1_ua,
+*                   ib1_4_ua: the stage's IB1 in each of those runs
 *   k_drift_pct     100*max |k(s)/k_1 - 1| over s = 0.25 and 4
 * The margin is judged only when the ring reads -k1*k2 within 1 % and k1*k2 > 0. A ring that
 * reads anything else (a cut y2 gate gives 0) prints an error line in its place. A phase that
@@ -50,9 +52,10 @@ params {
 }
 
 elements {
-# supplies
+# supplies, and ibscale as a voltage
 vsource    Vdd     {vdd 0}        {vdd}
 vsource    Vcm     {vcm 0}        {vdd/2}
+vsource    Vibs    {ibs 0}        {ibscale}
 
 # the stage
 vsource    Vy1     {sy1 vcm}      0 ac 0
@@ -107,17 +110,22 @@ set num_threads=1
 op
 let vos_mv = 1000*(v(zs) - v(vcm))
 print vos_mv
+* ibscale and the stage's IB1 of this run, in the operating point's plot
+let ibs_op = v(ibs)
+let ib1_op = 1e6*@Ib1s[current]
+set ibs_run = "$&ibs_op"
+set run_op = $curplot
 
 * AC on y1 of the stage and on the ring
 alter @Vy1[acmag] = 1
 alter @Vt[acmag] = 1
-ac dec 100 1k 10G
+ac dec 40 1k 10G
 set run_y1 = $curplot
 
 * AC on y2 of the stage; the ring again, and the figures in this plot
 alter @Vy1[acmag] = 0
 alter @Vy2[acmag] = 1
-ac dec 100 1k 10G
+ac dec 40 1k 10G
 let h1 = {$run_y1}.zs
 let h2 = zs
 let t = zb/ra
@@ -187,69 +195,75 @@ else
   let loop_margin_db = ring_measure
 end
 
-* k over bias: a quarter, once and four times nominal, each point's figures kept in its plot
-set point_plots = ( )
-foreach s 0.25 1 4
-  alterparam ibscale = $s
-  reset
-  alter @Vy1[acmag] = 1
-  ac lin 1 1k 1k
-  set run_s = $curplot
-  alter @Vy1[acmag] = 0
-  alter @Vy2[acmag] = 1
-  ac lin 1 1k 1k
-  let ib1_ua = 1e6*@Ib1s[current]
-  let ks1 = real({$run_s}.zs)
-  let ks2 = 0 - real(zs)
-  if ks1 lt ks2
-    let ks = ks1
-  else
-    let ks = ks2
-  end
-  set point_plots = ( $point_plots $curplot )
-end
-set plot_q = $point_plots[1]
-set plot_1 = $point_plots[2]
-set plot_4 = $point_plots[3]
-let k_q = {$plot_q}.ks
-let k_1 = {$plot_1}.ks
-let k_4 = {$plot_4}.ks
-let ib1_q_ua = {$plot_q}.ib1_ua
-let ib1_1_ua = {$plot_1}.ib1_ua
-let ib1_4_ua = {$plot_4}.ib1_ua
-print ib1_q_ua ib1_1_ua ib1_4_ua k_q k_1 k_4
-
-* Each point's IB1 must be 15 uA times its scale. A failed alterparam would read k_1 three
-* times and a drift of 0.
-let drift_void = 0
-if abs(ib1_q_ua/3.75 - 1) gt 1e-6
-  let drift_void = 1
-end
-if abs(ib1_1_ua/15 - 1) gt 1e-6
-  let drift_void = 1
-end
-if abs(ib1_4_ua/60 - 1) gt 1e-6
-  let drift_void = 1
-end
-if drift_void eq 1
-  echo "error: IB1 reads $&ib1_q_ua, $&ib1_1_ua and $&ib1_4_ua uA, not 3.75, 15 and 60: the bias did not follow ibscale, so the drift is undecided"
-end
-if k_1 le 0
-  echo "error: k at nominal bias is $&k_1, so the drift is undecided"
-  let drift_void = 1
-end
-if drift_void eq 0
-  let drift_q = abs(k_q/k_1 - 1)
-  let drift_4 = abs(k_4/k_1 - 1)
-  if drift_q gt drift_4
-    let k_drift_pct = 100*drift_q
-  else
-    let k_drift_pct = 100*drift_4
-  end
-  print k_drift_pct
+* k over bias, in the nominal run only: a quarter and four times nominal after alterparam and
+* reset, each point's figures kept in its plot; k_1 is k of the sweeps above
+let ibs_now = $ibs_run
+if abs(ibs_now - 1) gt 1e-9
+  echo "note: this run is at ibscale = $ibs_run; k over bias is measured in the run at ibscale = 1"
 else
-  meas ac drift_measure when frequency = 1
-  let k_drift_pct = drift_measure
+  set run_main = $curplot
+  set point_plots = ( )
+  foreach s 0.25 4
+    alterparam ibscale = $s
+    reset
+    alter @Vy1[acmag] = 1
+    ac lin 1 1k 1k
+    set run_s = $curplot
+    alter @Vy1[acmag] = 0
+    alter @Vy2[acmag] = 1
+    ac lin 1 1k 1k
+    let ib1_ua = 1e6*@Ib1s[current]
+    let ks1 = real({$run_s}.zs)
+    let ks2 = 0 - real(zs)
+    if ks1 lt ks2
+      let ks = ks1
+    else
+      let ks = ks2
+    end
+    set point_plots = ( $point_plots $curplot )
+  end
+  set plot_q = $point_plots[1]
+  set plot_4 = $point_plots[2]
+  let k_q = {$plot_q}.ks
+  let k_4 = {$plot_4}.ks
+  let k_1 = {$run_main}.k
+  let ib1_1_ua = {$run_op}.ib1_op
+  let ib1_q_ua = {$plot_q}.ib1_ua
+  let ib1_4_ua = {$plot_4}.ib1_ua
+  print ib1_q_ua ib1_1_ua ib1_4_ua k_q k_1 k_4
+
+* Each point's IB1 must be 15 uA times its scale. A failed alterparam would read the nominal
+* point three times and a drift of 0.
+  let drift_void = 0
+  if abs(ib1_q_ua/3.75 - 1) gt 1e-6
+    let drift_void = 1
+  end
+  if abs(ib1_1_ua/15 - 1) gt 1e-6
+    let drift_void = 1
+  end
+  if abs(ib1_4_ua/60 - 1) gt 1e-6
+    let drift_void = 1
+  end
+  if drift_void eq 1
+    echo "error: IB1 reads $&ib1_q_ua, $&ib1_1_ua and $&ib1_4_ua uA, not 3.75, 15 and 60: the bias did not follow ibscale, so the drift is undecided"
+  end
+  if k_1 le 0
+    echo "error: k at nominal bias is $&k_1, so the drift is undecided"
+    let drift_void = 1
+  end
+  if drift_void eq 0
+    let drift_q = abs(k_q/k_1 - 1)
+    let drift_4 = abs(k_4/k_1 - 1)
+    if drift_q gt drift_4
+      let k_drift_pct = 100*drift_q
+    else
+      let k_drift_pct = 100*drift_4
+    end
+    print k_drift_pct
+  else
+    meas ac drift_measure when frequency = 1
+    let k_drift_pct = drift_measure
+  end
 end
 .endc
 }

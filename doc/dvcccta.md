@@ -277,3 +277,29 @@ Where the figures come from:
 
 Pending: `odeladder:dvcccta:linearity` (HD3 and HD2), with the offset fix and the HD3 bench of
 build step 5.
+
+## Second cut study (build step 3b, not landed)
+
+Stage bench of this commit's parent (`benches/stage.sp`, two Y gates and 50 fF on every ring
+node) on candidate netlists; the cell above is still the first cut. Attempt 3's extracted figures
+come from one `signoff run signoff/dvcccta.toml` of its layout (DRC, LVS and extraction passed,
+65617 um2, 41 devices); the others are schematic runs at the corners named.
+
+| attempt | circuit | peak_db | loop_margin_db | k | k_drift_pct | vos_mv |
+|---|---|---|---|---|---|---|
+| 1 | low-voltage cascode mirrors, one W = 4 um diode a cascode gate; O stage with mo1 into o and mo2 through one PMOS mirror (tt, ss_hot, ff_cold) | 0.012 | 3.67 to 5.35 | 0.977 to 1.027 | 1.08 to 2.62 | -2.2 to +2.7 |
+| 2 | as 1 with the O pair doubled and only its z half used, its DC half from a PMOS copy of ib1 (tt, ss_hot, ss_cold, ff_cold) | 0.126 | 7.90 to 9.38 | 0.956 to 1.032 | 1.58 to 4.33 | +2.2 to +12.1 |
+| 3 | as 2 with replica-biased L = 1 um cascodes, the O reference from ib2 through a replica of the O pair's source node, 160 um bias units (all six corners, extracted) | 0.0017 | 7.6 to 10.3 | 0.985 to 1.004 | 0.24 to 1.24 | -0.06 to +1.67 |
+| 4 | the O stage of 2 and 3 on the first cut's simple mirrors (all six corners, schematic) | 0.000 | 8.5 to 10.3 | 0.925 to 1.061 | 4.0 to 7.7 | -9.3 to -1.6 |
+
+Removing the mirror from the O stage's feedback on Z is what lifts the ring margin (100 fF on the
+O mirror's diode node of attempt 1 cost 1.2 dB at tt, 100 fF on Z gave 0.8 dB back). With attempt
+3 the wave_lp4 network settles at every corner and at 0.25 and 4 times nominal bias at ss_hot and
+ff_cold (a 1.5 to 4 us transient; tt: ring node 0.6 mV pp at 350 to 500 ns, 1e-4 mV at 1.3 to
+1.45 us), but its settle guard still reads 1.04 to 3.3 mV at four corners (limit 1 mV; ss_cold
+and ff_cold read decays = 1, fc 5.09 and 6.99 MHz). Attempt 3 is not landed: the headroom check
+fails at 202 points (the mirrors' diode-side mains keep 5 to 125 mV over IB1 = 0.94 to 60 uA, the
+diode-side PMOS cascode -63 mV at ss_hot, 60 uA), a met row that may not come back, and its
+extracted stage bench took 38.7 min on 2 cores, past the CI budget. A cascode bias that holds the
+mains' drain voltage near a constant (not a replica of the overdrive) and a lighter extracted
+view are the next steps.
