@@ -1,4 +1,4 @@
-* op bench of wave_lp4: settle guard, then the operating point; netlisted by xschem from tb_op.sch, emitted by bin/odeladder emit from tcl/odeladder/tb_wave.tcl; do not edit
+* op bench of wave_lp4: decay judgement, then the operating point; netlisted by xschem from tb_op.sch, emitted by bin/odeladder emit from tcl/odeladder/tb_wave.tcl; do not edit
 
 *
 * Conditions:
@@ -8,10 +8,11 @@
 *   iref = 15 uA from an ideal source off vdd, so idd counts it.
 *   vin is referred to vcms; vout is loaded by 2 pF to vss.
 *
-* Settle guard, first in every wave_lp4 bench: vin steps by 20 mV at 20 ns, transient to
-*   500 ns with steps of at most 0.1 ns. decays = 1 when the peak-to-peak swing of vout and of
-*   l1_b2 (a net of the delay-free ring of L1 and C1) from 350 ns to 500 ns are both at most
-*   1 mV (settle_vout_mv, settle_ring_mv), else 0.
+* Decay judgement, first in every wave_lp4 bench: vin steps by 20 mV at 20 ns, transient to
+*   3.4 us with steps of at most 1 ns. For vout and for l1_b2, c1_b2, l2_b2 (one net of each
+*   delay-free ring) the peak-to-peak swing is read from 0.6 to 2.0 us (early) and from
+*   2.0 to 3.4 us (late). A probe decays when its late swing is at most 1 mV and either at
+*   most 0.5 times its early swing or at most 10 uV. decays = 1 when every probe decays.
 *
 * Operating point after the guard, vin at vcms:
 *   idd_ma   current out of Vdd: the cells, the bias tree and iref, mA
@@ -33,28 +34,113 @@ x1 vin vout vcm iref vdd 0 wave_lp4
 
 .control
 set num_threads=1
-* settle guard: the step on vin, then the swing at the end of the window
-tran 0.1n 500n 0 0.1n
-let guard_vout = v(vout) - v(vcms)
-let guard_ring = v(x1.l1_b2) - v(vcms)
-meas tran guard_vout_pp pp guard_vout from=350n to=500n
-meas tran guard_ring_pp pp guard_ring from=350n to=500n
-let settle_vout_mv = 1000*guard_vout_pp
-let settle_ring_mv = 1000*guard_ring_pp
-let decays = 0
-if settle_vout_mv le 1
-  if settle_ring_mv le 1
-    let decays = 1
+* decay judgement: the step on vin, then the swing in two fixed windows
+tran 1n 3.4u 0 1n
+* ngspice reads a window past the end of the transient as a swing of 0, so a transient
+* that stops short must fail the run here
+let tran_end = time[length(time) - 1]
+if tran_end lt 3.399e-06
+  echo "error: the transient ends at $&tran_end s, before the late window closes"
+  meas tran tran_short when time = 1
+end
+let decays = 1
+
+* vout
+let decay_vout = v(vout) - v(vcms)
+meas tran early_vout pp decay_vout from=0.6u to=2.0u
+meas tran late_vout pp decay_vout from=2.0u to=3.4u
+let early_vout_mv = 1000*early_vout
+let late_vout_mv = 1000*late_vout
+print early_vout_mv late_vout_mv
+if early_vout gt 0
+  let ratio_vout = late_vout/early_vout
+  print ratio_vout
+end
+let decays_vout = 0
+if late_vout le 0.001
+  if late_vout le 0.5*early_vout
+    let decays_vout = 1
+  end
+  if late_vout le 1e-05
+    let decays_vout = 1
   end
 end
-print decays settle_vout_mv settle_ring_mv
+let decays = decays*decays_vout
+
+* l1_b2
+let decay_l1_b2 = v(x1.l1_b2) - v(vcms)
+meas tran early_l1_b2 pp decay_l1_b2 from=0.6u to=2.0u
+meas tran late_l1_b2 pp decay_l1_b2 from=2.0u to=3.4u
+let early_l1_b2_mv = 1000*early_l1_b2
+let late_l1_b2_mv = 1000*late_l1_b2
+print early_l1_b2_mv late_l1_b2_mv
+if early_l1_b2 gt 0
+  let ratio_l1_b2 = late_l1_b2/early_l1_b2
+  print ratio_l1_b2
+end
+let decays_l1_b2 = 0
+if late_l1_b2 le 0.001
+  if late_l1_b2 le 0.5*early_l1_b2
+    let decays_l1_b2 = 1
+  end
+  if late_l1_b2 le 1e-05
+    let decays_l1_b2 = 1
+  end
+end
+let decays = decays*decays_l1_b2
+
+* c1_b2
+let decay_c1_b2 = v(x1.c1_b2) - v(vcms)
+meas tran early_c1_b2 pp decay_c1_b2 from=0.6u to=2.0u
+meas tran late_c1_b2 pp decay_c1_b2 from=2.0u to=3.4u
+let early_c1_b2_mv = 1000*early_c1_b2
+let late_c1_b2_mv = 1000*late_c1_b2
+print early_c1_b2_mv late_c1_b2_mv
+if early_c1_b2 gt 0
+  let ratio_c1_b2 = late_c1_b2/early_c1_b2
+  print ratio_c1_b2
+end
+let decays_c1_b2 = 0
+if late_c1_b2 le 0.001
+  if late_c1_b2 le 0.5*early_c1_b2
+    let decays_c1_b2 = 1
+  end
+  if late_c1_b2 le 1e-05
+    let decays_c1_b2 = 1
+  end
+end
+let decays = decays*decays_c1_b2
+
+* l2_b2
+let decay_l2_b2 = v(x1.l2_b2) - v(vcms)
+meas tran early_l2_b2 pp decay_l2_b2 from=0.6u to=2.0u
+meas tran late_l2_b2 pp decay_l2_b2 from=2.0u to=3.4u
+let early_l2_b2_mv = 1000*early_l2_b2
+let late_l2_b2_mv = 1000*late_l2_b2
+print early_l2_b2_mv late_l2_b2_mv
+if early_l2_b2 gt 0
+  let ratio_l2_b2 = late_l2_b2/early_l2_b2
+  print ratio_l2_b2
+end
+let decays_l2_b2 = 0
+if late_l2_b2 le 0.001
+  if late_l2_b2 le 0.5*early_l2_b2
+    let decays_l2_b2 = 1
+  end
+  if late_l2_b2 le 1e-05
+    let decays_l2_b2 = 1
+  end
+end
+let decays = decays*decays_l2_b2
+
+print decays
 set guard_plot = $curplot
 
 if decays eq 1
   let void_figure = 0
 else
-  echo "note: the network does not settle after the step; its operating point is void"
-  meas tran guard_void when guard_vout = 1e3
+  echo "note: the step response of the network does not decay; its operating point is void"
+  meas tran guard_void when decay_vout = 1e3
   let void_figure = guard_void
 end
 op

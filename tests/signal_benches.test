@@ -70,13 +70,13 @@ test thd-1.5 {a spur between the bins just inside 0.1 % is printed, and fourier 
     list [misfits $got {spur_pct {0.090 0.001}}] [expr {[dict get $got thd_pct] > 0.01}]
 } -result {{} 1}
 
-test thd-1.6 {an oscillation at 149 MHz that the sine wakes after the guard voids the run} -body {
+test thd-1.6 {an oscillation at 149 MHz that the sine wakes after the judgement voids the run} -body {
     set code [catch {shaper waking 0 0 1e-3 149e6} message]
     list $code [string match {spice: *ngspice error: *spur_measure*} $message] \
         [misfits [printed waking] {decays {1 0} spur_pct {1.0 0.05}}]
 } -result {1 1 {}}
 
-test thd-2.1 {the cascade on behavioural cells settles, runs the sine and shows no spur; its odd cells give no HD2} -body {
+test thd-2.1 {the cascade on behavioural cells decays, runs the sine and shows no spur; its odd cells give no HD2} -body {
     set got [behavioural settled_thd $thd_deck $thd_names 1]
     # The cells' ports saturate on a tanh, so the distortion is odd and well above the row
     list [misfits $got {decays {1 0} spur_pct {0 0.01} hd2_pct {0 0.001}}] \
@@ -106,7 +106,7 @@ test psrr-1.1 {a divider just past 30 dB reads 29.99 dB, one just inside 30.01 d
             {psrr_1m_db {30.01 0.0005} gain_1m_db {-0.2708 0.0002} vdd_gain_1m_db {-30.2808 0.0002}}]
 } -result {{} {}}
 
-# --- every bench fails on a network that does not settle ---
+# --- every bench fails on a network that does not decay ---
 
 foreach {bench deck names} [list thd $thd_deck $thd_names noise $noise_deck $noise_names \
                                 psrr $psrr_deck $psrr_names] {
@@ -124,7 +124,7 @@ test guard-1.1 {a stand-in without the ring net fails the thd run} -body {
     run no_ring $thd_deck [list $path] $thd_names ".param a2=0 a3=0 spur_v=0 spur_hz=1e6"
 } -returnCodes error -match glob -result {spice: *ngspice error: *x1.l1_b2*}
 
-test guard-1.2 {every wave_lp4 bench runs the same settle guard first, and its void where it prints figures} -body {
+test guard-1.2 {every wave_lp4 bench runs the same decay judgement first, and its void where it prints figures} -body {
     set guard [::odeladder::tb_wave::guard]
     set void [::odeladder::tb_wave::fail guard_void]
     lmap name {ac op thd noise psrr} {

@@ -1,17 +1,22 @@
 # Benches of wave_lp4: ac, op, thd, noise and psrr (bin/odeladder emit tb_NAME makes
-# tb_NAME.sch and NAME.sp). Every one starts with the same settle guard.
+# tb_NAME.sch and NAME.sp). Every one starts with the same decay judgement.
 
 namespace eval ::odeladder::tb_wave {
-    # A net inside the delay-free ring of L1 and C1: B2 of L1, which is A1 of C1
-    variable ring_net l1_b2
+    # One net of each delay-free ring: B2 of L1 (ring with B1 of C1), B2 of C1 (with B1 of L2)
+    # and B2 of L2 (with B1 of C2)
+    variable ring_nets {l1_b2 c1_b2 l2_b2}
 
-    # Settle guard: a step on vin, then the peak-to-peak swing at the end of the window
+    # Decay judgement: a step on vin, then the swing of vout and of each ring net in two fixed
+    # windows of equal length. A window is longer than one period of the slower-decaying pole
+    # pair of a Butterworth at 0.8 MHz (1.35 us), the lowest cut-off the judgement serves.
     variable step_mv 20
     variable step_at_ns 20
-    variable window_ns 500
-    variable judge_from_ns 350
-    variable max_step_ns 0.1
-    variable settle_mv 1
+    variable early_from_us 0.6
+    variable window_us 1.4
+    variable max_step_ns 1
+    variable late_max_mv 1
+    variable decay_ratio 0.5
+    variable floor_uv 10
 
     # vcm: the datasheet's largest source resistance, then the on-chip line
     variable vcm_source_ohm 1
@@ -36,68 +41,108 @@ namespace eval ::odeladder::tb_wave {
     variable psrr_at_hz 1e6
 }
 
-# Return the guard's control lines: the step response, settle_vout_mv, settle_ring_mv and
-# decays (1 when both swings at the end of the window are within settle_mv, else 0).
+# Return the probes of the judgement, each {name expression}: vout and every ring net against vcms.
+proc ::odeladder::tb_wave::Probes {} {
+    variable ring_nets
+    set probes [list [list vout {v(vout) - v(vcms)}]]
+    foreach net $ring_nets {
+        lappend probes [list $net "v(x1.$net) - v(vcms)"]
+    }
+    return $probes
+}
+
+# Return the window edges in us: the early window's start, the boundary and the late one's end.
+proc ::odeladder::tb_wave::Windows {} {
+    variable early_from_us
+    variable window_us
+    set middle [expr {$early_from_us + $window_us}]
+    return [list $early_from_us $middle [expr {$middle + $window_us}]]
+}
+
+# Return the guard's control lines: the step response, then for every probe the swings of the
+# two windows (early_P_mv, late_P_mv), their ratio_P when the early swing is not zero, and
+# decays, 1 when every probe decays.
 proc ::odeladder::tb_wave::guard {} {
-    variable ring_net
-    variable window_ns
-    variable judge_from_ns
     variable max_step_ns
-    variable settle_mv
-    return [string map [list @RING x1.$ring_net @STEP $max_step_ns @END $window_ns \
-        @FROM $judge_from_ns @LIMIT $settle_mv] {* settle guard: the step on vin, then the swing at the end of the window
-tran @STEPn @ENDn 0 @STEPn
-let guard_vout = v(vout) - v(vcms)
-let guard_ring = v(@RING) - v(vcms)
-meas tran guard_vout_pp pp guard_vout from=@FROMn to=@ENDn
-meas tran guard_ring_pp pp guard_ring from=@FROMn to=@ENDn
-let settle_vout_mv = 1000*guard_vout_pp
-let settle_ring_mv = 1000*guard_ring_pp
-let decays = 0
-if settle_vout_mv le @LIMIT
-  if settle_ring_mv le @LIMIT
-    let decays = 1
-  end
-end
-print decays settle_vout_mv settle_ring_mv
-set guard_plot = $curplot}]
+    variable late_max_mv
+    variable decay_ratio
+    variable floor_uv
+    lassign [Windows] from middle end
+    set lines [list {* decay judgement: the step on vin, then the swing in two fixed windows} \
+        "tran ${max_step_ns}n ${end}u 0 ${max_step_ns}n" \
+        "* ngspice reads a window past the end of the transient as a swing of 0, so a transient" \
+        "* that stops short must fail the run here" \
+        "let tran_end = time\[length(time) - 1\]" \
+        "if tran_end lt [format %g [expr {($end * 1e3 - $max_step_ns) * 1e-9}]]" \
+        "  echo \"error: the transient ends at \$&tran_end s, before the late window closes\"" \
+        "  meas tran tran_short when time = 1" \
+        "end" \
+        "let decays = 1"]
+    foreach probe [Probes] {
+        lassign $probe name expression
+        lappend lines "" "* $name" \
+            "let decay_$name = $expression" \
+            "meas tran early_$name pp decay_$name from=${from}u to=${middle}u" \
+            "meas tran late_$name pp decay_$name from=${middle}u to=${end}u" \
+            "let early_${name}_mv = 1000*early_$name" \
+            "let late_${name}_mv = 1000*late_$name" \
+            "print early_${name}_mv late_${name}_mv" \
+            "if early_$name gt 0" \
+            "  let ratio_$name = late_$name/early_$name" \
+            "  print ratio_$name" \
+            "end" \
+            "let decays_$name = 0" \
+            "if late_$name le [format %g [expr {$late_max_mv * 1e-3}]]" \
+            "  if late_$name le $decay_ratio*early_$name" \
+            "    let decays_$name = 1" \
+            "  end" \
+            "  if late_$name le [format %g [expr {$floor_uv * 1e-6}]]" \
+            "    let decays_$name = 1" \
+            "  end" \
+            "end" \
+            "let decays = decays*decays_$name"
+    }
+    lappend lines "" "print decays" {set guard_plot = $curplot}
+    return [join $lines \n]
 }
 
 # Return the control lines that follow the guard in every bench that prints figures of a
-# settled network: void_figure is 0 when the network settles, else it rests on a measure that
+# decaying network: void_figure is 0 when the network decays, else it rests on a measure that
 # cannot succeed, so every figure made from it fails and the run is void. WHY ends the note.
 proc ::odeladder::tb_wave::void {why} {
     return [string map [list @WHY $why @FAIL [fail guard_void]] {if decays eq 1
   let void_figure = 0
 else
-  echo "note: the network does not settle after the step; @WHY"
+  echo "note: the step response of the network does not decay; @WHY"
   @FAIL
   let void_figure = guard_void
 end}]
 }
 
-# Return the measure NAME that cannot succeed (vout never leaves the guard's window 1 kV off
-# vcm), taken in the guard's plot.
+# Return the measure NAME that cannot succeed (vout never goes 1 kV off vcm), taken in the
+# guard's plot.
 proc ::odeladder::tb_wave::fail {name} {
-    return "meas tran $name when guard_vout = 1e3"
+    return "meas tran $name when decay_vout = 1e3"
 }
 
 # Return the comment lines that state the guard and the sources, shared by the benches.
 proc ::odeladder::tb_wave::Conditions {} {
-    variable ring_net
+    variable ring_nets
     variable step_mv
     variable step_at_ns
-    variable window_ns
-    variable judge_from_ns
     variable max_step_ns
-    variable settle_mv
+    variable late_max_mv
+    variable decay_ratio
+    variable floor_uv
     variable vcm_source_ohm
     variable vcm_line_ohm
     variable iref_ua
     variable load_pf
-    return [string map [list @RING $ring_net @STEPMV $step_mv @AT $step_at_ns @END $window_ns \
-        @FROM $judge_from_ns @MAX $max_step_ns @LIMIT $settle_mv @RS $vcm_source_ohm \
-        @RL $vcm_line_ohm @IREF $iref_ua @LOAD $load_pf] {*
+    lassign [Windows] from middle end
+    return [string map [list @RINGS [join $ring_nets {, }] @STEPMV $step_mv @AT $step_at_ns \
+        @FROM $from @MIDDLE $middle @END $end @MAX $max_step_ns @LATE $late_max_mv \
+        @RATIO $decay_ratio @FLOOR $floor_uv @RS $vcm_source_ohm @RL $vcm_line_ohm \
+        @IREF $iref_ua @LOAD $load_pf] {*
 * Conditions:
 *   supply {vdd} from signoff's corner (3.3 V at tt), drawn through Vdd only.
 *   vcm = vdd/2 from an ideal source vcms, through Rvs = @RS ohm (the datasheet's largest vcm
@@ -105,10 +150,11 @@ proc ::odeladder::tb_wave::Conditions {} {
 *   iref = @IREF uA from an ideal source off vdd, so idd counts it.
 *   vin is referred to vcms; vout is loaded by @LOAD pF to vss.
 *
-* Settle guard, first in every wave_lp4 bench: vin steps by @STEPMV mV at @AT ns, transient to
-*   @END ns with steps of at most @MAX ns. decays = 1 when the peak-to-peak swing of vout and of
-*   @RING (a net of the delay-free ring of L1 and C1) from @FROM ns to @END ns are both at most
-*   @LIMIT mV (settle_vout_mv, settle_ring_mv), else 0.}]
+* Decay judgement, first in every wave_lp4 bench: vin steps by @STEPMV mV at @AT ns, transient to
+*   @END us with steps of at most @MAX ns. For vout and for @RINGS (one net of each
+*   delay-free ring) the peak-to-peak swing is read from @FROM to @MIDDLE us (early) and from
+*   @MIDDLE to @END us (late). A probe decays when its late swing is at most @LATE mV and either at
+*   most @RATIO times its early swing or at most @FLOOR uV. decays = 1 when every probe decays.}]
 }
 
 # Return the element lines shared by the benches, with vin's source VIN_VALUE. With SINE, a
@@ -157,7 +203,7 @@ proc ::odeladder::tb_wave::bench {name title comment body {sine 0}} {
         control "\n.control\nset num_threads=1\n[guard]\n\n[string trim $body \n]\n.endc\n"]
 }
 
-::odeladder::tb_wave::bench ac {ac bench of wave_lp4: settle guard, then the small-signal response} {
+::odeladder::tb_wave::bench ac {ac bench of wave_lp4: decay judgement, then the small-signal response} {
 * AC 10 kHz to 100 MHz, 100 points a decade, after the guard:
 *   gain_db       vout/vin at 100 kHz, dB
 *   fc_mhz        where the gain first falls 10*log10(2) dB below gain_db, MHz
@@ -179,13 +225,13 @@ if decays eq 1
   let peak_db = vecmax(gain_rel)
   print gain_db fc_mhz atten_4fc_db peak_db
 else
-  echo "note: the network does not settle after the step, so it has no cut-off"
+  echo "note: the step response of the network does not decay, so it has no cut-off"
   let fc_mhz = 0
   let atten_4fc_db = 0
   print fc_mhz atten_4fc_db
 end}
 
-::odeladder::tb_wave::bench op {op bench of wave_lp4: settle guard, then the operating point} {
+::odeladder::tb_wave::bench op {op bench of wave_lp4: decay judgement, then the operating point} {
 * Operating point after the guard, vin at vcms:
 *   idd_ma   current out of Vdd: the cells, the bias tree and iref, mA
 *   vos_mv   v(vout) - v(vcm), the pin, mV
@@ -277,7 +323,7 @@ else
 end}]
 }
 
-::odeladder::tb_wave::bench thd {thd bench of wave_lp4: settle guard, then a 1 MHz sine and its harmonics} {
+::odeladder::tb_wave::bench thd {thd bench of wave_lp4: decay judgement, then a 1 MHz sine and its harmonics} {
 * After the guard vin carries a sine of 0.1 V amplitude (200 mVpp) at 1 MHz about vcms, from
 *   Vsig in series with Vin. Transient to 5 us with a fixed step of 0.5 ns, then:
 *   vout_pp_mv   peak-to-peak vout over the last period, mV
@@ -344,7 +390,7 @@ let psrr_1m_db = gain_1m_db - vdd_gain_1m_db
 print gain_1m_db vdd_gain_1m_db psrr_1m_db}]
 }
 
-::odeladder::tb_wave::bench noise {noise bench of wave_lp4: settle guard, then the output noise} {
+::odeladder::tb_wave::bench noise {noise bench of wave_lp4: decay judgement, then the output noise} {
 * Noise at vout against vin, 10 kHz to 10 MHz, 100 points a decade, after the guard:
 *   vn_uvrms     output noise integrated over the band, uVrms
 *   vn_1m_nv     output noise density at 1 MHz, nV/rtHz
@@ -353,7 +399,7 @@ print gain_1m_db vdd_gain_1m_db psrr_1m_db}]
 * a network that does not decay does.
 } [::odeladder::tb_wave::NoiseControl]
 
-::odeladder::tb_wave::bench psrr {psrr bench of wave_lp4: settle guard, then the rejection of vdd at 1 MHz} {
+::odeladder::tb_wave::bench psrr {psrr bench of wave_lp4: decay judgement, then the rejection of vdd at 1 MHz} {
 * AC at 1 MHz after the guard, first from vin (vdd quiet), then from vdd (vin at vcms):
 *   gain_1m_db       vout/vin, dB
 *   vdd_gain_1m_db   vout/vdd, dB

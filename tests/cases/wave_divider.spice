@@ -11,5 +11,7 @@
 Ra vin l1_b2 {ra_ohm}
 Rb vdd l1_b2 {rb_ohm}
 Vring l1_b2 vout 0
+Vring2 c1_b2 vout 0
+Vring3 l2_b2 vout 0
 Riref iref vss 10k
 .ends

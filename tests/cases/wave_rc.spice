@@ -11,6 +11,8 @@
 .subckt wave_lp4 vin vout vcm iref vdd vss
 Rn vin l1_b2 {r_ohm}
 Vring l1_b2 vout 0
+Vring2 c1_b2 vout 0
+Vring3 l2_b2 vout 0
 Cn vout vss {c_f}
 Riref iref vss 10k
 .ends

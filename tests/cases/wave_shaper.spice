@@ -2,9 +2,10 @@
 ** A test input of the thd bench (tests/signal_benches.test); never part of a signed-off cell.
 ** The run's header sets a2 (1/V), a3 (1/V^2), spur_v (V) and spur_hz.
 **
-** vout - vcm = x + a2*x^2 + a3*x^3 + spur, x = vin - vcm. The spur is a sine that starts at
-** 0.6 us, after the settle guard's 500 ns window, as an oscillation that only the sine wakes
-** would. The powers are written out as products because a B source's x^3 of a negative x does
+** vout - vcm = x + a2*x^2 + a3*x^3 + spur, x = vin - vcm. The spur is a sine that the thd
+** bench's sine wakes, as an oscillation that only a large signal starts would be: the node wake
+** charges once x first passes 50 mV and holds, and the spur is gated by it. The decay
+** judgement's 20 mV step never wakes it. The powers are written out as products because a B source's x^3 of a negative x does
 ** not keep its sign.
 **
 ** Hand figures for x = A sin(wt), A = 0.1 V (fundamental A + 3*a3*A^3/4, HD2 a2*A^2/2 and
@@ -20,9 +21,14 @@
 ** A spur at 4/3 MHz is orthogonal to every harmonic over the three periods the bench sums, so
 ** its share reads exactly; one period alone (fourier's) leaks it into the harmonic bins.
 .subckt wave_lp4 vin vout vcm iref vdd vss
-Vspur spur vss sin(0 {spur_v} {spur_hz} 0.6u)
+Vspur spur vss sin(0 {spur_v} {spur_hz})
+Bwake vss wake I = (v(vin,vcm) > 0.05 && v(wake) < 1) ? 1m : 0
+Cwake wake vss 1p
+Bgate spurg vss V = v(spur)*min(v(wake), 1)
 Bout l1_b2 vss V = v(vcm) + v(vin,vcm) + {a2}*v(vin,vcm)*v(vin,vcm)
-+ + {a3}*v(vin,vcm)*v(vin,vcm)*v(vin,vcm) + v(spur)
++ + {a3}*v(vin,vcm)*v(vin,vcm)*v(vin,vcm) + v(spurg)
 Vring l1_b2 vout 0
+Vring2 c1_b2 vout 0
+Vring3 l2_b2 vout 0
 Riref iref vss 10k
 .ends
