@@ -15,7 +15,7 @@
 #   make ports      the ports bench on the schematic netlist at tt, while designing
 #   make stage      the stage bench (loaded subtractor and ring) on the schematic netlist at tt
 #   make headroom   the least saturation margin over corners and the bias range (doc/dvcccta.md)
-#   make biastree   the bias tree's margins, copies and output resistance at ss_cold and ss_hot
+#   make biastree   the bias tree's margins, copies, ratio and supply figures at every corner of the limits file
 #   make wave       the wave_lp4 benches on the committed netlist at tt, while designing
 #   make lock       copies the locked specification into signoff/ (developers only; CI never does)
 #   make setup      installs the Debian packages the build uses and makes $HOME/.xschem
@@ -73,10 +73,11 @@ build/xschem/tb_stage.sch build/benches/stage.sp &: build/xschem/dvcccta.sym \
 build/sizes/mim_unit.tcl: bin/odeladder tcl/odeladder/mim.tcl tcl/odeladder/spice.tcl
 	mkdir -p build/sizes
 	bin/odeladder mimunit --out $@ --runs build/mim
-build/sizes/wave_lp4.tcl: build/sizes/mim_unit.tcl $(DESIGN) netlist/dvcccta.spice benches/ports.sp \
+# The counts are sized at the built cell, the one that emit puts into the filter and checks them against
+build/sizes/wave_lp4.tcl: build/sizes/mim_unit.tcl $(DESIGN) build/netlist/dvcccta.spice benches/ports.sp \
     bin/odeladder tcl/odeladder/mim.tcl tcl/odeladder/caps.tcl
-	bin/odeladder capsize --prototype $(DESIGN) --units build/sizes/mim_unit.tcl --out $@ \
-	  --runs build/capsize
+	bin/odeladder capsize --prototype $(DESIGN) --netlist build/netlist/dvcccta.spice \
+	  --units build/sizes/mim_unit.tcl --out $@ --runs build/capsize
 build/xschem/bias_tree.sch build/xschem/bias_tree.sym build/netlist/bias_tree.spice &: \
     sizes/bias_tree.tcl $(DESIGN) bin/odeladder tcl/odeladder/*.tcl xschem/xschemrc
 	bin/odeladder emit bias_tree --prototype $(DESIGN)

@@ -232,5 +232,20 @@ test corners-3.2 {a corner whose brackets hold spaces, as TOML allows, is read o
     lmap corner [lindex $result 1 1] {dict get $corner name}
 } -match oneof -result {{tt ss_cold} refused}
 
+# Res and cap together
+
+test corners-7.1 {a corner with res and no cap fails, naming the file and the res line} -body {
+    try_read tests/cases/corners_res_only.toml
+} -result {1 {corners: tests/cases/corners_res_only.toml line 11: corner 'ss_hot' gives res and no cap; the kit's corners come as res and cap together, so give both or neither}}
+
+test corners-7.2 {a corner with cap and no res fails, naming the file and the cap line} -body {
+    try_read tests/cases/corners_cap_only.toml
+} -result {1 {corners: tests/cases/corners_cap_only.toml line 16: corner 'ff_cold' gives cap and no res; the kit's corners come as res and cap together, so give both or neither}}
+
+test corners-7.3 {res and cap in either order, or neither, read; either alone fails at its own line} -body {
+    list [corner_outcome res {"high"} cap {"high"}] [corner_outcome cap {"low"} res {"low"}] \
+        [corner_outcome] [corner_outcome res {"low"}] [corner_outcome cap {"high"}]
+} -result {{name a process tt vdd 3.3 temp 27 res high cap high} {name a process tt vdd 3.3 temp 27 cap low res low} {name a process tt vdd 3.3 temp 27} {corners: PATH line 7: corner 'a' gives res and no cap; the kit's corners come as res and cap together, so give both or neither} {corners: PATH line 7: corner 'a' gives cap and no res; the kit's corners come as res and cap together, so give both or neither}}
+
 file delete -force $scratch
 cleanupTests

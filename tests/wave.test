@@ -175,23 +175,24 @@ test wave-1.4 {the summer's first cell inverts X: B2 of a series L is A2 minus t
         [dict get $cells xl1_b2 y2] [dict get $cells xl1_inv z]
 } -result {vcm l1_x l1_nx l1_nx}
 
-test wave-1.5 {the guard's ring net sits in a delay-free ring of two subtractors} -body {
-    set ring $::odeladder::tb_wave::ring_net
-    set driver {}
-    foreach cell $cascade { if {[dict get $cell z] eq $ring} { set driver $cell } }
-    # the ring: the driver reads a net whose own driver reads the ring net, neither lossy
+test wave-1.5 {each of the guard's ring nets sits in its own delay-free ring of two subtractors} -body {
     set found {}
-    foreach key {y1 y2} {
-        foreach other $cascade {
-            if {[dict get $other z] ne [dict get $driver $key]} continue
-            if {$ring in [list [dict get $other y1] [dict get $other y2]]
-                    && ![dict get $other cd] && ![dict get $driver cd]} {
-                lappend found [dict get $driver name] [dict get $other name]
+    foreach ring $::odeladder::tb_wave::ring_nets {
+        set driver {}
+        foreach cell $cascade { if {[dict get $cell z] eq $ring} { set driver $cell } }
+        # the ring: the driver reads a net whose own driver reads the ring net, neither lossy
+        foreach key {y1 y2} {
+            foreach other $cascade {
+                if {[dict get $other z] ne [dict get $driver $key]} continue
+                if {$ring in [list [dict get $other y1] [dict get $other y2]]
+                        && ![dict get $other cd] && ![dict get $driver cd]} {
+                    lappend found [dict get $driver name] [dict get $other name]
+                }
             }
         }
     }
     set found
-} -result {xl1_b2 xc1_b1}
+} -result {xl1_b2 xc1_b1 xc1_b2 xl2_b1 xl2_b2 xc2_b1}
 
 test wave-2.1 {ideal stages: 0 dB in the pass band, -3.01 dB at fc, -48.16 dB at 4 fc} -body {
     list [format %.3f [expr {abs([gain_db $cascade 1e3])}]] [format %.3f [gain_db $cascade 5e6]] \
@@ -347,5 +348,152 @@ test wave-5.6 {emitting from the committed sources into a scratch folder gives t
         [expr {[slurp $dir/wave_lp4.sch] eq [slurp xschem/wave_lp4.sch]}] \
         [expr {[slurp $dir/wave_lp4.sym] eq [slurp xschem/wave_lp4.sym]}]
 } -result {0 1 1 1}
+
+# --- what emit refuses before it writes anything ---
+
+# Make the scratch folder NAME holding the committed dvcccta and bias_tree views; return it
+# relative to the project.
+proc views {name} {
+    set dir [scratch $name]
+    foreach cell {dvcccta bias_tree} {
+        file copy xschem/$cell.sym xschem/$cell.sch netlist/$cell.spice $dir
+    }
+    return [::odeladder::mim::Relative $dir]
+}
+
+# Run bin/odeladder with ARGS; return {exit-status output} without Tcl's note on the exit status.
+proc run {args} {
+    lassign [odeladder {*}$args] status out
+    regsub {\nchild process exited abnormally$} $out {} out
+    list $status $out
+}
+
+# The files of DIR, as tails, sorted
+proc tails {dir} { lsort [lmap p [glob -nocomplain -directory $dir *] {file tail $p}] }
+
+# Write the counts of PROTOTYPE_PATH at gm_gamma_us GM sized at the cell netlist CELL_PATH, with
+# the committed unit, to PATH; return PATH.
+proc counts {path prototype_path cell_path gm} {
+    ::odeladder::mim::capsize $prototype_path sizes/mim_unit.tcl $path $gm note \
+        [::odeladder::mim::cell_identity $cell_path]
+    return $path
+}
+
+set committed_views {bias_tree.sch bias_tree.spice bias_tree.sym dvcccta.sch dvcccta.spice dvcccta.sym}
+set rings [join $::odeladder::tb_wave::ring_nets {, }]
+set supported "The benches support a 4th-order ladder of series L, shunt C, series L, shunt C."
+
+# Return the nets the benches probe that the cascade of the prototype file PATH lacks.
+proc unprobed {path} {
+    set driven [lmap cell [::odeladder::wave::cascade [::odeladder::prototype::read $path]] {dict get $cell z}]
+    lmap net $::odeladder::tb_wave::ring_nets {if {$net in $driven} continue; set net}
+}
+
+test wave-6.1 {a 3rd-order Butterworth at 2 MHz is refused: its cascade has no l2_b2 (L2 drives vout)} -body {
+    set dir [views third]
+    set prototype tests/cases/wave_butterworth3_2mhz.tcl
+    lassign [run emit wave_lp4 --prototype $prototype --out $dir --netlist $dir] status out
+    list $status [expr {"l2_b2" in [unprobed $prototype]}] [string equal $out "odeladder emit: wave_lp4:\
+        the cascade of $prototype has no net [join [unprobed $prototype] { or }], which the wave_lp4\
+        benches probe (one net of each delay-free ring: $rings). $supported"] \
+        [string equal [tails $dir] $committed_views]
+} -result {1 1 1 1}
+
+test wave-6.2 {2nd-order ladders are refused, naming the probed nets their cascades lack} -body {
+    set dir [views second]
+    set result {}
+    foreach prototype {tests/cases/wave_butterworth2.tcl tests/cases/wave_butterworth2_shunt.tcl} {
+        lassign [run emit wave_lp4 --prototype $prototype --out $dir --netlist $dir] status out
+        lappend result $status [string equal $out "odeladder emit: wave_lp4: the cascade of $prototype\
+            has no net [join [unprobed $prototype] { or }], which the wave_lp4 benches probe (one net of\
+            each delay-free ring: $rings). $supported"]
+    }
+    # series first: L1 makes l1_b2 and C1 drives vout; shunt first: C1 makes c1_b2 and L1 drives vout
+    lappend result [expr {"c1_b2" in [unprobed tests/cases/wave_butterworth2.tcl]}] \
+        [expr {"l1_b2" in [unprobed tests/cases/wave_butterworth2_shunt.tcl]}] \
+        [string equal [tails $dir] $committed_views]
+} -result {1 1 1 1 1 1 1}
+
+test wave-6.3 {wave_lp4's counts are refused for its ladder at 2 MHz, with the capsize command} -body {
+    set dir [views moved]
+    set prototype tests/cases/wave_butterworth4_2mhz.tcl
+    lassign [run emit wave_lp4 --prototype $prototype --out $dir --netlist $dir] status out
+    list $status $out [string equal [tails $dir] $committed_views]
+} -match glob -result {1 {odeladder emit: mim: sizes/wave_lp4.tcl holds counts for another prototype (fc 5 MHz, source 1, load 1, L1 series L 0.7654, C1 shunt C 1.8485, L2 series L 1.8485, C2 shunt C 0.7654), not for tests/cases/wave_butterworth4_2mhz.tcl (fc 2 MHz, source 1, load 1, L1 series L 0.7654, C1 shunt C 1.8485, L2 series L 1.8485, C2 shunt C 0.7654); size the capacitors of this prototype at this cell with 'bin/odeladder capsize --prototype tests/cases/wave_butterworth4_2mhz.tcl --netlist build/tests/wave-*/moved/dvcccta.spice --out build/sizes/wave_butterworth4_2mhz.tcl' and give build/sizes/wave_butterworth4_2mhz.tcl to emit as --caps} 1}
+
+test wave-6.4 {counts sized at another cell are refused; counts of this ladder at this cell are accepted} -body {
+    set dir [views cells]
+    set other [counts $dir/other.tcl designs/wave_lp4.tcl tests/cases/dvcccta_ideal.spice 1052.63]
+    lassign [run emit wave_lp4 --caps $other --out $dir --netlist $dir] refused message
+    set mine [counts $dir/wave_lp4.tcl designs/wave_lp4.tcl $dir/dvcccta.spice 1052.63]
+    lassign [run emit wave_lp4 --caps $mine --out $dir --netlist $dir] accepted
+    list $refused [string match "odeladder emit: mim: $other holds counts sized at another cell\
+        (dvcccta of tests/cases/dvcccta_ideal.spice, sha256 *...), not at dvcccta of $dir/dvcccta.spice\
+        (sha256 *...); size the capacitors of this prototype at this cell with 'bin/odeladder capsize\
+        --prototype designs/wave_lp4.tcl --netlist $dir/dvcccta.spice --out build/sizes/wave_lp4.tcl'\
+        and give build/sizes/wave_lp4.tcl to emit as --caps" $message] \
+        $accepted [expr {[slurp $dir/wave_lp4.spice] eq [slurp netlist/wave_lp4.spice]}]
+} -result {1 1 0 1}
+
+test wave-6.5 {a bias tree emitted for the 3rd-order ladder is refused for wave_lp4, symbol or netlist} -body {
+    set dir [views tree]
+    lassign [run emit bias_tree --prototype tests/cases/wave_butterworth3_2mhz.tcl --out $dir \
+        --netlist $dir] emitted
+    lassign [run emit wave_lp4 --out $dir --netlist $dir] status out
+    set advice "re-emit the bias tree for this prototype with 'bin/odeladder emit bias_tree\
+        --prototype designs/wave_lp4.tcl --out $dir --netlist $dir'"
+    set result [list $emitted $status [string equal $out "odeladder emit: wave_lp4: the bias tree symbol\
+        $dir/bias_tree.sym feeds 12 cells, and the cascade of designs/wave_lp4.tcl has 16, so the tree\
+        was emitted for another prototype; $advice"]]
+
+    # The committed symbol and schematic with the 3rd-order netlist
+    file copy -force xschem/bias_tree.sym xschem/bias_tree.sch $dir
+    lassign [run emit wave_lp4 --out $dir --netlist $dir] status out
+    lappend result $status [string equal $out "odeladder emit: wave_lp4: the bias tree netlist\
+        $dir/bias_tree.spice feeds 12 cells, and the cascade of designs/wave_lp4.tcl has 16, so the\
+        tree was emitted for another prototype; $advice"] [file exists $dir/wave_lp4.spice]
+} -result {0 1 1 1 1 0}
+
+test wave-6.6 {a 6th-order ladder with wave_lp4's 16-cell bias tree is refused before xschem} -body {
+    set dir [views sixth]
+    set prototype tests/cases/wave_butterworth6.tcl
+    counts $dir/sixth.tcl $prototype $dir/dvcccta.spice 1052.63
+    lassign [run emit wave_lp4 --prototype $prototype --caps $dir/sixth.tcl --out $dir \
+        --netlist $dir] status out
+    list $status [string equal $out "odeladder emit: wave_lp4: the bias tree symbol $dir/bias_tree.sym\
+        feeds 16 cells, and the cascade of $prototype has 24, so the tree was emitted for another\
+        prototype; re-emit the bias tree for this prototype with 'bin/odeladder emit bias_tree\
+        --prototype $prototype --out $dir --netlist $dir'"]
+} -result {1 1}
+
+test wave-6.7 {a count missing from the counts of this ladder and cell is refused, with the capsize command} -body {
+    set dir [views third_inductor]
+    set prototype tests/cases/wave_butterworth6.tcl
+    lassign [run emit bias_tree --prototype $prototype --out $dir --netlist $dir] emitted
+    counts $dir/sixth.tcl $prototype $dir/dvcccta.spice 1052.63
+    set lines [lsearch -all -inline -not [split [slurp $dir/sixth.tcl] \n] {size cd_l3_units *}]
+    set f [open $dir/sixth.tcl w]
+    puts -nonewline $f [join $lines \n]
+    close $f
+    lassign [run emit wave_lp4 --prototype $prototype --caps $dir/sixth.tcl --out $dir \
+        --netlist $dir] status out
+    list $emitted $status [string equal $out "odeladder emit: mim: $dir/sixth.tcl: cd_l3_units is\
+        missing, so element L3 has no capacitor; size the capacitors of this prototype at this cell\
+        with 'bin/odeladder capsize --prototype $prototype --netlist $dir/dvcccta.spice --out\
+        build/sizes/wave_butterworth6.tcl' and give build/sizes/wave_butterworth6.tcl to emit as --caps"] \
+        [file exists $dir/wave_lp4.spice]
+} -result {0 1 1 0}
+
+test wave-6.8 {the bias tree check refuses a tree emitted for another ladder before ngspice runs} -body {
+    set dir [views check]
+    lassign [run emit bias_tree --prototype tests/cases/wave_butterworth3_2mhz.tcl --out $dir \
+        --netlist $dir] emitted
+    lassign [run biastree --netlist $dir/bias_tree.spice --runs $dir/runs] status out
+    list $emitted $status [string equal $out "odeladder biastree: wave_lp4: the bias tree netlist\
+        $dir/bias_tree.spice feeds 12 cells, and the cascade of designs/wave_lp4.tcl has 16, so the\
+        tree was emitted for another prototype; emit a tree for this prototype with 'bin/odeladder\
+        emit bias_tree --prototype designs/wave_lp4.tcl' and give its netlist,\
+        build/netlist/bias_tree.spice, as --netlist"] [file exists $dir/runs]
+} -result {0 1 1 0}
 
 cleanupTests

@@ -19,7 +19,8 @@ namespace eval ::odeladder::corners {
 # corner (vdd in V, temp in degrees Celsius). Fails, naming the file and mostly the line, on a
 # kit or process this machine lacks, a repeated kit line, a line of a corner that is not
 # 'key = value', an unknown or repeated key, a missing key, a value of the wrong kind or out of
-# its range, a res or cap that the kit lacks, a repeated corner name, and a file without corners.
+# its range, a res or cap that the kit lacks, a res without a cap or a cap without a res, a
+# repeated corner name, and a file without corners.
 proc ::odeladder::corners::read {path} {
     variable kits
     variable required
@@ -106,6 +107,15 @@ proc ::odeladder::corners::read {path} {
             if {[dict get $corner $key] ni $allowed} {
                 error "corners: $path line [dict get $place $key]: $key '[Clip [dict get $corner $key]]'\
                     is not a value of kit $kit ([join $allowed {, }])"
+            }
+        }
+
+        # The kit's rescap files pair every res corner with a cap corner
+        foreach {key other} {res cap cap res} {
+            if {[dict exists $corner $key] && ![dict exists $corner $other]} {
+                error "corners: $path line [dict get $place $key]: corner '[Clip $name]' gives $key\
+                    and no $other; the kit's corners come as res and cap together, so give both or\
+                    neither"
             }
         }
     }

@@ -3,7 +3,8 @@
 
 namespace eval ::odeladder::mim {
     namespace export measure_unit write_unit_table read_unit_table units size_caps \
-        write_cap_table read_cap_table ports_gm_us cli_mimunit cli_capsize
+        write_cap_table read_cap_table check_cap_table cell_identity ports_gm_us cli_mimunit \
+        cli_capsize
 
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
@@ -17,6 +18,14 @@ namespace eval ::odeladder::mim {
     # parameters_cap_low and parameters_cap_high with the typical FET parameters. The resistor
     # corner that comes with them does not reach the MIM model.
     variable corners {typical tt low ll high hh}
+
+    # The cell the ports bench instantiates
+    variable cell dvcccta
+
+    # Identity lines of a capacitor table: what its counts were sized for
+    variable prototype_form [string map [list @N {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}] \
+        {^# prototype: fc @N MHz, source @N, load @N(?:, [A-Za-z][A-Za-z0-9_]* (?:series|shunt) [LC] @N)+$}]
+    variable cell_form {^# cell: [A-Za-z_][A-Za-z0-9_]* sha256 [0-9a-f]{64} \(.+\)$}
 }
 
 # Return VALUE when it is a finite positive decimal number, else fail with "mim: WHAT ...".
@@ -190,17 +199,157 @@ proc ::odeladder::mim::size_caps {prototype gm_s unit_f} {
     return $rows
 }
 
+# What the counts were sized for
+
+# Return the lines of the netlist TEXT as SPICE reads them: comments and blank lines dropped,
+# continuation lines joined, each line trimmed.
+proc ::odeladder::mim::Statements {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} { continue }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} { error "netlist: a continuation line opens the file" }
+            lset lines end "[lindex $lines end] [string trim [string range $line 1 end]]"
+            continue
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# Return the identity of the cell NAME in the netlist PATH: a dict name, path and sha256, the
+# checksum of the file's statements with their blanks reduced to one space, one statement a
+# line. Comments are left out, so the cell netlisted into another folder (xschem writes its
+# path into a comment) keeps its checksum.
+proc ::odeladder::mim::cell_identity {path {name ""}} {
+    variable cell
+    if {$name eq ""} { set name $cell }
+    if {![file isfile $path]} { error "mim: the cell netlist $path: no such file" }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    set lines [lmap line [Statements $text] {join [regexp -all -inline {\S+} $line]}]
+    if {![llength [lsearch -all -regexp -nocase $lines "^\\.subckt ${name}( |\$)"]]} {
+        error "mim: the cell netlist $path has no .subckt $name"
+    }
+    if {[catch {exec sha256sum << [join $lines \n]\n} out]} { error "mim: sha256sum: $out" }
+    if {![regexp {^([0-9a-f]{64})\s} $out -> sha256]} { error "mim: sha256sum printed '$out'" }
+    return [dict create name $name path $path sha256 $sha256]
+}
+
+# Return the text of a prototype line: PROTOTYPE's cut-off, terminations and elements.
+proc ::odeladder::mim::PrototypeText {prototype} {
+    set parts [list "fc [Number [dict get $prototype cutoff_mhz]] MHz" \
+        "source [Number [dict get $prototype source]]" "load [Number [dict get $prototype load]]"]
+    foreach element [dict get $prototype elements] {
+        lappend parts [join [list [dict get $element name] [dict get $element arm] \
+            [dict get $element kind] [Number [dict get $element value]]]]
+    }
+    return [join $parts {, }]
+}
+
+# VALUE as a prototype line writes it
+proc ::odeladder::mim::Number {value} {
+    return [format %.12g $value]
+}
+
+# Return the identity lines of a capacitor table sized for PROTOTYPE at CELL (a dict of
+# cell_identity).
+proc ::odeladder::mim::IdentityLines {prototype cell} {
+    return [list "# prototype: [PrototypeText $prototype]" \
+        "# cell: [dict get $cell name] sha256 [dict get $cell sha256] ([Relative [dict get $cell path]])"]
+}
+
+# Return the advice that ends a refusal of a capacitor table: the capsize command for PROTOTYPE
+# at CELL.
+proc ::odeladder::mim::Redo {prototype cell} {
+    set path [Relative [dict get $prototype path]]
+    set out [file join build sizes [file rootname [file tail $path]].tcl]
+    return "size the capacitors of this prototype at this cell with\
+        'bin/odeladder capsize --prototype $path --netlist [Relative [dict get $cell path]] --out $out'\
+        and give $out to emit as --caps"
+}
+
+# Check that the capacitor table PATH was sized for PROTOTYPE (a dict of
+# odeladder::prototype::read) at CELL (a dict of cell_identity) and holds a count for every
+# element. A table without its identity lines, with a garbled one or with one given twice fails
+# too, and every refusal ends in the capsize command that makes the right table.
+proc ::odeladder::mim::check_cap_table {path prototype cell} {
+    variable prototype_form
+    variable cell_form
+    set redo [Redo $prototype $cell]
+    if {![file isfile $path]} { error "mim: [Relative $path]: no such file; $redo" }
+    set f [open $path r]
+    set lines [split [read $f] \n]
+    close $f
+    set name [Relative $path]
+
+    # Identity lines
+    set found [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        foreach {key form} [list prototype $prototype_form cell $cell_form] {
+            if {![string match "# $key:*" $line]} { continue }
+            if {[dict exists $found $key]} {
+                error "mim: $name line $number: a second '# $key:' line (the first is line\
+                    [lindex [dict get $found $key] 0]); $redo"
+            }
+            if {![regexp $form $line]} {
+                if {[string length $line] > 200} { set line "[string range $line 0 196]..." }
+                error "mim: $name line $number: '$line' is not a $key line\
+                    as capsize writes it; $redo"
+            }
+            dict set found $key [list $number [string range $line [string length "# $key: "] end]]
+        }
+    }
+    foreach key {prototype cell} {
+        if {![dict exists $found $key]} {
+            error "mim: $name has no '# $key:' line, so nothing says what its counts were sized for; $redo"
+        }
+    }
+
+    # Prototype
+    set made [lindex [dict get $found prototype] 1]
+    set wanted [PrototypeText $prototype]
+    if {$made ne $wanted} {
+        error "mim: $name holds counts for another prototype ($made), not for\
+            [Relative [dict get $prototype path]] ($wanted); $redo"
+    }
+
+    # Cell
+    regexp {^(\S+) sha256 (\S+) \((.+)\)$} [lindex [dict get $found cell] 1] -> subckt sha256 source
+    if {$subckt ne [dict get $cell name] || $sha256 ne [dict get $cell sha256]} {
+        error "mim: $name holds counts sized at another cell ($subckt of $source, sha256\
+            [string range $sha256 0 11]...), not at [dict get $cell name] of\
+            [Relative [dict get $cell path]] (sha256 [string range [dict get $cell sha256] 0 11]...); $redo"
+    }
+
+    # Counts
+    set sizes [::odeladder::sizes::read $path]
+    foreach element [dict get $prototype elements] {
+        set key cd_[string tolower [dict get $element name]]_units
+        if {![dict exists $sizes $key]} {
+            error "mim: $name: $key is missing, so element [dict get $element name] has no\
+                capacitor; $redo"
+        }
+    }
+}
+
 # The capacitor table
 
 # Write the capacitor table PATH from ROWS (from size_caps), the transconductance GM_GAMMA_US and
-# the unit UNIT_F it was sized with; NOTE names the inputs.
-proc ::odeladder::mim::write_cap_table {path rows gm_gamma_us unit_f note} {
+# the unit UNIT_F it was sized with; NOTE names the inputs. The table names the PROTOTYPE (a dict
+# of odeladder::prototype::read) and the CELL (a dict of cell_identity) it was sized for.
+proc ::odeladder::mim::write_cap_table {path rows gm_gamma_us unit_f note prototype cell} {
     Positive "$path: gm_gamma_us" $gm_gamma_us
     Positive "$path: unit" $unit_f
     if {![llength $rows]} { error "mim: $path: no capacitor to write" }
     set lines [list "# Generated by bin/odeladder capsize from $note; do not edit" \
         [format "# Wave-method capacitors as counts of the %.6g fF MIM unit, read by tcl/odeladder/mim.tcl" \
             [expr {$unit_f * 1e15}]] \
+        {*}[IdentityLines $prototype $cell] \
         "" \
         [format "size gm_gamma_us %.6g" $gm_gamma_us]]
     foreach row $rows {
@@ -217,6 +366,7 @@ proc ::odeladder::mim::write_cap_table {path rows gm_gamma_us unit_f note} {
 }
 
 # Read the capacitor table PATH and return a dict ELEMENT -> units for every name of ELEMENTS.
+# What the counts were sized for is check_cap_table's to judge.
 proc ::odeladder::mim::read_cap_table {path elements} {
     set sizes [::odeladder::sizes::read $path]
     set table [dict create]
@@ -229,23 +379,25 @@ proc ::odeladder::mim::read_cap_table {path elements} {
 
 # The transconductance
 
-# Run the ports bench at tt on the schematic netlist in the run folder FOLDER and return
+# Run the ports bench at tt on the cell netlist NETLIST in the run folder FOLDER and return
 # gm_gamma_us.
-proc ::odeladder::mim::ports_gm_us {folder} {
+proc ::odeladder::mim::ports_gm_us {folder netlist} {
     variable root
     set header [::odeladder::spice::header -process tt -temp_c 27 -vdd_v 3.3 \
-        -include [list [file join $root netlist dvcccta.spice]]]
+        -include [list [file normalize $netlist]]]
     set figures [::odeladder::spice::run_deck [file join $root benches ports.sp] $folder $header \
         {gm_gamma_us}]
     return [Positive "[file join $folder run.log]: gm_gamma_us" [dict get $figures gm_gamma_us]]
 }
 
 # Size the capacitors of the prototype file PROTOTYPE at GM_GAMMA_US with the typical unit of the
-# unit table UNITS, write the capacitor table OUT with NOTE, and return the rows.
-proc ::odeladder::mim::capsize {prototype units out gm_gamma_us note} {
+# unit table UNITS, write the capacitor table OUT with NOTE for the cell CELL (a dict of
+# cell_identity), and return the rows.
+proc ::odeladder::mim::capsize {prototype units out gm_gamma_us note cell} {
     set unit_f [expr {[dict get [read_unit_table $units] typical] * 1e-15}]
-    set rows [size_caps [::odeladder::prototype::read $prototype] [expr {$gm_gamma_us * 1e-6}] $unit_f]
-    write_cap_table $out $rows $gm_gamma_us $unit_f $note
+    set ladder [::odeladder::prototype::read $prototype]
+    set rows [size_caps $ladder [expr {$gm_gamma_us * 1e-6}] $unit_f]
+    write_cap_table $out $rows $gm_gamma_us $unit_f $note $ladder $cell
     return $rows
 }
 
@@ -291,22 +443,28 @@ proc ::odeladder::mim::cli_mimunit {args} {
     puts "mimunit_s = [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]"
 }
 
-# capsize [--prototype PATH] [--units PATH] [--out PATH] [--runs DIR]
+# capsize [--prototype PATH] [--netlist PATH] [--units PATH] [--out PATH] [--runs DIR]
 proc ::odeladder::mim::cli_capsize {args} {
     variable root
     set opts [Options capsize $args [dict create prototype [file join $root designs wave_lp4.tcl] \
-        units [file join $root sizes mim_unit.tcl] out [file join $root sizes wave_lp4.tcl] \
-        runs [file join $root build capsize]]]
+        netlist [file join $root netlist dvcccta.spice] units [file join $root sizes mim_unit.tcl] \
+        out [file join $root sizes wave_lp4.tcl] runs [file join $root build capsize]]]
+
+    # Inputs read before the bench runs
+    set cell [cell_identity [dict get $opts netlist]]
+    ::odeladder::prototype::read [dict get $opts prototype]
+
     set folder [file join [dict get $opts runs] ports]
     file delete -force $folder
-    set gm_gamma_us [ports_gm_us $folder]
+    set gm_gamma_us [ports_gm_us $folder [dict get $opts netlist]]
     # The unit table goes by its file name, because the build reads it from build/sizes/ and the
     # committed copy must stay equal to the built one
     set note "[Relative [dict get $opts prototype]], the unit table [file tail [dict get $opts units]]\
-        and the ports bench at tt on netlist/dvcccta.spice"
+        and the ports bench at tt on [Relative [dict get $opts netlist]]"
     set rows [capsize [dict get $opts prototype] [dict get $opts units] [dict get $opts out] \
-        $gm_gamma_us $note]
+        $gm_gamma_us $note $cell]
     puts "wrote [dict get $opts out]"
+    puts "cell_sha256 = [dict get $cell sha256]"
     puts [format "gm_gamma_us = %.6g" $gm_gamma_us]
     puts [format "mim_unit_ff = %.7g" [dict get [read_unit_table [dict get $opts units]] typical]]
     foreach row $rows {

@@ -173,17 +173,7 @@ proc ::odeladder::wave_lp4::SymbolText {generated} {
 proc ::odeladder::wave_lp4::Subcircuits {text} {
     set blocks [dict create]
     set current {}
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} { continue }
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} { error "netlist: a continuation line opens the file" }
-            lset lines end "[lindex $lines end] [string trim [string range $line 1 end]]"
-            continue
-        }
-        lappend lines $line
-    }
+    set lines [::odeladder::mim::Statements $text]
     foreach line $lines {
         if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
             if {$current ne ""} { error "netlist: .subckt $name inside .subckt $current" }
@@ -278,21 +268,67 @@ proc ::odeladder::wave_lp4::Unpath {text} {
     return [join $out \n]
 }
 
+# Fail unless the cascade CELLS of PROTOTYPE_PATH drives every net the wave_lp4 benches probe.
+proc ::odeladder::wave_lp4::CheckProbed {cells prototype_path} {
+    set driven [lmap cell $cells {dict get $cell z}]
+    set missing [lmap net $::odeladder::tb_wave::ring_nets {if {$net in $driven} continue; set net}]
+    if {[llength $missing]} {
+        error "wave_lp4: the cascade of $prototype_path has no net [join $missing { or }], which the\
+            wave_lp4 benches probe (one net of each delay-free ring:\
+            [join $::odeladder::tb_wave::ring_nets {, }]). The benches support a 4th-order ladder\
+            of series L, shunt C, series L, shunt C."
+    }
+}
+
+# Return the number of cells a bias tree with the pins PINS feeds, or -1 when they are not the
+# pins of a bias tree.
+proc ::odeladder::wave_lp4::TreeCells {pins} {
+    set count [llength [lsearch -all -glob $pins ib1_*]]
+    if {$count < 1 || [lsort $pins] ne [lsort [::odeladder::bias_tree::pins $count]]} { return -1 }
+    return $count
+}
+
+# Fail unless the bias tree netlist PATH feeds the COUNT cells of the cascade of PROTOTYPE_PATH.
+# ADVICE ends the message: what to run to get the right tree. ngspice would only report the
+# difference as too many or too few parameters for bias_tree.
+proc ::odeladder::wave_lp4::check_tree_netlist {path count prototype_path advice} {
+    if {![file isfile $path]} { error "wave_lp4: $path is missing; $advice" }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    set blocks [Subcircuits $text]
+    if {![dict exists $blocks bias_tree]} { error "wave_lp4: $path has no .subckt bias_tree; $advice" }
+    set pins [lrange [regexp -all -inline {\S+} [lindex [dict get $blocks bias_tree] 0]] 2 end]
+    CheckTreeCount "the bias tree netlist [::odeladder::mim::Relative $path]" [TreeCells $pins] \
+        $count $prototype_path $advice
+}
+
+# Fail unless a bias tree WHAT that feeds FOUND cells (-1: not a bias tree) suits the COUNT cells
+# of the cascade of PROTOTYPE_PATH; ADVICE ends the message.
+proc ::odeladder::wave_lp4::CheckTreeCount {what found count prototype_path advice} {
+    if {$found < 0} { error "wave_lp4: $what does not have the pins of a bias tree; $advice" }
+    if {$found != $count} {
+        error "wave_lp4: $what feeds $found cells, and the cascade of $prototype_path has $count,\
+            so the tree was emitted for another prototype; $advice"
+    }
+}
+
 # Emit the filter from PROTOTYPE_PATH, the capacitor table CAPS_PATH and the MIM unit table
 # UNIT_PATH: write OUT_DIR/wave_lp4.sch and .sym and, netlisted by xschem (rc file RCFILE) with
 # the cells' symbols and schematics from SYMDIR, NET_DIR/wave_lp4.spice. The netlist holds the
 # dvcccta and bias_tree subcircuits too, and each must equal its own netlist in NET_DIR. As
 # emit_dvcccta does, nothing is renamed into place unless the netlist passes its check.
+# Before anything is written, the cascade must drive every net the benches probe, the bias
+# tree must feed its cells, and the counts must have been sized for this prototype and for the
+# dvcccta netlist in NET_DIR.
 proc ::odeladder::wave_lp4::emit {prototype_path caps_path unit_path symdir out_dir net_dir rcfile root} {
     variable cell
+    set rel ::odeladder::mim::Relative
     set prototype [::odeladder::prototype::read $prototype_path]
     set cells [::odeladder::wave::cascade $prototype]
-    set elements [lmap c $cells {if {![dict get $c cd]} continue; dict get $c element}]
-    set units [::odeladder::mim::read_cap_table $caps_path $elements]
-    set unit [::odeladder::mim::read_unit_table $unit_path]
-    set instances [instances $cells $units [dict get $unit w_um] [dict get $unit l_um]]
-    set kit [file join [::odeladder::wave_lp4::KitSymbols]]
-    set library [list $symdir $kit]
+    CheckProbed $cells [$rel $prototype_path]
+
+    # Cell netlists
     set others {}
     foreach name {dvcccta bias_tree} {
         set path [file join $net_dir $name.spice]
@@ -301,6 +337,27 @@ proc ::odeladder::wave_lp4::emit {prototype_path caps_path unit_path symdir out_
         lappend others $name [read $f]
         close $f
     }
+
+    # Bias tree against the cascade
+    set count [llength $cells]
+    set advice "re-emit the bias tree for this prototype with 'bin/odeladder emit bias_tree\
+        --prototype [$rel $prototype_path] --out [$rel $symdir] --netlist [$rel $net_dir]'"
+    set symbol [file join $symdir bias_tree.sym]
+    if {![file isfile $symbol]} { error "wave_lp4: $symbol is missing; $advice" }
+    CheckTreeCount "the bias tree symbol [$rel $symbol]" \
+        [TreeCells [lmap pin [::odeladder::testbench::SymbolPins $symbol] {lindex $pin 0}]] \
+        $count [$rel $prototype_path] $advice
+    check_tree_netlist [file join $net_dir bias_tree.spice] $count [$rel $prototype_path] $advice
+
+    # Counts
+    ::odeladder::mim::check_cap_table $caps_path $prototype \
+        [::odeladder::mim::cell_identity [file join $net_dir dvcccta.spice]]
+    set elements [lmap c $cells {if {![dict get $c cd]} continue; dict get $c element}]
+    set units [::odeladder::mim::read_cap_table $caps_path $elements]
+    set unit [::odeladder::mim::read_unit_table $unit_path]
+    set instances [instances $cells $units [dict get $unit w_um] [dict get $unit l_um]]
+    set kit [file join [::odeladder::wave_lp4::KitSymbols]]
+    set library [list $symdir $kit]
 
     # The size tables are named by file alone: make builds from build/sizes/ what the
     # committed views name as sizes/, and the rebuilt check holds the two equal.

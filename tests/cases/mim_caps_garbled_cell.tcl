@@ -1,0 +1,10 @@
+# Deliberate bad input for tests/mim.test: the cell line of tests/cases/mim_cell_small.spice
+# with the last of the 64 digits of its checksum cut off (line 4)
+# prototype: fc 5 MHz, source 1, load 1, L1 series L 0.7654, C1 shunt C 1.8485, L2 series L 1.8485, C2 shunt C 0.7654
+# cell: dvcccta sha256 b79e34a296d3615ee80ee1cc787ab1552a535499ea37c22bed06b114f28c782 (tests/cases/mim_cell_small.spice)
+
+size gm_gamma_us 1053
+size cd_l1_units 62   ;# wanted 12.827 pF, drawn 12.775 pF
+size cd_c1_units 150  ;# wanted 30.979 pF, drawn 30.907 pF
+size cd_l2_units 150  ;# wanted 30.979 pF, drawn 30.907 pF
+size cd_c2_units 62   ;# wanted 12.827 pF, drawn 12.775 pF
