@@ -32,8 +32,9 @@ proc odeladder {args} {
 }
 
 # The figures of a healthy two-cell tree at one iref of 15 uA, as the check's deck prints them:
-# every margin 500 mV, ib1 = iref, ib2 = 8 * ib1, and each output moving 0.1 % over the supply
-# step (a supply figure of 100 V). Each pair of OVERRIDES is a figure name and its value.
+# every margin 500 mV, ib1 = iref, ib2 = 8 * ib1, each output moving 0.1 % over the supply step
+# (a supply figure of 100 V, 1 %/V) and 10 %/V at the AC point. Each pair of OVERRIDES is a
+# figure name and its value.
 set two [::odeladder::bias_tree::devices $sizes $sizes_path 2]
 proc figures {args} {
     set f [dict create]
@@ -45,6 +46,9 @@ proc figures {args} {
             v_ib1_* { set v 1.2 }
             ib1_* - ib1up_* { set v 15 }
             ib2_* - ib2up_* { set v 120 }
+            ib1ac_* { set v 1.5 }
+            ib2ac_* { set v 12 }
+            default { error "figures: no healthy value for $name" }
         }
         dict set f $name $v
     }
@@ -64,6 +68,16 @@ proc missed {f} { ::odeladder::bias_tree::misses ss_hot [list [point $f]] }
 
 # The ib1up value that gives ib1 = 15 uA a supply figure of V volts over the 0.1 V step
 proc up_for {volts} { expr {15 + 15 * 0.1 / $volts} }
+
+# A figure {output value} with its value to two places
+proc two_places {figure} { list [lindex $figure 0] [format %.2f [lindex $figure 1]] }
+
+# The log text that prints FIGURES, one 'name = value' line each, as the deck's echo lines do
+proc log_of {figures} {
+    set lines {}
+    dict for {name value} $figures { lappend lines "$name = $value" }
+    return [join $lines \n]
+}
 
 # --- device table, pins and range ---
 
@@ -198,6 +212,53 @@ test bt-2.14 {an output that carries no current fails, so does an iref of zero} 
     list [catch {point [figures ib2_1_2_ua 0]} m1] $m1 [catch {point [figures iref_1_ua 0]} m2] $m2
 } -result {1 {bias_tree: ib2_2 reads 0 uA at iref 15 uA, not a positive current} 1 {bias_tree: iref_1_ua is 0, not a positive current}}
 
+test bt-2.15 {a healthy tree reads 1 %/V at DC and 10 %/V at the AC point, the first output on equal values} -body {
+    set p [point [figures]]
+    list [two_places [dict get $p dc]] [two_places [dict get $p ac]]
+} -result {{ib1_1 1.00} {ib1_1 10.00}}
+
+test bt-2.16 {the greatest AC figure is found in either order, and it is never a miss} -body {
+    set a [figures ib1ac_1_2_ua 3.0 ib2ac_1_1_ua 36]
+    set b [figures ib1ac_1_2_ua 4.5 ib2ac_1_1_ua 24]
+    set loud [figures ib2ac_1_2_ua 1200]
+    list [two_places [dict get [point $a] ac]] [two_places [dict get [point $b] ac]] \
+        [two_places [dict get [point $loud] ac]] [missed $loud]
+} -result {{ib2_1 30.00} {ib1_2 30.00} {ib2_2 1000.00} {}}
+
+test bt-2.17 {the AC figure is the output's swing over its own current, not over iref} -body {
+    # ib2_2 carries 120 uA, so 6 uA per volt is 5 %/V; ib1_1 at 12 uA with 1.5 uA per volt is 12.5 %/V
+    set f [figures ib2ac_1_2_ua 6 ib1ac_1_2_ua 0.6 ib2ac_1_1_ua 6 ib1_1_1_ua 12 ib1up_1_1_ua 12.012]
+    two_places [dict get [point $f] ac]
+} -result {ib1_1 12.50}
+
+test bt-2.18 {the greatest DC figure is found in either order, a fall counting as a rise} -body {
+    set a [figures ib1up_1_1_ua [up_for 40] ib2up_1_2_ua [expr {120 - 120 * 0.1 / 30}]]
+    set b [figures ib1up_1_1_ua [up_for 30] ib2up_1_2_ua [expr {120 - 120 * 0.1 / 40}]]
+    list [two_places [dict get [point $a] dc]] [two_places [dict get [point $b] dc]]
+} -result {{ib2_2 3.33} {ib1_1 3.33}}
+
+test bt-2.19 {a missing, garbled or zero AC figure fails naming it} -body {
+    set f [figures]
+    dict unset f ib1ac_1_2_ua
+    list [catch {point $f} m1] $m1 [catch {point [figures ib2ac_1_1_ua 1.5,0.2]} m2] $m2 \
+        [catch {point [figures ib2ac_1_1_ua 0]} m3] $m3
+} -result {1 {bias_tree: no figure ib1ac_1_2_ua} 1 {bias_tree: ib2ac_1_1_ua is '1.5,0.2', not a number} 1 {bias_tree: ib2_1 reads 0 uA at the AC point at iref 15 uA, so vdd carried no AC}}
+
+test bt-2.20 {the run's log: a healthy one gives its point, one without an AC line or with a complex pair fails} -body {
+    set job [dict create corner ss_hot folder build/nowhere devices $two count 2 irefs {15}]
+    set healthy [::odeladder::bias_tree::Collect $job [log_of [figures]]]
+    set f [figures]
+    dict unset f ib2ac_1_2_ua
+    set c1 [catch {::odeladder::bias_tree::Collect $job [log_of $f]} m1]
+    set c2 [catch {::odeladder::bias_tree::Collect $job [log_of [figures ib1ac_1_1_ua 1.5,0.2]]} m2]
+    list [two_places [dict get [lindex $healthy 0] ac]] $c1 $m1 $c2 [string match {spice: line * ib1ac_1_1_ua is not a finite number} $m2]
+} -result {{ib1_1 10.00} 1 {spice: build/nowhere/run.log prints no ib2ac_1_2_ua} 1 1}
+
+test bt-2.21 {a point without device margins is a miss, not a pass} -body {
+    set f [figures]
+    lindex [::odeladder::bias_tree::misses ss_hot [::odeladder::bias_tree::points $f {} 2 {15} 8 0.1]] 0
+} -result {ss_hot, iref 15 uA: no device margin was read}
+
 # --- one run at ss_hot on the committed netlists ---
 
 set corner [::odeladder::corners::find [lindex [::odeladder::corners::read signoff/wave_lp4.limits.toml] 1] ss_hot]
@@ -283,6 +344,15 @@ test bt-3.6 {the planted tree with ib2_units 7 reads IB2/(8*IB1) 12.5 % low and 
         [llength [lsearch -all -glob $misses {*IB2/(8\*IB1) of cell * is 1 -12.*}]]
 } -result {{1 1 1} 3}
 
+test bt-3.7 {the run's AC figure is positive and above its DC figure at every iref} -body {
+    if {$run_code} { error $run_message }
+    lmap p $run_points {
+        set dc [lindex [dict get $p dc] 1]
+        set ac [lindex [dict get $p ac] 1]
+        expr {$dc > 0 && $ac > $dc ? "ok" : "dc $dc, ac $ac %/V"}
+    }
+} -result {ok ok ok}
+
 # --- the command ---
 
 test bt-4.1 {biastree with a missing sizes file fails naming it} -body {
@@ -297,6 +367,87 @@ test bt-4.2 {biastree with an unknown option is a usage error} -body {
 test bt-4.3 {biastree with an option lacking its value is a usage error} -body {
     lindex [odeladder biastree --sizes] 0
 } -result 2
+
+# --- the AC figure against the hand figures of a behavioural mirror ---
+
+test bt-5.1 {the behavioural mirror of the case reads its hand figures at 1 MHz and at DC, within 0.1 %} -body {
+    # Hand figures from tests/cases/bias_tree_mirror.spice: {greatest AC output and %/V, greatest
+    # DC output and %/V, least supply output and V} at iref 10 uA, then at 2.5 uA
+    if {$::odeladder::bias_tree::ac_hz != 1e6} { error "the case is worked out at 1 MHz, not $::odeladder::bias_tree::ac_hz Hz" }
+    set irefs {10 2.5}
+    set dir [scratch mirror]
+    set deck [file join $dir mirror.sp]
+    set f [open $deck w]
+    puts -nonewline $f [::odeladder::bias_tree::Deck {} 1 $irefs 3.0 0.1]
+    close $f
+    set header [::odeladder::spice::header -process "" -temp_c 27 -vdd_v 3.0 \
+        -include {tests/cases/bias_tree_mirror.spice}]
+    set figures [::odeladder::spice::run_deck $deck [file join $dir run] $header \
+        [::odeladder::bias_tree::Names {} 1 $irefs]]
+    set points [::odeladder::bias_tree::points $figures {} 1 $irefs 8 0.1]
+    set hand {
+        {ib1_1 85.797 ib1_1 33.333 ib1_1 3.0}
+        {ib2_1 282.843 ib1_1 88.889 ib1_1 1.125}
+    }
+    lmap p $points h $hand {
+        lassign $h ac_name ac dc_name dc supply_name supply
+        set read [list {*}[dict get $p ac] {*}[dict get $p dc] {*}[dict get $p supply]]
+        set ok [expr {[lindex $read 0] eq $ac_name && [lindex $read 2] eq $dc_name && [lindex $read 4] eq $supply_name}]
+        foreach i {1 3 5} want [list $ac $dc $supply] {
+            if {abs([lindex $read $i] / $want - 1) > 1e-3} { set ok 0 }
+        }
+        expr {$ok ? "ok" : "read $read"}
+    }
+} -result {ok ok}
+
+# --- the corners come from the limits file ---
+
+set small_dir [scratch small]
+set small_emit [odeladder emit bias_tree --prototype tests/cases/bias_tree_one_element.tcl \
+    --out $small_dir --netlist $small_dir]
+
+# Run the check on the four-cell tree with the limits file LIMITS; return {exit-status output}.
+proc small_check {limits runs} {
+    if {[lindex $::small_emit 0]} { error "emit: [lindex $::small_emit 1]" }
+    odeladder biastree --netlist [file join $::small_dir bias_tree.spice] \
+        --prototype tests/cases/bias_tree_one_element.tcl --limits $limits \
+        --runs [file join $::small_dir $runs]
+}
+
+# The corner names at the start of the lines of OUT that report a point
+proc corners_run {out} {
+    lmap line [split $out \n] {
+        if {![regexp {^(\w+) iref [0-9.]+ uA: } $line -> name]} continue
+        set name
+    }
+}
+
+set extra_code [catch {small_check tests/cases/bias_tree_corners_extra.toml extra} extra_run]
+
+test bt-6.1 {a corner that only the limits file names is run, three irefs of it and nothing else} -body {
+    if {$extra_code} { error $extra_run }
+    lassign $extra_run status out
+    list $status [lindex [split $out \n] 0] [corners_run $out] [lindex [split $out \n] end]
+} -result {0 {biastree corners: fs_hot} {fs_hot fs_hot fs_hot} {biastree = pass}}
+
+test bt-6.2 {corners missing from the limits file are not run; the rest run in the file's order} -body {
+    lassign [small_check tests/cases/bias_tree_corners_missing.toml missing] status out
+    list $status [lindex [split $out \n] 0] [corners_run $out]
+} -result {0 {biastree corners: tt ss_hot} {tt tt tt ss_hot ss_hot ss_hot}}
+
+test bt-6.3 {a limits file without corners fails naming the file} -body {
+    lassign [odeladder biastree --limits tests/cases/corners_none.toml --runs [file join $small_dir none]] status out
+    list $status [lindex [split $out \n] 0]
+} -result {1 {odeladder biastree: corners: tests/cases/corners_none.toml has no [[corner]]}}
+
+test bt-6.4 {each printed line carries the 1 MHz figure with its output, the DC one beside it, and the verdict} -body {
+    if {$extra_code} { error $extra_run }
+    lassign $extra_run status out
+    set lines [lsearch -all -inline -regexp [split $out \n] {^fs_hot iref }]
+    list [llength $lines] [llength [lsearch -all -regexp $lines \
+        {dI/I [0-9.]+ %/V at DC \(ib[12]_[1-4]\) and [0-9.]+ %/V at 1 MHz \(ib[12]_[1-4]\), pass$}]] \
+        [llength [lsearch -all [split $out \n] {biastree: the 1 MHz dI/I is printed, not judged*}]]
+} -result {3 3 1}
 
 file delete -force [file join $root build tests bias_tree-[pid]]
 cleanupTests

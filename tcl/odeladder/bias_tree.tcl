@@ -6,8 +6,8 @@
 # PMOS cascode over the 60 uA end of the range would leave its drain below the cell's diode.
 #
 # One device table feeds the schematic and the check, as the dvcccta table does. The check
-# loads the tree with the cells of netlist/dvcccta.spice at the corners of the specification
-# that the tree finds hardest (ss_cold, ss_hot), at both ends of the iref range and at nominal.
+# loads the tree with the cells of netlist/dvcccta.spice at every corner of the limits file, at
+# both ends of the iref range and at nominal.
 
 namespace eval ::odeladder::bias_tree {
     variable cell bias_tree
@@ -27,8 +27,11 @@ namespace eval ::odeladder::bias_tree {
     # Least I * dV / dI of every output over a supply step (its supply sensitivity as a voltage), V
     variable supply_min_v 20
     variable supply_step_v 0.1
-    # Corners of the check, by name in the limits file
-    variable corners {ss_cold ss_hot}
+    # Supply figure at 1 MHz, Hz. It is printed and never judged here, because its effect on the
+    # filter is what the psrr bench measures.
+    variable ac_hz 1e6
+    # Corner runs side by side
+    variable jobs 2
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
@@ -148,14 +151,16 @@ proc ::odeladder::bias_tree::Instance {name kind} {
 # a zero-volt meter into the ib1 or ib2 pin of its own dvcccta (every signal pin on vcm), at
 # VDD_V. For each iref of IREFS_UA (uA) it prints, after one op at VDD_V, iref_P_ua, the margin
 # of every device margin_P_NAME_mv, vds_P_NAME_v, each output ib1_P_I_ua and ib2_P_I_ua and the
-# output voltages v_ib1_P_I_v; after one op at VDD_V + STEP_V, each output again as
-# ib1up_P_I_ua and ib2up_P_I_ua. P counts the irefs from 1.
+# output voltages v_ib1_P_I_v; after one AC point at ac_hz with 1 V on vdd, the magnitude of
+# each output's current ib1ac_P_I_ua and ib2ac_P_I_ua (uA per volt of vdd); after one op at
+# VDD_V + STEP_V, each output again as ib1up_P_I_ua and ib2up_P_I_ua. P counts the irefs from 1.
 proc ::odeladder::bias_tree::Deck {devices count irefs_ua vdd_v step_v} {
+    variable ac_hz
     set tree [list xbt {*}[lmap pin [pins $count] {
         expr {$pin eq "vss" ? 0 : ($pin in {iref vdd} ? $pin : "t$pin")}
     }] bias_tree]
     set lines [list "* bias tree check (written by odeladder::bias_tree)" \
-        "vdd vdd 0 $vdd_v" "vcm vcm 0 {vdd/2}" "iref vdd iref [lindex $irefs_ua 0]u" [join $tree]]
+        "vdd vdd 0 dc $vdd_v ac 1" "vcm vcm 0 {vdd/2}" "iref vdd iref [lindex $irefs_ua 0]u" [join $tree]]
     for {set i 1} {$i <= $count} {incr i} {
         lappend lines "vm1_$i tib1_$i ib1_$i 0" "vm2_$i tib2_$i ib2_$i 0" \
             "xc$i vcm vcm vcm vcm vcm vcm ib1_$i ib2_$i vdd 0 dvcccta"
@@ -164,6 +169,8 @@ proc ::odeladder::bias_tree::Deck {devices count irefs_ua vdd_v step_v} {
     set k 0
     foreach iref $irefs_ua {
         incr k
+
+        # Operating point
         lappend lines "alter iref dc = ${iref}e-6" "alter vdd dc = $vdd_v" "op" \
             "let figure = 1e6*@iref\[dc\]" "echo iref_${k}_ua = \$&figure"
         foreach dev $devices {
@@ -178,6 +185,15 @@ proc ::odeladder::bias_tree::Deck {devices count irefs_ua vdd_v step_v} {
                 "let figure = 1e6*i(vm2_$i)" "echo ib2_${k}_${i}_ua = \$&figure" \
                 "let figure = v(ib1_$i)" "echo v_ib1_${k}_${i}_v = \$&figure"
         }
+
+        # AC point, 1 V on vdd
+        lappend lines "ac lin 1 $ac_hz $ac_hz"
+        for {set i 1} {$i <= $count} {incr i} {
+            lappend lines "let figure = 1e6*mag(i(vm1_$i))" "echo ib1ac_${k}_${i}_ua = \$&figure" \
+                "let figure = 1e6*mag(i(vm2_$i))" "echo ib2ac_${k}_${i}_ua = \$&figure"
+        }
+
+        # Supply step
         lappend lines "alter vdd dc = [expr {$vdd_v + $step_v}]" "op"
         for {set i 1} {$i <= $count} {incr i} {
             lappend lines "let figure = 1e6*i(vm1_$i)" "echo ib1up_${k}_${i}_ua = \$&figure" \
@@ -198,7 +214,7 @@ proc ::odeladder::bias_tree::Names {devices count irefs_ua} {
         }
         for {set i 1} {$i <= $count} {incr i} {
             lappend names ib1_${k}_${i}_ua ib2_${k}_${i}_ua v_ib1_${k}_${i}_v \
-                ib1up_${k}_${i}_ua ib2up_${k}_${i}_ua
+                ib1ac_${k}_${i}_ua ib2ac_${k}_${i}_ua ib1up_${k}_${i}_ua ib2up_${k}_${i}_ua
         }
     }
     return $names
@@ -215,9 +231,11 @@ proc ::odeladder::bias_tree::Number {what value} {
 # Return the points of FIGURES (from a deck of Deck): one dict a point with iref_ua (as applied),
 # margin (the least margin: {device mV}), copy (the worst ib1/iref - 1: {cell fraction}), ratio
 # (the worst IB2/(IB2_RATIO*IB1) - 1: {cell fraction}), supply (the least I*STEP_V/|dI| of every
-# output: {output V}). The worst is the one farthest from zero, the least the lowest; on equal
-# values the first in the order of the table. Fails on a missing or garbled figure or a current
-# that is not positive.
+# output: {output V}), and dc and ac (the greatest |dI|/I per volt of vdd over the supply step
+# and at the AC point: {output %/V}). The worst is the one farthest from zero, the least the
+# lowest, the greatest the highest; on equal values the first in the order of the table. Fails on
+# a missing or garbled figure, a current that is not positive, and an output that does not move
+# at the AC point.
 proc ::odeladder::bias_tree::points {figures devices count irefs_ua ib2_ratio step_v} {
     set points {}
     for {set k 1} {$k <= [llength $irefs_ua]} {incr k} {
@@ -236,6 +254,8 @@ proc ::odeladder::bias_tree::points {figures devices count irefs_ua ib2_ratio st
         set copy {}
         set ratio {}
         set supply {}
+        set dc {}
+        set ac {}
         for {set i 1} {$i <= $count} {incr i} {
             set ib1 [{*}$get ib1_${k}_${i}_ua]
             set ib2 [{*}$get ib2_${k}_${i}_ua]
@@ -246,19 +266,30 @@ proc ::odeladder::bias_tree::points {figures devices count irefs_ua ib2_ratio st
                 set change [expr {abs($up - $now)}]
                 set volts [expr {$change > 0 ? double($now) * $step_v / $change : Inf}]
                 if {$supply eq "" || $volts < [lindex $supply 1]} { set supply [list $name $volts] }
+                set pct [expr {100.0 * $change / ($now * $step_v)}]
+                if {$dc eq "" || $pct > [lindex $dc 1]} { set dc [list $name $pct] }
+
+                # The AC source is 1 V, so the meter reads uA per volt of vdd
+                set swing [{*}$get ${bank}ac_${k}_${i}_ua]
+                if {!($swing > 0)} {
+                    error "bias_tree: $name reads $swing uA at the AC point at iref $iref uA, so vdd carried no AC"
+                }
+                set pct [expr {100.0 * $swing / $now}]
+                if {$ac eq "" || $pct > [lindex $ac 1]} { set ac [list $name $pct] }
             }
             set c [expr {double($ib1) / $iref - 1}]
             if {$copy eq "" || abs($c) > abs([lindex $copy 1])} { set copy [list $i $c] }
             set r [expr {double($ib2) / ($ib2_ratio * $ib1) - 1}]
             if {$ratio eq "" || abs($r) > abs([lindex $ratio 1])} { set ratio [list $i $r] }
         }
-        lappend points [dict create iref_ua $iref margin $margin copy $copy ratio $ratio supply $supply]
+        lappend points [dict create iref_ua $iref margin $margin copy $copy ratio $ratio \
+            supply $supply dc $dc ac $ac]
     }
     return $points
 }
 
 # Return the misses of the POINTS of corner CORNER against the limits, one line each; empty when
-# every point meets every limit.
+# every point meets every limit. The dc and ac figures are not judged.
 proc ::odeladder::bias_tree::misses {corner points} {
     variable limit_mv
     variable copy_tolerance
@@ -269,7 +300,11 @@ proc ::odeladder::bias_tree::misses {corner points} {
     foreach point $points {
         set at "$corner, iref [format %g [dict get $point iref_ua]] uA"
         lassign [dict get $point margin] device mv
-        if {$mv < $limit_mv} { lappend out [format "%s: margin %.1f mV at %s, under %g mV" $at $mv $device $limit_mv] }
+        if {$mv eq ""} {
+            lappend out "$at: no device margin was read"
+        } elseif {$mv < $limit_mv} {
+            lappend out [format "%s: margin %.1f mV at %s, under %g mV" $at $mv $device $limit_mv]
+        }
         lassign [dict get $point copy] i c
         if {abs($c) > $copy_tolerance} {
             lappend out [format "%s: ib1_%s is iref %+.2f %%, outside +-%g %%" $at $i [expr {100 * $c}] [expr {100 * $copy_tolerance}]]
@@ -286,11 +321,11 @@ proc ::odeladder::bias_tree::misses {corner points} {
     return $out
 }
 
-# Run the check at CORNER (a dict of odeladder::corners) in the new run folder FOLDER: the tree
-# of SIZES_PATH for COUNT cells from TREE_NETLIST, the cells from CELL_NETLIST. Returns the points.
-proc ::odeladder::bias_tree::run {sizes_path count tree_netlist cell_netlist corner folder} {
+# Write the deck of the check at CORNER (a dict of odeladder::corners) and the new run folder
+# FOLDER for it: the tree of SIZES_PATH for COUNT cells from TREE_NETLIST, the cells from
+# CELL_NETLIST. Returns the job that Collect takes.
+proc ::odeladder::bias_tree::Prepare {sizes_path count tree_netlist cell_netlist corner folder} {
     variable supply_step_v
-    variable ib2_ratio
     set sizes [::odeladder::sizes::read $sizes_path]
     set devices [devices $sizes $sizes_path $count]
     set range [range $sizes $sizes_path]
@@ -303,15 +338,52 @@ proc ::odeladder::bias_tree::run {sizes_path count tree_netlist cell_netlist cor
     close $f
     set header [::odeladder::spice::header -process [dict get $corner process] \
         -temp_c [dict get $corner temp] -vdd_v $vdd_v -include [list $tree_netlist $cell_netlist]]
-    set figures [::odeladder::spice::run_deck $deck $folder $header [Names $devices $count $irefs]]
+    ::odeladder::spice::write_run $folder $deck $header
+    return [dict create corner [dict get $corner name] folder $folder devices $devices \
+        count $count irefs $irefs]
+}
+
+# Return the points of the finished JOB (from Prepare) whose log is TEXT.
+proc ::odeladder::bias_tree::Collect {job text} {
+    variable supply_step_v
+    variable ib2_ratio
+    dict with job {}
+    set figures [::odeladder::spice::figures $text [Names $devices $count $irefs] \
+        [file join $folder run.log]]
     return [points $figures $devices $count $irefs $ib2_ratio $supply_step_v]
+}
+
+# Run the check at CORNER (a dict of odeladder::corners) in the new run folder FOLDER: the tree
+# of SIZES_PATH for COUNT cells from TREE_NETLIST, the cells from CELL_NETLIST. Returns the points.
+proc ::odeladder::bias_tree::run {sizes_path count tree_netlist cell_netlist corner folder} {
+    set job [Prepare $sizes_path $count $tree_netlist $cell_netlist $corner $folder]
+    return [Collect $job [::odeladder::spice::run [dict get $job folder]]]
+}
+
+# Return the line that the check prints for POINT of corner CORNER, its verdict last.
+proc ::odeladder::bias_tree::Line {corner point} {
+    variable ib2_ratio
+    variable ac_hz
+    lassign [dict get $point margin] device mv
+    lassign [dict get $point copy] ci c
+    lassign [dict get $point ratio] ri r
+    lassign [dict get $point supply] sn sv
+    lassign [dict get $point dc] dn dv
+    lassign [dict get $point ac] an av
+    set verdict [expr {[llength [misses $corner [list $point]]] ? "miss" : "pass"}]
+    return [format "%s iref %g uA: margin %.1f mV (%s), ib1 %+.2f %% (cell %s),\
+        IB2/(%g*IB1) %+.3f %% (cell %s), supply %.1f V (%s), dI/I %.2f %%/V at DC (%s)\
+        and %.2f %%/V at %g MHz (%s), %s" \
+        $corner [dict get $point iref_ua] $mv $device [expr {100 * $c}] $ci \
+        $ib2_ratio [expr {100 * $r}] $ri $sv $sn $dv $dn $av [expr {$ac_hz / 1e6}] $an $verdict]
 }
 
 # biastree [--sizes PATH] [--netlist PATH] [--cell PATH] [--limits PATH] [--prototype PATH] [--runs DIR]
 proc ::odeladder::bias_tree::cli_check {args} {
-    variable corners
     variable root
-    variable ib2_ratio
+    variable jobs
+    variable ac_hz
+    set start [clock milliseconds]
     set opts [dict create sizes [file join $root sizes bias_tree.tcl] \
         netlist [file join $root netlist bias_tree.spice] cell [file join $root netlist dvcccta.spice] \
         limits [file join $root signoff wave_lp4.limits.toml] \
@@ -328,23 +400,48 @@ proc ::odeladder::bias_tree::cli_check {args} {
         if {![file isfile [dict get $opts $name]]} { error "biastree: [dict get $opts $name]: no such file" }
     }
     set count [llength [::odeladder::wave::cascade [::odeladder::prototype::read [dict get $opts prototype]]]]
-    set table [lindex [::odeladder::corners::read [dict get $opts limits]] 1]
-    set all {}
-    foreach name $corners {
-        set corner [::odeladder::corners::find $table $name]
-        set folder [file join [dict get $opts runs] $name]
+
+    # A tree emitted for another prototype would reach ngspice as too many or too few
+    # parameters for bias_tree, so its outputs are counted first.
+    set prototype [::odeladder::mim::Relative [dict get $opts prototype]]
+    ::odeladder::wave_lp4::check_tree_netlist [dict get $opts netlist] $count $prototype \
+        "emit a tree for this prototype with 'bin/odeladder emit bias_tree --prototype $prototype'\
+        and give its netlist, build/netlist/bias_tree.spice, as --netlist"
+
+    set corners [lindex [::odeladder::corners::read [dict get $opts limits]] 1]
+    puts "biastree corners: [lmap corner $corners {dict get $corner name}]"
+    puts "biastree: the [format %g [expr {$ac_hz / 1e6}]] MHz dI/I is printed, not judged;\
+        the psrr bench judges its effect on the filter"
+
+    # Every deck first, then the runs, jobs at a time, read in the order of the limits file
+    set waiting {}
+    foreach corner $corners {
+        set folder [file join [dict get $opts runs] [dict get $corner name]]
         file delete -force $folder $folder.deck.sp
-        set points [run [dict get $opts sizes] $count [dict get $opts netlist] [dict get $opts cell] $corner $folder]
-        foreach point $points {
-            lassign [dict get $point margin] device mv
-            lassign [dict get $point copy] ci c
-            lassign [dict get $point ratio] ri r
-            lassign [dict get $point supply] sn sv
-            puts [format "%s iref %g uA: margin %.1f mV (%s), ib1 %+.2f %% (cell %s), IB2/(%g*IB1) %+.3f %% (cell %s), supply %.1f V (%s)" \
-                $name [dict get $point iref_ua] $mv $device [expr {100 * $c}] $ci $ib2_ratio [expr {100 * $r}] $ri $sv $sn]
+        lappend waiting [Prepare [dict get $opts sizes] $count [dict get $opts netlist] \
+            [dict get $opts cell] $corner $folder]
+    }
+    set running {}
+    set all {}
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $waiting] && [llength $running] < $jobs} {
+            set job [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            dict set job channel [::odeladder::spice::start [dict get $job folder]]
+            lappend running $job
         }
+        set job [lindex $running 0]
+        set running [lrange $running 1 end]
+        if {[catch {Collect $job [::odeladder::spice::finish [dict get $job folder] [dict get $job channel]]} points options]} {
+            # Wait for the runs still going, so that none outlives the command
+            foreach other $running { catch {close [dict get $other channel]} }
+            return -options $options $points
+        }
+        set name [dict get $job corner]
+        foreach point $points { puts [Line $name $point] }
         lappend all {*}[misses $name $points]
     }
+    puts [format "biastree_s = %.1f" [expr {([clock milliseconds] - $start) / 1000.0}]]
     if {[llength $all]} { error "biastree: [join $all "\nbiastree: "]" }
     puts "biastree = pass"
 }
