@@ -1,6 +1,6 @@
 # Tests of the stage bench (benches/stage.sp) through the runner (tcl/odeladder/spice.tcl).
-# The behavioural cell tests/cases/dvcccta_stage.spice holds a planted response (its comments
-# give the hand calculation); variants of it, and of the deck, are made by text substitution
+# The behavioural cells tests/cases/dvcccta_stage*.spice hold planted responses (their comments
+# give the hand calculations); variants of them, and of the deck, are made by text substitution
 # into the test's run folder, each substitution checked to hit exactly one line.
 # Run from the project root: tclsh tests/stage.test   (needs ngspice)
 
@@ -13,8 +13,10 @@ package require odeladder
 
 set deck [file join $root benches stage.sp]
 set planted [file join $root tests cases dvcccta_stage.spice]
-set names {vos_mv k1 k2 k peak_db ring_dc f180_mhz loop_margin_db
-           ib1_q_ua ib1_1_ua ib1_4_ua k_q k_1 k_4 k_drift_pct}
+set curved [file join $root tests cases dvcccta_stage_curved.spice]
+set stage_names {vos_mv k1 k2 k peak_db ring_dc k1_ring k2_ring
+                 ib1_q_ua ib1_1_ua ib1_4_ua k_q k_1 k_4 k_drift_pct}
+set names [concat $stage_names {f180_mhz loop_margin_db}]
 
 # Hand figures of the planted cell: every ring node holds 200 fF against go = 1 mS
 set pi [expr {acos(-1)}]
@@ -107,8 +109,8 @@ proc spill {path text} {
 }
 
 # Run the stage bench (or the deck text DECK_TEXT) in the folder of test NAME on the cell
-# text CELL and return its figures; the log is NAME/run/run.log.
-proc stage {name cell {deck_text {}}} {
+# text CELL and return its figures NAMES (default all); the log is NAME/run/run.log.
+proc stage {name cell {deck_text {}} {names {}}} {
     set dir [folder $name]
     set path [file join $dir cell dvcccta.spice]
     spill $path $cell
@@ -118,7 +120,8 @@ proc stage {name cell {deck_text {}}} {
         spill $deck $deck_text
     }
     set header [odeladder::spice::header -process {} -temp_c 27 -vdd_v 3.3 -include [list $path]]
-    return [odeladder::spice::run_deck $deck [file join $dir run] $header $::names]
+    if {$names eq ""} { set names $::names }
+    return [odeladder::spice::run_deck $deck [file join $dir run] $header $names]
 }
 
 # Run as stage does and return {failed log}: 1 when the run failed, and the log's text.
@@ -144,11 +147,25 @@ proc printed {text name} {
     regexp -all -line "^\\s*$name\\s*=" $text
 }
 
+# The lines of the log TEXT that void a whole run: the runner's error lines, and signoff's
+# (a line starting with error: or Error, or a failed measure)
+proc run_voids {text} {
+    set found [regexp -all -line {^\s*(error:|Error\M|ERROR\M|fatal\M|Fatal\M)|failed!} $text]
+    if {[odeladder::spice::Errors $text 1] ne ""} { incr found }
+    return $found
+}
+
+# ring_dc over -k1*k2_ring, the agreement that the ring check holds to 1 %
+proc ring_ratio {figures} {
+    set ring [dict get $figures ring_dc]
+    format %.5f [expr {$ring / (-[dict get $figures k1] * [dict get $figures k2_ring])}]
+}
+
 # The planted cell: every figure as the case file works it out.
 test st-1.1 {planted cell: every figure reads its hand value} -body {
     misfits [stage planted [slurp $planted]] [dict create \
         vos_mv {0.75 0.01} k1 {1 1e-6} k2 {1 1e-6} k {1 1e-6} peak_db {0 1e-9} \
-        ring_dc {-1 1e-6} loop_margin_db [list [margin_db 5e9 1 1] 0.01] \
+        ring_dc {-1 1e-6} k1_ring {1 1e-6} k2_ring {1 1e-6} loop_margin_db [list [margin_db 5e9 1 1] 0.01] \
         f180_mhz [list [f180_mhz 5e9] 2] ib1_q_ua {3.75 1e-9} ib1_1_ua {15 1e-9} \
         ib1_4_ua {60 1e-9} k_q {1 1e-6} k_1 {1 1e-6} k_4 {1 1e-6} k_drift_pct {0 1e-6}]
 } -result {}
@@ -276,18 +293,20 @@ test st-5.6 {a run at ibscale 4: k and the ring at that bias, a note and no drif
         [regexp {note: this run is at ibscale = 4} $log] [printed $log k_drift_pct] [printed $log k_q]
 } -result {{} 1 0 0}
 
-# Runs that must fail: a cut y2 gate, a ring that does not read -k1*k2, a cell without a z
-# pin and a missing cell file
-test st-6.1 {a cut y2 gate: error lines, no peak_db, no loop_margin_db, the run fails} -body {
+# Runs that must fail: a cut y2 gate, a ring that is not the filter's, a cell without a z pin
+# and a missing cell file. A ring that is not the filter's gives a void line, not an error line,
+# because signoff takes an error line as the fault of the whole run. The margin's two figures
+# are missing, so the runner still fails the run.
+test st-6.1 {a cut y2 gate: error and void lines, no peak_db, no loop_margin_db, the run fails} -body {
     lassign [stage_log y2_cut [variant {{^Gy2 vss ny2 y2 vcm 1m$} {Gy2 vss ny2 y2 vcm 0}}]] failed log
     list $failed [regexp {error: h2 of the stage is zero at 1 kHz} $log] \
-        [regexp {error: the ring reads 0 at 1 kHz where k1\*k2 = 0,} $log] [printed $log peak_db] \
+        [regexp {void: the ring reads 0 at 1 kHz with k1 1 and k2_ring 0,} $log] [printed $log peak_db] \
         [printed $log loop_margin_db] [printed $log k_drift_pct]
 } -result {1 1 1 0 0 0}
 test st-6.2 {a y2 gate with 20 kohm to vcm: the ring reads -0.952, no loop_margin_db} -body {
     lassign [stage_log y2_leak [variant {{^(Cy2 y2 vss 10f)$} "\\1\nRy2leak y2 vcm 20k"}]] failed log
     regexp -line {^ring_dc = (\S+)} $log -> ring
-    list $failed [regexp {error: the ring reads} $log] [printed $log loop_margin_db] \
+    list $failed [regexp {void: the ring reads} $log] [printed $log loop_margin_db] \
         [format %.4f $ring] [printed $log k]
 } -result {1 1 0 -0.9524 1}
 
@@ -296,17 +315,18 @@ test st-6.2 {a y2 gate with 20 kohm to vcm: the ring reads -0.952, no loop_margi
 test st-6.3 {a y2 gate with 85 kohm to vcm: 1.16 % off, no loop_margin_db} -body {
     lassign [stage_log y2_leak_85k [variant {{^(Cy2 y2 vss 10f)$} "\\1\nRy2leak y2 vcm 85k"}]] failed log
     regexp -line {^ring_dc = (\S+)} $log -> ring
-    list $failed [regexp {error: the ring reads} $log] [printed $log loop_margin_db] [format %.5f $ring]
+    list $failed [regexp {void: the ring reads} $log] [printed $log loop_margin_db] [format %.5f $ring]
 } -result {1 1 0 -0.98837}
 test st-6.4 {a y2 gate with 120 kohm to vcm: 0.83 % off, the margin is printed} -body {
     set got [stage y2_leak_120k [variant {{^(Cy2 y2 vss 10f)$} "\\1\nRy2leak y2 vcm 120k"}]]
     list [format %.5f [dict get $got ring_dc]] [expr {[dict get $got loop_margin_db] > 15}]
 } -result {-0.99174 1}
-test st-6.5 {a cell whose Y2 adds: k1*k2 < 0, no loop_margin_db} -body {
+test st-6.5 {a cell whose Y2 adds: B adds in the ring, k2_ring -1, no loop_margin_db} -body {
     lassign [stage_log y2_adds [variant {{^Gy2 vss ny2 y2 vcm 1m$} {Gy2 ny2 vss y2 vcm 1m}}]] failed log
-    list $failed [regexp {error: the ring reads 1 at 1 kHz where k1\*k2 = -1,} $log] \
+    list $failed [regexp {void: the ring reads 1 at 1 kHz with k1 1 and k2_ring -1,} $log] \
         [printed $log loop_margin_db] [printed $log peak_db]
 } -result {1 1 0 1}
+
 test st-6.6 {a cell without a z pin fails} -body {
     stage no_z [variant {{^\.subckt dvcccta y1 y2 vcm x z o } {.subckt dvcccta y1 y2 vcm x o }}]
 } -returnCodes error -match glob -result {spice: *}
@@ -317,5 +337,81 @@ test st-6.7 {a missing cell file fails} -body {
 test st-6.8 {a variant whose pattern hits no line is refused} -body {
     variant {{^Rq nothing} {x}}
 } -returnCodes error -result {variant: '^Rq nothing' matches 0 lines, not one}
+
+# The ring on a cell with a 12 mV offset and tanh Y transfers: B's y2 sits 12 mV below vcm,
+# where its gain is sech^2(0.2) of k2. The margin and the ring check take that gain, k2_ring.
+# The ring reads 3.9 % off -k1*k2 here, so a check on the stage's own k2 would void the margin
+# (st-7.1's last element).
+set k2_curved [expr {1 - tanh(0.012 / 0.06) ** 2}]
+
+# Run the stage bench on CELL (and the deck text DECK_TEXT) for the figures NAMES, by default
+# all but the margin's; return {figures log}.
+proc stage_void {name cell {deck_text {}} {names {}}} {
+    if {$names eq ""} { set names $::stage_names }
+    set figures [stage $name $cell $deck_text $names]
+    list $figures [slurp [file join $::root build tests stage $name run run.log]]
+}
+
+# The runner's message for the full list of figures on the log TEXT
+proc missing {text} {
+    catch {odeladder::spice::figures $text $::names} message
+    return $message
+}
+
+test st-7.1 {curved cell: every figure by hand, the ring on B's gain at its own level} -body {
+    set got [stage curved [slurp $curved]]
+    set k1 [dict get $got k1]
+    set k2 [dict get $got k2]
+    list [misfits $got [dict create \
+        vos_mv {-12 0.01} k1 {1 1e-6} k2 {1 1e-6} k {1 1e-6} peak_db {0 1e-9} \
+        k1_ring {1 1e-6} k2_ring [list $k2_curved 1e-5] ring_dc [list [expr {-$k2_curved}] 1e-5] \
+        loop_margin_db [list [margin_db 5e9 1 $k2_curved] 0.01] f180_mhz [list [f180_mhz 5e9] 2] \
+        k_q {1 1e-6} k_1 {1 1e-6} k_4 {1 1e-6} k_drift_pct {0 1e-6}]] \
+        [format %.6f $k2_curved] [format %.4f [margin_db 5e9 1 $k2_curved]] \
+        [expr {abs([dict get $got ring_dc] + $k1 * $k2) > 0.03 * $k1 * $k2}]
+} -result {{} 0.961043 16.3087 1}
+
+# The 1 % agreement on both sides, on the curved cell. A leak R on the y2 gate loads za alone,
+# so A passes 1/(1 + x) of k1, x = 1/(go*R). A leak on the y1 gate loads zs twice and za once,
+# so A passes (1 + 2x)/(1 + x) of k1. B's gain moves with za's level, and k2_ring follows it.
+foreach {id gate ohms ratio} {
+    7.2 y2 85k 0.98837   7.3 y2 120k 0.99174   7.4 y1 85k 1.01163   7.5 y1 120k 1.00826
+} {
+    set x [expr {1 / (1e-3 * [string trimright $ohms k] * 1e3)}]
+    set hand [expr {$gate eq "y2" ? 1 / (1 + $x) : (1 + 2 * $x) / (1 + $x)}]
+    set void [expr {abs($hand - 1) > 0.01}]
+    test st-$id "a $gate gate with $ohms to vcm: ring_dc reads $ratio of -k1*k2_ring" -body {
+        lassign [stage_void leak_[string map {. _} $id] [variant [list \
+            "^(C$gate $gate vss 10f)\$" "\\1\nR${gate}leak $gate vcm $ohms"] $curved]] got log
+        list [ring_ratio $got] [format %.5f $hand] [regexp {void: the ring reads} $log] \
+            [printed $log loop_margin_db] [printed $log f180_mhz] [run_voids $log]
+    } -result [list $ratio $ratio $void [expr {!$void}] [expr {!$void}] 0]
+}
+
+# Broken rings: every figure but the margin's still prints, with no line that voids the run
+test st-7.6 {a cut ring gate (B's y2 at vcm): ring_dc 0, the margin void, the rest printed} -body {
+    set deck_text [variant {{^xb vcm za } {xb vcm vcm }} $deck]
+    lassign [stage_void ring_cut [slurp $curved] $deck_text] got log
+    list [misfits $got [dict create vos_mv {-12 0.01} k {1 1e-6} peak_db {0 1e-9} k_drift_pct {0 1e-6} \
+        k1_ring {1 1e-6} k2_ring {0 1e-12} ring_dc {0 1e-12}]] \
+        [regexp {void: the ring reads 0 at 1 kHz with k1 1 and k2_ring 0,} $log] \
+        [printed $log loop_margin_db] [printed $log f180_mhz] [run_voids $log] [missing $log]
+} -result {{} 1 0 0 0 {spice: the log prints no f180_mhz, loop_margin_db}}
+test st-7.7 {a flipped ring gate (za on B's y1): ring_dc +k1*k2_ring, the margin void} -body {
+    set deck_text [variant {{^xb vcm za vcm } {xb za vcm vcm }} $deck]
+    lassign [stage_void ring_flipped [slurp $curved] $deck_text] got log
+    list [misfits $got [dict create k {1 1e-6} k_drift_pct {0 1e-6} \
+        k2_ring [list [expr {-$k2_curved}] 1e-5] ring_dc [list $k2_curved 1e-5]]] \
+        [regexp {void: the ring reads 0.961043 at 1 kHz with k1 1 and k2_ring -0.961043,} $log] \
+        [printed $log loop_margin_db] [run_voids $log]
+} -result {{} 1 0 0}
+test st-7.8 {A's y1 off the break: za reads nothing, no k2_ring and no margin, the rest printed} -body {
+    set deck_text [variant {{^xa ra } {xa vcm }} $deck]
+    set names [lsearch -all -inline -not -exact $stage_names k2_ring]
+    lassign [stage_void ring_open [slurp $curved] $deck_text $names] got log
+    list [misfits $got [dict create k {1 1e-6} k1_ring {0 1e-12} ring_dc {0 1e-12}]] \
+        [regexp {void: A passes nothing into za at 1 kHz} $log] [printed $log k2_ring] \
+        [printed $log loop_margin_db] [run_voids $log]
+} -result {{} 1 0 0 0}
 
 cleanupTests
