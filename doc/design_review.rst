@@ -1,7 +1,7 @@
 How the design review's findings are handled
 ============================================
 
-This page holds one row for each finding of *Design review of the plan* (DR-1 to DR-29) and for
+This page holds one row for each finding of *Design review of the plan* (DR-1 to DR-45) and for
 each case of the second review that held (SR-1 to SR-3, explained below the table). Severity says
 what a finding costs if it is left alone: *blocks* when a row of the specification fails or a
 check can pass a filter that fails one, *degrades* when a figure loses margin without failing a
@@ -47,13 +47,14 @@ keeps the finding open.
    * - DR-4
      - AC benches cannot see an unstable filter
      - blocks
-     - **Partly.** The ac bench runs a 20 mV step on vin first and prints ``decays``, and a
-       network that does not settle prints no cut-off and no attenuation. A network planted
-       unstable (k = 1.41) reads ``decays = 0`` and ``fc_mhz = 0`` although the bench's AC alone
-       reads 4.59 MHz on it. The network's natural frequencies come with the prediction model.
-     - ``tests/wave_benches.test``: wb-1.1 to wb-1.4, wb-2.2, wb-3.1 and wb-3.2; the ac bench in
-       the wave_lp4 signoff run (``decays = 0`` at every corner, doc/wave_lp4.md). Open:
-       ``odeladder:predict``, ``odeladder:fault:ib2_halved``
+     - **Partly.** Every wave_lp4 bench runs a 20 mV step on vin first and judges whether the
+       response decays on vout and on one net of each delay-free ring, and a network that does
+       not decay prints no cut-off and no attenuation. A network planted unstable (k = 1.41)
+       reads ``decays = 0`` and ``fc_mhz = 0`` although the bench's AC alone reads 4.59 MHz on
+       it. The network's natural frequencies come with the prediction model.
+     - ``tests/wave_benches.test``: wb-1.1 to wb-1.11, wb-2.2, wb-2.4, wb-3.1 and wb-3.2; the
+       ac bench in the wave_lp4 signoff run (``decays = 0`` at every corner, doc/wave_lp4.md).
+       Open: ``odeladder:predict``, ``odeladder:fault:ib2_halved``
    * - DR-5
      - The guard-ring rule passes a deleted ring in an array
      - process
@@ -142,9 +143,9 @@ keeps the finding open.
    * - DR-15
      - psrr, noise, thd and op pass an oscillating filter
      - blocks
-     - **Handled.** The step and its settle test are one procedure that every wave_lp4 bench
+     - **Handled.** The step and its decay judgement are one procedure that every wave_lp4 bench
        emits first, and the op, thd, noise and psrr benches void their figures through a measure
-       that cannot succeed when the network does not settle. On the first cut none of their
+       that cannot succeed when the network does not decay. On the first cut none of their
        figures exists at any corner, so the thd, noise and psrr rows fail. The thd bench also
        voids its figures when more than 0.1 % of the output lies between the harmonic bins.
      - ``tests/signal_benches.test``: planted-thd, planted-noise and planted-psrr (the
@@ -162,7 +163,7 @@ keeps the finding open.
    * - DR-17
      - Stability over the bias range held only by a cell-level proxy
      - blocks
-     - **Not built.** The tune bench counts the points that do not settle, and the locked row
+     - **Not built.** The tune bench counts the points that do not decay, and the locked row
        tune_stable allows none. The tune bench is build step 8.
      - Open: ``odeladder:wave_lp4:spec_tune_stable``, ``odeladder:wave_lp4:bench_tune``
    * - DR-18
@@ -171,9 +172,11 @@ keeps the finding open.
      - **Handled in the bench.** The stage bench prints the drift over 0.25, 1 and 4 times
        nominal bias in one run for the locked row stage_drift (and fails when the bias did not
        follow), takes k as the lower of the Y1 and Y2 gains, and prints no margin unless the
-       ring's DC gain reads −k1·k2 within 1 %. The first cut misses the rows.
+       ring reads −k1 times B's gain at its own level, within 1 %, with both gains positive. The
+       first cut misses the rows.
      - ``tests/stage.test``: st-4.1 to st-4.5 (k), st-5.1 to st-5.5 (drift), st-6.1 to st-6.5
-       (the ring check). Open: ``dvcccta:spec:stage_drift``, ``dvcccta:spec:loop_margin``
+       and st-7.1 to st-7.8 (the ring check). Open: ``dvcccta:spec:stage_drift``,
+       ``dvcccta:spec:loop_margin``
    * - DR-19
      - CI budget over 60 minutes
      - process
@@ -263,6 +266,128 @@ keeps the finding open.
        refusal names the file and line and clips a long value.
      - ``tests/corners.test``: 2.11, 4.1 to 4.14, 5.1, 6.1 (the kit's values against its rescap
        files)
+   * - DR-30
+     - The settle guard voids a stable filter below 3.55 MHz
+     - blocks
+     - **Handled.** The judgement asks for a decay between two fixed windows of 1.4 µs (0.6 to
+       2.0 and 2.0 to 3.4 µs), not for a level at a fixed time. A stable 0 dB Butterworth decays
+       from 0.8 to 15 MHz, as a passive ladder read as twice its load voltage and as the
+       behavioural cascade scaled in gm. Below 0.8 MHz a stable filter reads decays = 0.
+     - ``tests/wave_benches.test``: wb-1.2 (the ladder at 1.5 MHz, which the old guard voided),
+       wb-1.3 (0.5 MHz, below the range), wb-1.5, wb-2.4
+   * - DR-31
+     - The settle guard passes a slowly growing mode
+     - blocks
+     - **Handled.** A mode at +0.16 ± j3 MHz added to vout of a stable 5 MHz filter, which the
+       old guard passed at 0.44 mV, grows 4.1 times from one window to the next and reads
+       decays = 0, as it does on the ring net l2_b2 of a 7.5 MHz filter.
+     - ``tests/wave_benches.test``: wb-4.3, wb-4.4; doc/wave_lp4.md, section Calibration of
+       the judgement
+   * - DR-32
+     - Plain pairs at the THD overdrive cannot tune
+     - blocks
+     - **Open.** The V-I stage that meets its HD3 at about 0.1 V of overdrive is the linearity
+       and tuning study (build step 3c).
+     - Open: ``odeladder:dvcccta:linearity``, ``wave_lp4:spec:thd``
+   * - DR-33
+     - The CI budget is spent before the block is drawn
+     - process
+     - **Partly.** This step's whole ``.ci/run`` is timed on 2 cores with the coming runs added
+       to the sum. The extracted stage bench of the second cut, which alone took 38.7 minutes,
+       must come down before build step 3b lands.
+     - *CI budget*, section Build step 3d. Open: ``odeladder:wave_lp4:ci_budget_full``
+   * - DR-34
+     - The build order no longer fits what is known
+     - process
+     - **Open.** The decay judgement and the repairs of build step 3a come first (this step);
+       the tune bench, then the acceptance of the second cut, then the linearity and tuning
+       study follow in that order.
+     - Open: ``odeladder:wave_lp4:bench_tune``, ``odeladder:dvcccta:linearity``
+   * - DR-35
+     - The bias tree's supply path at 1 MHz is unseen
+     - degrades
+     - **Handled.** ``bin/odeladder biastree`` runs at every corner of the limits file and prints
+       ΔI/I per volt of vdd at DC and at 1 MHz for the worst output. The 1 MHz figure is printed,
+       not judged, because the psrr bench judges its effect on the filter. At ff_cold the copy
+       reads +9.07 % against 10 % and the supply figure 20.9 V against 20.
+     - ``tests/bias_tree.test``: bt-5.1 (a two-device mirror worked out by hand, within 0.1 %),
+       bt-2.15 to bt-2.21, bt-3.7, bt-6.1 to bt-6.4; doc/wave_lp4.md, section Bias tree
+   * - DR-36
+     - Another ladder is emitted with wave_lp4's capacitors
+     - blocks
+     - **Handled.** The counts file names the prototype's values and cut-off and the cell
+       netlist it was sized at (a sha256 of its statements), and ``emit wave_lp4`` refuses counts
+       made for another prototype or another cell, with the capsize command that makes the right
+       ones. A ladder without one of the probed ring nets is refused first, saying which ladders
+       the benches support, and so is a bias tree emitted for another cell count. A missing
+       count and an empty subcommand also say what to do.
+     - ``tests/mim.test`` mim-5.2, mim-6.2, mim-7.1 to mim-7.9; ``tests/wave.test`` wave-6.1 to
+       wave-6.8; ``tests/xschem.test`` cli-no-subcommand
+   * - DR-37
+     - A corner with res and no cap is read
+     - process
+     - **Handled.** A corner with res and no cap, or cap and no res, is refused, naming the file
+       and line.
+     - ``tests/corners.test`` corners-7.1 to corners-7.3 (each alone refused, both in either
+       order and neither read)
+   * - DR-38
+     - The decay judgement's windows break the CI budget
+     - process
+     - **Handled for one judgement.** One ac run of the first cut at tt on one core takes 22.1 s
+       with the 3.4 µs judgement at steps of at most 1 ns, against 20.0 s for the old 500 ns guard.
+       1 ns is the largest step that reads the first cut's 148 MHz oscillation as a 0.5 ns step
+       does, and it does not damp the stand-in ring's marginal mode. The whole run's sum is in
+       *CI budget*.
+     - ``tests/wave_benches.test`` wb-4.1 and wb-4.2; doc/wave_lp4.md, section Calibration of
+       the judgement; *CI budget*, section Build step 3d
+   * - DR-39
+     - The judgement's floor lies above the tune list's lowest cut-off
+     - blocks
+     - **Partly.** The judgement is calibrated from 0.8 MHz and reads a stable filter below it
+       as not decaying. Placing the control range so that no tune point lies below 0.8 MHz, and
+       failing a run that has one, belong to the tune bench (build step 8).
+     - ``tests/wave_benches.test`` wb-1.3, wb-1.5, wb-2.4. Open: ``odeladder:wave_lp4:bench_tune``
+   * - DR-40
+     - The control range is in the wrong place, and its rule was circular
+     - blocks
+     - **Open.** The range is placed by the tune bench (build step 8).
+     - Open: ``odeladder:wave_lp4:bench_tune``, ``wave_lp4:spec:tune_low``,
+       ``wave_lp4:spec:tune_high``
+   * - DR-41
+     - Windows that follow a point's own cut-off pass the growing mode
+     - blocks
+     - **Partly.** Every wave_lp4 bench uses the same fixed windows, and the growing mode reads
+       decays = 0 in a 7.5 MHz filter. The same case at a tune point is the tune bench's.
+     - ``tests/wave_benches.test`` wb-4.4. Open: ``odeladder:wave_lp4:bench_tune``
+   * - DR-42
+     - A candidate cell run with the landed cell's capacitors
+     - blocks
+     - **Partly.** The capacitor counts name the cell netlist they were sized at, and the
+       emitter refuses counts made for another cell. Running each candidate with its own counts
+       is the linearity and tuning study (build step 3c).
+     - ``tests/mim.test`` mim-6.2, mim-7.6; ``tests/wave.test`` wave-6.4. Open:
+       ``odeladder:dvcccta:linearity``
+   * - DR-43
+     - Which V-I stage is linear at 0.1 V of overdrive
+     - blocks
+     - **Open.** The candidates are the linearity and tuning study's attempts (build step 3c).
+     - Open: ``odeladder:dvcccta:linearity``
+   * - DR-44
+     - The ring check voids a real margin, and takes the other figures with it
+     - blocks
+     - **Handled.** The stage bench compares the ring's DC gain with −k1 times B's gain at B's
+       own level in the ring (k2_ring), and a void prints a line and no margin, so only the
+       loop_margin row fails. On the first cut at tt the margins read −2.54, −4.47 and
+       −6.04 dB at 0.25, 1 and 4 times nominal, with every other figure printed.
+     - ``tests/stage.test``: st-7.1 (a cell with a 12 mV offset and curved gain, every figure
+       by hand), st-7.2 to st-7.5 (just inside and just past 1 % on both sides), st-7.6 (a cut
+       gate voids the margin alone), st-7.7 (a flipped gate), st-7.8; doc/dvcccta.md, section
+       Stage bench and its ring check
+   * - DR-45
+     - The doublet holds over corners; noise and HD2 are what it leaves
+     - blocks
+     - **Open.** The linearity and tuning study (build step 3c).
+     - Open: ``odeladder:dvcccta:linearity``, ``wave_lp4:spec:noise``
    * - SR-1
      - vcm carries every cell's X signal current
      - blocks

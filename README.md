@@ -10,8 +10,9 @@ the first central cell, `dvcccta`, from circuit to layout to sign-off, with its 
 testbench, the ladder prototype reader with the capacitor equations
 (`bin/odeladder caps designs/wave_lp4.tcl --gm-us 627`, derived in `doc/equations.md`), and
 `wave_lp4` at schematic level: the emitted cascade of sixteen cells with its MIM capacitors and
-bias tree, and its ac, op, thd, noise and psrr testbenches (`doc/wave_lp4.md`). The first-cut cell makes that
-network oscillate, so the filter's rows fail for now.
+bias tree, and its ac, op, thd, noise and psrr testbenches (`doc/wave_lp4.md`). Every filter
+testbench first judges whether the network's response to a small step decays. The first-cut cell
+makes that network oscillate, so the filter's rows fail for now.
 Everything of the plan not built or not met yet stands in `signoff/pending`, one row each with
 its reason; CI prints that list.
 
@@ -61,13 +62,13 @@ not installed yet, because its datasheets are a later build step (pending `odela
 | `make` / `make all` | `gmid`, `devices`, `netlist` then `layout` |
 | `make gmid` | `bin/odeladder gmid`: the gm/ID tables `build/gmid/CORNER.csv` of every corner (`--corner NAME` for fewer, `--jobs N` for fewer runs at once) |
 | `make devices` | `bin/odeladder devices`: `build/doc/devices.md` and its plots from the tables |
-| `make netlist` | `bin/odeladder emit dvcccta` and `emit tb_ports`, then `mimunit` and `capsize` (the MIM unit and the capacitor counts), `emit bias_tree`, `emit wave_lp4` and `emit tb_ac`, `tb_op`, `tb_thd`, `tb_noise` and `tb_psrr`: schematics, symbols, netlists, size tables and bench decks in `build/` |
+| `make netlist` | `bin/odeladder emit dvcccta` and `emit tb_ports`, then `mimunit` and `capsize` (the MIM unit and the capacitor counts, sized at the built cell and naming it and the prototype), `emit bias_tree`, `emit wave_lp4` and `emit tb_ac`, `tb_op`, `tb_thd`, `tb_noise` and `tb_psrr`: schematics, symbols, netlists, size tables and bench decks in `build/` |
 | `make views` | copies the built views over the committed ones in `xschem/`, `netlist/`, `benches/`, `sizes/` (the two generated tables) and `doc/` (the devices page) |
 | `make layout` | `layout/dvcccta.tcl` in Magic: `build/layout/dvcccta.{mag,gds}` |
 | `make test` | `tclsh tests/all.tcl` |
 | `make ports` | the `ports` bench on the committed schematic netlist at tt (`signoff sim`; run `make views` first after a change) |
 | `make headroom` | `bin/odeladder headroom` on the built netlist: the least saturation margin over four corners, the bias range and the input common mode; exits 1 below 100 mV |
-| `make biastree` | `bin/odeladder biastree` on the built bias tree: margins, copies, IB2/(8·IB1) and supply figure at ss_cold and ss_hot over the iref range; exits 1 on a miss |
+| `make biastree` | `bin/odeladder biastree` on the built bias tree: margins, copies, IB2/(8·IB1) and supply figure at every corner of the limits file over the iref range, with ΔI/I per volt of vdd at DC and 1 MHz (printed, not judged); exits 1 on a miss |
 | `make wave` | the ac, op, thd, noise and psrr benches of wave_lp4 on the committed schematic netlist at tt (`signoff sim`) |
 | `make signoff` | `signoff run` on `signoff/dvcccta.toml` and `signoff/wave_lp4.toml` |
 | `make lock` | copies `../shared/lock` into the project (for developers; CI never names `../shared`) |
@@ -86,7 +87,8 @@ not installed yet, because its datasheets are a later build step (pending `odela
     sizes/dvcccta.tcl      the cell's sizes (hand-sized first cut; the sizing engine will write it)
     sizes/bias_tree.tcl    the bias tree's sizes and the iref range (hand-sized)
     sizes/mim_unit.tcl     the MIM unit measured on the kit's model (generated)
-    sizes/wave_lp4.tcl     the capacitor counts from the ports bench's gamma*gm (generated)
+    sizes/wave_lp4.tcl     the capacitor counts from the ports bench's gamma*gm, naming their
+                           prototype and cell (generated)
     xschem/  netlist/      emitted schematics and symbol; xschem's netlist (the LVS reference)
     benches/               the ports bench and the five wave_lp4 benches, netlisted by xschem
                            from xschem/tb_*.sch

@@ -278,10 +278,34 @@ Where the figures come from:
 Pending: `odeladder:dvcccta:linearity` (HD3 and HD2), with the offset fix and the HD3 bench of
 build step 5.
 
+## Stage bench and its ring check
+
+The stage bench (`benches/stage.sp`) loads a subtractor as a ring node of the filter is loaded and
+breaks the ring of two such subtractors at A's y1 gate, reading T = v(zb)/v(ra). A's offset puts
+za, and with it B's y2, 12 to 14 mV below vcm, where B's gain differs from the stage's k2 by up to
+3.5 % at tt. The bench therefore measures B's gain where it sits in the ring (k2_ring = −v(zb)/v(za)
+at 1 kHz) and judges the margin only when the ring is the filter's: k1 > 0, k2_ring > 0, and
+ring_dc = −k1·k2_ring within 1 %. Otherwise (a cut gate reads 0, a flipped gate a positive ring)
+it prints a void line and no margin, so only the loop_margin row fails and the other stage figures
+stand.
+
+Run: `signoff sim signoff/dvcccta.toml stage --corner tt --schematic`, with `--at ibscale=0.25`
+and `--at ibscale=4` for the other two points, first cut.
+
+| ibscale | ring_dc | k2 | k2_ring | loop_margin_db (f180) | peak_db | k |
+|---|---|---|---|---|---|---|
+| 0.25 | −0.9423 | 0.9882 | 0.9536 | −2.54 (65.3 MHz) | 2.02 | 0.9881 |
+| 1 | −0.9395 | 0.9771 | 0.9616 | −4.47 (187.8 MHz) | 2.65 | 0.9770 |
+| 4 | −0.8983 | 0.9505 | 0.9452 | −6.04 (399.9 MHz) | 3.52 | 0.9504 |
+
+k_drift_pct reads 2.73 % in the nominal run. A stage with its y2 held at za's level gives the same
+k2_ring to seven digits. The margins read 0.01 to 0.025 dB above a run at 400 points a decade
+(−2.559, −4.476 and −6.047 dB), which is the bench's 40 points a decade.
+
 ## Second cut study (build step 3b, not landed)
 
-Stage bench of this commit's parent (`benches/stage.sp`, two Y gates and 50 fF on every ring
-node) on candidate netlists; the cell above is still the first cut. Attempt 3's extracted figures
+Stage bench as it was before its ring check compared B's gain at its own level (`benches/stage.sp`,
+two Y gates and 50 fF on every ring node) on candidate netlists; the cell above is still the first cut. Attempt 3's extracted figures
 come from one `signoff run signoff/dvcccta.toml` of its layout (DRC, LVS and extraction passed,
 65617 um2, 41 devices); the others are schematic runs at the corners named.
 

@@ -10,7 +10,7 @@ netlists them into `netlist/wave_lp4.spice`. There is no layout yet, so every fi
 from the schematic netlist.
 
 The first-cut cell makes this network oscillate at every corner (see Figures). The block is
-therefore not usable yet, and the cell that settles in the network is the next build step.
+therefore not usable yet, and the cell whose network decays is the next build step.
 
 ## Pins
 
@@ -52,8 +52,12 @@ kept as the internal net `hp`.
 
 Cell n of this table takes ib1_n and ib2_n of the bias tree. The pairs xl1_b2 and xc1_b1, xl2_b2
 and xc2_b1, and xc1_b2 with xl2_b1, each close a ring of two subtractors with no capacitor in it.
-These delay-free rings are where the first cut oscillates, and the benches watch l1_b2 for that
-reason. An element the emitter does not realise yet (series C, shunt L) is refused, named.
+These delay-free rings are where the first cut oscillates, and the benches watch one net of each
+(l1_b2, c1_b2 and l2_b2) for that reason. An element the emitter does not realise yet (series C,
+shunt L) is refused, named. So is a ladder that lacks one of the watched nets, because the benches
+could not judge it. Only the 4th-order ladder of series L, shunt C, series L, shunt C is supported
+today (a 3rd-order ladder has no l2_b2, since its L2 drives vout). A bias tree emitted for another
+number of cells is refused too, with the `emit bias_tree --prototype` command that fixes it.
 
 ## Capacitors
 
@@ -65,6 +69,18 @@ lossy stage's z and bottom plate on vss, so the bottom plate's parasitic sits on
 `sizes/mim_unit.tcl`, and `bin/odeladder capsize` runs the ports bench at tt for γ·gm and writes
 the counts into `sizes/wave_lp4.tcl`. Both tables are generated, committed, and compared with
 fresh ones by signoff's `rebuilt` check.
+
+The counts belong to one ladder and one cell. Below its first line, `sizes/wave_lp4.tcl` names
+the prototype it was sized for (cut-off, terminations, and each element's arm, kind and value) and
+the cell whose γ·gm the ports bench measured (`dvcccta`, with the sha256 of its netlist's
+statements, comments left out). `bin/odeladder capsize --netlist PATH` sizes the capacitors at
+another cell netlist, so each candidate cell gets its own counts file. `emit wave_lp4` compares
+both lines with its `--prototype` and with the dvcccta netlist it puts into the filter, and
+refuses counts made for anything else. The refusal gives the capsize command that makes the right
+file, for example `bin/odeladder capsize --prototype designs/x.tcl --netlist
+build/netlist/dvcccta.spice --out build/sizes/x.tcl`, whose output is then given to emit as
+`--caps`. The Makefile sizes the counts at the built cell, so a change of the cell's sizes carries
+through `make netlist` to new counts.
 
 | quantity | value |
 |---|---|
@@ -107,30 +123,50 @@ included (16 × 135 µA, the copy and iref). No cascode is used because a PMOS c
 leaves its drain below the cell's diode at ss, −40 °C and 3.0 V.
 
 `bin/odeladder biastree` (`make biastree`) loads the tree with sixteen cells of
-`netlist/dvcccta.spice`, each signal pin on vcm, at ss_cold and ss_hot, at both ends of the range
-and at nominal. It judges the least |VDS| − |VDSAT| of every device of the tree (at least
-100 mV), each ib1 against iref (within ±10 %), each cell's IB2/(8·IB1) (within ±0.5 %), and the
-least I·ΔV/ΔI of every output for a 0.1 V supply step (at least 20 V, which is 0.5 % of current
+`netlist/dvcccta.spice`, each signal pin on vcm, at every corner of the limits file, at both ends
+of the range and at nominal. It judges the least |VDS| − |VDSAT| of every device of the tree (at
+least 100 mV), each ib1 against iref (within ±10 %), each cell's IB2/(8·IB1) (within ±0.5 %), and
+the least I·ΔV/ΔI of every output for a 0.1 V supply step (at least 20 V, which is 0.5 % of current
 for 0.1 V). The copy limit only catches a broken mirror. The map from iref to fc belongs to the
 tune bench.
 
-Run: `bin/odeladder biastree --netlist build/netlist/bias_tree.spice` on the views committed with
-this page (15 s).
+The check also prints the largest ΔI/I per volt of vdd over the outputs, at DC from the same
+supply step and at 1 MHz from an AC point with 1 V on vdd. The 1 MHz figure has no limit here,
+because the psrr bench judges its effect on the filter. A cell's ib1 and ib2 pins sit at the same
+voltage, so their figures are nearly equal, and the sixteen cells are alike.
 
-| corner | iref | least margin | ib1 against iref | IB2/(8·IB1) − 1 | least supply figure |
-|---|---|---|---|---|---|
-| ss_cold | 0.9375 µA | 819.9 mV (mr) | +5.18 % | 0.000 % | 20.4 V (ib1_1) |
-| ss_cold | 15 µA | 900.2 mV (mr) | +1.78 % | 0.000 % | 38.3 V (ib1_1) |
-| ss_cold | 60 µA | 943.2 mV (mr) | +0.56 % | 0.000 % | 44.1 V (ib1_1) |
-| ss_hot | 0.9375 µA | 544.7 mV (mr) | +6.41 % | 0.000 % | 27.9 V (ib1_1) |
-| ss_hot | 15 µA | 683.9 mV (mr) | +2.62 % | 0.000 % | 46.2 V (ib1_1) |
-| ss_hot | 60 µA | 751.5 mV (mr) | +1.07 % | 0.000 % | 47.6 V (ib1_1) |
+Run: `bin/odeladder biastree --netlist build/netlist/bias_tree.spice` on the views committed with
+this page (26 s, two corners at a time). Every point passes.
+
+| corner | iref | least margin | ib1 against iref | IB2/(8·IB1) − 1 | least supply figure | ΔI/I per volt, DC | ΔI/I per volt, 1 MHz |
+|---|---|---|---|---|---|---|---|
+| tt | 0.9375 µA | 683.4 mV (mr) | +7.28 % | 0.000 % | 24.2 V (ib1_1) | 4.14 %/V | 61.75 %/V |
+| tt | 15 µA | 787.5 mV (mr) | +3.00 % | 0.000 % | 44.5 V (ib2_1) | 2.25 %/V | 19.38 %/V |
+| tt | 60 µA | 840.5 mV (mr) | +1.53 % | 0.000 % | 52.8 V (ib1_1) | 1.89 %/V | 7.84 %/V |
+| ss_hot | 0.9375 µA | 544.7 mV (mr) | +6.41 % | 0.000 % | 27.9 V (ib1_1) | 3.59 %/V | 47.70 %/V |
+| ss_hot | 15 µA | 683.9 mV (mr) | +2.62 % | 0.000 % | 46.2 V (ib1_1) | 2.16 %/V | 16.75 %/V |
+| ss_hot | 60 µA | 751.5 mV (mr) | +1.07 % | 0.000 % | 47.6 V (ib1_1) | 2.10 %/V | 6.94 %/V |
+| ss_cold | 0.9375 µA | 819.9 mV (mr) | +5.18 % | 0.000 % | 20.4 V (ib1_1) | 4.91 %/V | 72.00 %/V |
+| ss_cold | 15 µA | 900.2 mV (mr) | +1.78 % | 0.000 % | 38.3 V (ib1_1) | 2.61 %/V | 20.85 %/V |
+| ss_cold | 60 µA | 943.2 mV (mr) | +0.56 % | 0.000 % | 44.1 V (ib1_1) | 2.27 %/V | 8.54 %/V |
+| ff_cold | 0.9375 µA | 769.3 mV (mr) | +9.07 % | 0.000 % | 20.9 V (ib1_1) | 4.78 %/V | 76.66 %/V |
+| ff_cold | 15 µA | 849.7 mV (mr) | +3.76 % | 0.000 % | 41.2 V (ib2_1) | 2.43 %/V | 22.40 %/V |
+| ff_cold | 60 µA | 892.7 mV (mr) | +2.16 % | 0.000 % | 53.4 V (ib2_1) | 1.87 %/V | 8.94 %/V |
+| sf | 0.9375 µA | 627.0 mV (mr) | +7.17 % | 0.000 % | 24.2 V (ib1_1) | 4.13 %/V | 61.52 %/V |
+| sf | 15 µA | 731.1 mV (mr) | +2.94 % | 0.000 % | 44.2 V (ib1_1) | 2.26 %/V | 19.17 %/V |
+| sf | 60 µA | 784.1 mV (mr) | +1.47 % | 0.000 % | 52.1 V (ib2_1) | 1.92 %/V | 7.78 %/V |
+| fs | 0.9375 µA | 739.8 mV (mr) | +7.42 % | 0.000 % | 24.1 V (ib2_1) | 4.15 %/V | 61.98 %/V |
+| fs | 15 µA | 843.9 mV (mr) | +3.07 % | 0.000 % | 44.7 V (ib2_1) | 2.24 %/V | 19.60 %/V |
+| fs | 60 µA | 897.0 mV (mr) | +1.59 % | 0.000 % | 53.3 V (ib1_1) | 1.88 %/V | 7.91 %/V |
 
 The copy reads high at the low end of the range because the drains of mrc and of the sources sit
 about 1.45 V further from their sources than the diodes' drains do. The ratio is exact to the
 printed digit because every ib2 pin is a diode of eight units against the ib1 pin's one, so both
-outputs of a cell sit at the same voltage. The least supply figure at ss_cold and 0.9375 µA
-(20.4 V) is the tightest margin of the check.
+outputs of a cell sit at the same voltage. The tightest margins are at 0.9375 µA: the copy at
+ff_cold (+9.07 % against 10 %) and the supply figure at ss_cold (20.4 V against 20 V). At 1 MHz the
+shared gate node of the PMOS sources no longer follows vdd, because the diode's gm is small against
+the gate capacitance it drives. An output then moves by 48 to 77 % of its current per volt at the
+low end of the range, against about 4 % at DC, and by 7 to 9 % at 60 µA.
 
 Longer devices were tried for the copy error, each with the same command and a sizes file that
 changed only these lengths:
@@ -161,27 +197,50 @@ require that vcm be driven from at most 1 Ω, and Rvs is that value. Rvl stands 
 line until the layout gives the extracted one. It is estimated as 20 squares of metal4, which is
 0.94 Ω at the kit's typical 47 mΩ/□ and 1.12 Ω at its high corner.
 
-## Benches and the settle guard
+## Benches and the decay judgement
 
 An AC analysis linearises the network about its operating point and reads a cut-off even when the
-network oscillates. Every wave_lp4 bench therefore starts with the same settle guard, emitted
-from one procedure of `tcl/odeladder/tb_wave.tcl`. It steps vin by 20 mV at 20 ns, runs a
-transient to 500 ns with steps of at most 0.1 ns, and measures the peak-to-peak swing of vout and
-of l1_b2 from 350 to 500 ns. `decays = 1` only when both are at most 1 mV.
+network oscillates. Every wave_lp4 bench therefore starts with the same decay judgement, emitted
+from one procedure of `tcl/odeladder/tb_wave.tcl`. It steps vin by 20 mV at 20 ns and runs a
+transient to 3.4 µs with steps of at most 1 ns. It then reads the peak-to-peak swing of vout and of
+one net of each delay-free ring (l1_b2, c1_b2 and l2_b2) in two fixed windows of 1.4 µs, early
+from 0.6 to 2.0 µs and late from 2.0 to 3.4 µs.
+
+| probe verdict | condition |
+|---|---|
+| decays | late swing ≤ 1 mV, and either late ≤ 0.5 × early or late ≤ 10 µV |
+| does not decay | anything else |
+| run fails | a probed net is missing, a swing measure fails, or the transient ends before 3.4 µs |
+
+`decays = 1` only when every probe decays. The bench prints `early_P_mv`, `late_P_mv` and, when the
+early swing is not zero, `ratio_P` for each probe P, then `decays`.
+
+The judgement asks for a decay, not for a level at a fixed time. A stable filter's slower pole pair
+sits at −0.383 ± j0.924 times ωc, so its swing falls by exp(−0.383·ωc·1.4 µs) from one window to the
+next, which is 0.067 at 0.8 MHz and far less above. A mode that grows, or one that holds its
+amplitude, keeps a ratio of 1 or more, whatever its level above the floor. The windows are fixed
+and never follow the response's own cut-off, because short windows let the filter's own ringing
+hide a slowly growing mode. Each window is longer than one period of the slower-decaying pole pair
+at 0.8 MHz (1.35 µs), the lowest cut-off that a tune point is expected to reach. Below 0.8 MHz a
+stable filter's own tail is still above 1 mV in the late window, so it reads decays = 0 there.
+
+Note that ngspice reads a window that lies past the end of the transient as a swing of 0. The
+judgement therefore checks the transient's last time point first and fails the run if it stops
+short.
 
 | bench | prints | when decays = 0 |
 |---|---|---|
-| ac | decays, settle_vout_mv, settle_ring_mv; AC 10 kHz to 100 MHz: gain_db at 100 kHz, fc_mhz at −3.01 dB from it, atten_4fc_db, peak_db | fc_mhz = 0 and atten_4fc_db = 0, no AC |
+| ac | the judgement's figures; AC 10 kHz to 100 MHz: gain_db at 100 kHz, fc_mhz at −3.01 dB from it, atten_4fc_db, peak_db | fc_mhz = 0 and atten_4fc_db = 0, no AC |
 | op | idd_ma (everything from vdd, the bias tree and iref included) and vos_mv = vout − vcm with vin at vcm | void |
 | thd | a 1 MHz, 200 mVpp sine on vin, 5 µs at a fixed 0.5 ns step: vout_pp_mv and, by ngspice `fourier` over the last period, thd_pct (harmonics 2 to 9), hd2_pct, hd3_pct; spur_pct over the last three periods | void, and the sine is not run |
 | noise | `noise` 10 kHz to 10 MHz at vout: vn_uvrms integrated over the band, vn_1m_nv at 1 MHz | void |
 | psrr | AC at 1 MHz from vin, then from vdd: gain_1m_db, vdd_gain_1m_db and psrr_1m_db, their difference | void |
 
 A void figure rests on a measure that cannot succeed, so ngspice fails it and the run prints no
-value for it, and its row fails as a figure. Without the guard an oscillating network passes the
-psrr and noise rows (finding DR-15).
+value for it, and its row fails as a figure. Without the judgement an oscillating network passes
+the psrr and noise rows (finding DR-15).
 
-Two more checks void the figures of a network that settles. `fourier` reads only the harmonic
+Two more checks void the figures of a network that decays. `fourier` reads only the harmonic
 bins of one period, so a spur or an oscillation between them would read as low distortion. The
 thd bench therefore sums the power at dc and at harmonics 1 to 9 over the last three periods on a
 uniform grid and compares it with the whole. The rest, as an rms against the fundamental's, is
@@ -189,42 +248,68 @@ spur_pct, and above 0.1 % the harmonic figures are void. The kit gives a fully-o
 `nfet_g5v0d10v5` negative thermal noise, which ngspice reports as a density of nan, so the noise
 is void unless the density is positive over the whole band.
 
-Each method is calibrated on a circuit of `tests/cases/` whose answer is worked out by hand in
-the case file.
+### Calibration of the judgement
 
-| bench | circuit | hand figures | read | test |
+Each case is worked out in its case file, by hand or by a second simulation, and read by
+`tests/wave_benches.test`. The stand-ins are a 0 dB passive ladder read as twice its load voltage
+(`wave_ladder.spice`, its ring nets being the ladder's voltage waves), the emitted cascade on
+behavioural cells scaled in gm (`wave_behavioural.spice`), the same with cells that add a mode
+(`wave_modes.spice`), and damped sines (`wave_decay.spice`).
+
+| case | hand or second figure | read | decays | test |
 |---|---|---|---|---|
-| ac | passive doubly terminated LC ladder at 5 MHz | decays 1, −6.02 dB, 5.00 MHz, 48.16 dB | within 0.03 dB, 0.5 %, 0.2 dB | `tests/wave_benches.test` wb-1.1 |
-| ac | the emitted cascade on behavioural cells | decays 1, 0 dB, 5.00 MHz, 48.40 dB | within the rounding of the counts | wb-2.2 |
-| ac, op | the same with gm·Rx = 0.71 (k = 1.41) | decays 0, fc_mhz 0; op void | as stated, although the AC alone reads 4.59 MHz and 45.7 dB | wb-3.1 to wb-3.3 |
-| thd | x + 0.4·x² + 2·x³ | THD 2.0311 %, HD2 1.9704 %, HD3 0.4926 % | within 0.001 % | `tests/signal_benches.test` thd-1.2 |
-| thd | x + a3·x³ just past and just inside 1 % | 1.0100 % and 0.9900 % | within 0.0002 % | thd-1.3 |
-| thd | a linear stand-in | THD 0 | below 0.01 % | thd-1.1 |
-| thd | spurs at 4/3 MHz of 0.11 and 0.09 % | void and printed | spur_pct within 0.001 % | thd-1.4, thd-1.5 |
-| thd | an oscillation of 1 % at 149 MHz that starts after the guard | void | spur_pct within 5 % of 1 % | thd-1.6 |
-| noise | 10 kΩ with 10 pF | 19.264 µVrms, 10.902 nV/√Hz at 1 MHz | within 0.3 % | noise-1.1 |
-| noise | a fully-on nfet_g5v0d10v5 across the output | void | void | noise-1.2 |
-| psrr | a divider from vin and vdd just past and just inside 30 dB | 29.99 and 30.01 dB | within 0.0005 dB | psrr-1.1 |
-| thd, noise, psrr | the behavioural cascade with gm·Rx = 0.71 | void | void | planted-thd, planted-noise, planted-psrr |
+| 0 dB ladder at 0.8 MHz | vout 11.440 / 0.5375 mV, ratio 0.047 (numpy, analytic step response) | 11.44 / 0.538 mV, 0.047 | 1 | wb-1.5 |
+| 0 dB ladder at 1, 2.5, 3.5, 5, 7.5 and 15 MHz | ratio below 0.034 | late vout 0.21 mV at 1 MHz, below 0.2 µV from 2.5 MHz up | 1 | wb-1.5 |
+| behavioural cascade, gm·Rx = 1, scaled to 0.8 to 15 MHz | fc = the scale within the rounding of the counts | 0.80 to 15.0 MHz | 1 | wb-2.4 |
+| −6 dB ladder at 5 and 1.5 MHz | 48.16 dB at 4·fc | 4.999 and 1.50 MHz | 1 | wb-1.1, wb-1.2 |
+| −6 dB ladder at 0.5 MHz, below the range | late vout 1.20 mV (numpy) | 1.196 mV | 0 | wb-1.3 |
+| behavioural cascade, gm·Rx = 0.71 | poles in the right half-plane | ratio 1, hundreds of mV | 0 | wb-3.1 |
+| a ring of two cells near 140 MHz, Q 1.1, in a stable filter | about 1 mV pp on l1_b2 (0.64 mV at a 0.1 ns step) | 0.98 mV pp, ratio 1.00, vout decays | 0 | wb-4.1 |
+| the same ring at Q 1.05, just past marginal | ratio 1 | 0.52 mV pp, ratio 1.00 | 0 | wb-4.2 |
+| a mode at +0.16 ± j3 MHz on vout, 5 MHz filter | grows 4.09 times a window | 2.35 then 9.66 mV, ratio 4.12 | 0 | wb-4.3 |
+| the same mode on l2_b2, 7.5 MHz filter | 4.09 | ratio 3.81 | 0 | wb-4.4 |
+| damped sines, ratio 0.49 and 0.51 (on vout and on c1_b2) | exact, the windows hold two whole periods | 0.490 and 0.510 | 1 and 0 | wb-1.6 |
+| damped sines, late swing 0.99 and 1.01 mV | exact | 0.990 and 1.010 mV | 1 and 0 | wb-1.7 |
+| held sines, late swing 9.9 and 10.1 µV | exact | 9.90 and 10.10 µV | 1 and 0 | wb-1.8 |
+| one probe past the ratio, on vout or on l2_b2 | | | 0 and 0 | wb-1.9 |
+| a missing ring net, a failed swing measure, a transient that stops at 3 µs | | the run fails | | wb-1.4, wb-1.10, wb-1.11 |
+
+The old guard (the swing from 350 to 500 ns at most 1 mV, on vout and l1_b2 only) read decays = 1
+on the growing mode (0.44 mV on vout, which grows to a 93 mV pp limit cycle) and on the 140 MHz ring
+(0.76 mV on l1_b2 at its 0.1 ns step), and decays = 0 on the stable ladder at 1.5 MHz.
+
+The time step was calibrated on the first cut at tt and on the stand-in ring. At steps of at most
+0.5, 1, 2 and 4 ns the first cut reads l1_b2 522, 526, 570 and 512 mV pp and a vout ratio of
+1.00, 1.00, 0.82 and 0.71. 1 ns is the largest step that reads the 148 MHz oscillation as the
+0.5 ns run does (within 1 %). On the stand-in ring, the Q at which the ring stops decaying lies
+between 1.03 and 1.035 at steps of 0.1, 1 and 2 ns alike, so the 1 ns step does not damp a
+marginal mode. Saving only the probed nets did not shorten the run (28.3 s against 28.7 s, one
+pair of runs side by side on a loaded machine), so the benches save every net.
+
+One ac run of the first cut at tt on one core takes 22.1 s with the judgement and 20.0 s with the
+old guard (`bin/odeladder`'s runner, the same deck header as signoff's, one run each on an
+otherwise idle core).
 
 ## Figures
 
 Run: `signoff run signoff/wave_lp4.toml` on the schematic netlist of the views committed with this
-page, at the six locked corners and in 30 mismatch samples at tt (SIGNOFF OPEN). The settle
-guard reads the same in every bench, because each runs the same step on the same circuit.
+page, at the six locked corners and in 30 mismatch samples at tt (SIGNOFF OPEN, 248 s on 8 cores).
+The judgement reads the same in every bench, because each runs the same step on the same circuit.
+The swings are peak to peak, early from 0.6 to 2.0 µs and late from 2.0 to 3.4 µs.
 
-| corner | decays | vout swing, 350 to 500 ns | l1_b2 swing | fc_mhz | atten_4fc_db | op, thd, noise, psrr |
-|---|---|---|---|---|---|---|
-| tt | 0 | 10.39 mV | 525.6 mV | 0 | 0 | void |
-| ss_hot | 0 | 10.11 mV | 626.5 mV | 0 | 0 | void |
-| ss_cold | 0 | 8.09 mV | 432.8 mV | 0 | 0 | void |
-| ff_cold | 0 | 11.07 mV | 449.5 mV | 0 | 0 | void |
-| sf | 0 | 10.50 mV | 529.9 mV | 0 | 0 | void |
-| fs | 0 | 10.28 mV | 521.5 mV | 0 | 0 | void |
-| 30 samples at tt (ac, op) | 0 in every one | 7.92 to 22.46 mV | 462.6 to 570.4 mV | 0 | | void |
+| corner | decays | vout early / late | l1_b2 early / late | c1_b2 early / late | l2_b2 early / late | fc_mhz | op, thd, noise, psrr |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 9.93 / 9.93 mV | 525.9 / 525.9 mV | 528.9 / 528.9 mV | 462.3 / 462.2 mV | 0 | void |
+| ss_hot | 0 | 9.39 / 9.21 mV | 620.1 / 620.1 mV | 622.6 / 622.4 mV | 547.5 / 547.4 mV | 0 | void |
+| ss_cold | 0 | 7.91 / 7.89 mV | 434.9 / 434.9 mV | 432.7 / 432.6 mV | 382.1 / 382.1 mV | 0 | void |
+| ff_cold | 0 | 11.83 / 11.78 mV | 468.2 / 468.2 mV | 453.5 / 453.4 mV | 393.8 / 393.7 mV | 0 | void |
+| sf | 0 | 9.78 / 9.70 mV | 528.3 / 528.1 mV | 531.4 / 531.8 mV | 461.2 / 460.9 mV | 0 | void |
+| fs | 0 | 10.22 / 10.22 mV | 527.8 / 527.8 mV | 525.2 / 525.2 mV | 462.9 / 462.9 mV | 0 | void |
+| 30 samples at tt (ac, op) | 0 in every one | late 6.6 to 54.2 mV | late 409 to 578 mV | late 454 to 560 mV | late 337 to 496 mV | 0 | void |
 
-The network does not settle anywhere. The ring node swings about half a volt, which is the
-oscillation of the delay-free rings that the first cut's stage peaking causes (findings DR-12 and
-DR-16 in *Design review of the plan*). The cutoff, cutoff_mismatch and attenuation rows fail as
-figures, the psrr, thd and noise rows and the three stretch rows get no figure, and the thd bench
-runs no sine. The tune rows wait for their bench. Each of these stands in `signoff/pending`.
+The network does not decay anywhere. Every ring node holds a swing of about half a volt with a
+ratio of 1.00, which is the oscillation of the delay-free rings that the first cut's stage peaking
+causes (findings DR-12 and DR-16 in *Design review of the plan*). The cutoff, cutoff_mismatch and
+attenuation rows fail as figures, the psrr, thd and noise rows and the three stretch rows get no
+figure, and the thd bench runs no sine. The tune rows wait for their bench. Each of these stands
+in `signoff/pending`.
