@@ -172,10 +172,10 @@ keeps the finding open.
      - **Handled in the bench.** The stage bench prints the drift over 0.25, 1 and 4 times
        nominal bias in one run for the locked row stage_drift (and fails when the bias did not
        follow), takes k as the lower of the Y1 and Y2 gains, and prints no margin unless the
-       ring reads −k1 times B's gain at its own level, within 1 %, with both gains positive. The
-       first cut misses the rows.
+       ring reads −k1 times B's gain at its own level, within 1 %, with B's gain above half of
+       the stage's. The first cut misses the rows.
      - ``tests/stage.test``: st-4.1 to st-4.5 (k), st-5.1 to st-5.5 (drift), st-6.1 to st-6.5
-       and st-7.1 to st-7.8 (the ring check). Open: ``dvcccta:spec:stage_drift``,
+       and st-7.1 to st-7.9 (the ring check). Open: ``dvcccta:spec:stage_drift``,
        ``dvcccta:spec:loop_margin``
    * - DR-19
      - CI budget over 60 minutes
@@ -376,12 +376,13 @@ keeps the finding open.
      - The ring check voids a real margin, and takes the other figures with it
      - blocks
      - **Handled.** The stage bench compares the ring's DC gain with −k1 times B's gain at B's
-       own level in the ring (k2_ring), and a void prints a line and no margin, so only the
-       loop_margin row fails. On the first cut at tt the margins read −2.54, −4.47 and
+       own level in the ring (k2_ring), which must be above half of the stage's k2, and a void
+       prints a line and no margin, so only the loop_margin row fails. On the first cut at tt the margins read −2.54, −4.47 and
        −6.04 dB at 0.25, 1 and 4 times nominal, with every other figure printed.
      - ``tests/stage.test``: st-7.1 (a cell with a 12 mV offset and curved gain, every figure
        by hand), st-7.2 to st-7.5 (just inside and just past 1 % on both sides), st-7.6 (a cut
-       gate voids the margin alone), st-7.7 (a flipped gate), st-7.8; doc/dvcccta.md, section
+       gate voids the margin alone), st-7.7 (a flipped gate), st-7.8, st-7.9 (a cut gate that
+       leaks 1/101 of za); doc/dvcccta.md, section
        Stage bench and its ring check
    * - DR-45
      - The doublet holds over corners; noise and HD2 are what it leaves

@@ -414,4 +414,19 @@ test st-7.8 {A's y1 off the break: za reads nothing, no k2_ring and no margin, t
         [printed $log loop_margin_db] [run_voids $log]
 } -result {{} 1 0 0 0}
 
+
+# A cut gate that still leaks: B's y2 reads za through 1 Mohm against 10 kohm to vcm. The divider
+# takes A's offset down with the signal, so B works at vcm and its gain in the ring is 1/101 =
+# 0.0099010, and the 1.01 Mohm loads A's 1 kohm output to k1_ring = 1/(1 + 1k/1.01meg) = 0.99901.
+# ring_dc is -k1_ring*k2_ring by construction and k1_ring is within 1 % of k1, so only the check
+# of B's own gain against the stage's voids this ring.
+test st-7.9 {a leaky cut ring gate: k2_ring 0.0099, below half of k2, the margin void} -body {
+    set leak "Rleak za zleak 1meg\nRleakg zleak vcm 10k\nxb vcm zleak "
+    set deck_text [variant [list {^xb vcm za } $leak] $deck]
+    lassign [stage_void ring_leak [slurp $curved] $deck_text] got log
+    list [misfits $got [dict create k {1 1e-6} k1_ring {0.99901 1e-5} k2_ring {0.0099010 2e-6}]] \
+        [regexp {void: the ring reads \S+ at 1 kHz with k1 1 and k2_ring 0.0099} $log] \
+        [printed $log loop_margin_db] [run_voids $log]
+} -result {{} 1 0 0}
+
 cleanupTests

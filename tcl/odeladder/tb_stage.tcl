@@ -43,12 +43,12 @@ comment {
 *   k_q, k_1, k_4   k at ibscale 0.25, 1 and 4 (k_1 is k of the sweeps);  ib1_q_ua, ib1_1_ua,
 *                   ib1_4_ua: the stage's IB1 in each of those runs
 *   k_drift_pct     100*max |k(s)/k_1 - 1| over s = 0.25 and 4
-* The margin is judged only on the filter's ring: k1 > 0, B subtracting (k2_ring > 0) and
-* ring_dc = -k1*k2_ring within 1 %, that is A passing the stage's own gain into za. Any other
-* ring (a cut y2 gate gives 0, a gate of the wrong sign +k1*k2) prints a void line and neither
-* f180_mhz nor loop_margin_db, so the margin alone has no number. The void line is not an
-* error line and rests on no failing measure, because signoff takes either as the fault of the
-* whole run. A phase that does not reach -180 deg below 10 GHz gives the margin at 10 GHz, with
+* The margin is judged only on the filter's ring: k1 > 0, B subtracting with at least half the
+* stage's gain (k2_ring > 0.5*|k2|) and ring_dc = -k1*k2_ring within 1 %, that is A passing the
+* stage's own gain into za. Any other ring (a cut y2 gate gives 0 or a leak, a gate of the wrong
+* sign +k1*k2) prints a void line and neither f180_mhz nor loop_margin_db, so the margin alone
+* has no number. The void line is not an error line and rests on no failing measure, because
+* signoff takes either as the fault of the whole run. A phase that does not reach -180 deg below 10 GHz gives the margin at 10 GHz, with
 * f180_mhz = 10000 and a note line. The peak and the drift, when they cannot be decided, print
 * an error line and rest on a measure that fails, so the run fails with no number.
 }
@@ -180,15 +180,17 @@ if mag(za[0]) gt 0
   let k2_ring = 0 - real(zb[0]/za[0])
   let ring_want = 0 - k1*k2_ring
   print ring_dc k1_ring k2_ring
+  * ring_dc is -k1_ring*k2_ring by construction, so B's own gain is what catches a cut gate that
+  * still leaks a little of za into B
   if k1 gt 0
-    if k2_ring gt 0
+    if k2_ring gt 0.5*abs(k2)
       if abs(ring_dc - ring_want) le 0.01*abs(ring_want)
         let ring_ok = 1
       end
     end
   end
   if ring_ok eq 0
-    echo "void: the ring reads $&ring_dc at 1 kHz with k1 $&k1 and k2_ring $&k2_ring, not the filter's ring (both gains positive and ring_dc = -k1*k2_ring within 1 %), so f180_mhz and loop_margin_db are not measured"
+    echo "void: the ring reads $&ring_dc at 1 kHz with k1 $&k1 and k2_ring $&k2_ring, not the filter's ring (k1 > 0, k2_ring above half of k2 and ring_dc = -k1*k2_ring within 1 %), so f180_mhz and loop_margin_db are not measured"
   end
 else
   print ring_dc k1_ring

@@ -284,10 +284,12 @@ The stage bench (`benches/stage.sp`) loads a subtractor as a ring node of the fi
 breaks the ring of two such subtractors at A's y1 gate, reading T = v(zb)/v(ra). A's offset puts
 za, and with it B's y2, 12 to 14 mV below vcm, where B's gain differs from the stage's k2 by up to
 3.5 % at tt. The bench therefore measures B's gain where it sits in the ring (k2_ring = −v(zb)/v(za)
-at 1 kHz) and judges the margin only when the ring is the filter's: k1 > 0, k2_ring > 0, and
-ring_dc = −k1·k2_ring within 1 %. Otherwise (a cut gate reads 0, a flipped gate a positive ring)
-it prints a void line and no margin, so only the loop_margin row fails and the other stage figures
-stand.
+at 1 kHz) and judges the margin only when the ring is the filter's: k1 > 0, k2_ring above half
+of k2, and ring_dc = −k1·k2_ring within 1 %. Otherwise it prints a void line and no margin, so
+only the loop_margin row fails and the other stage figures stand. Note that ring_dc equals
+−k1_ring·k2_ring by construction, so B's own gain is what catches a cut gate that still leaks a
+little of za into B (1/101 of it reads k2_ring 0.0099 and is voided), while a flipped gate reads
+a negative k2_ring.
 
 Run: `signoff sim signoff/dvcccta.toml stage --corner tt --schematic`, with `--at ibscale=0.25`
 and `--at ibscale=4` for the other two points, first cut.
