@@ -112,3 +112,45 @@ Run: the same command in a fresh clone of commit 9db3916, pinned to cores 0 and 
 The first-cut network does not settle, so the thd bench runs no sine. Once it settles, each thd
 run adds a 5 µs transient at 0.5 ns (10 000 points, about 42 s for a network of this size on one
 core, from the design review's figure), which is about 2 minutes for the 6 corners on 2 cores.
+
+## Build step 3d (the decay judgement and the repairs of build step 3a)
+
+Run: the same command in a fresh clone of commit 77d9dd8, pinned to cores 0 and 1 (CI PASS).
+Every wave_lp4 bench now starts with the decay judgement, a 3.4 µs transient at steps of at most
+1 ns, in place of the 500 ns guard at 0.1 ns.
+
+| stage | what runs | wall time, 2 cores |
+|---|---|---|
+| setup | `make setup`, unchanged | 3 s |
+| build | `make -B all`, unchanged in content; the counts now name their prototype and cell | 228 s |
+| make test | 491 tcltest cases, now with the judgement's calibration (ladders, behavioural cascades and damped sines, each run well under a second), the bias tree at every corner and the ring check of the stage bench | 194 s |
+| signoff dvcccta | DRC, LVS, extraction, and the ports and stage benches at 6 corners on the extracted first cut (the stage bench came with build step 3b's bench, after the last table) | 293 s |
+| signoff wave_lp4 | the same 90 ngspice runs as in build step 3a, each starting with the 3.4 µs judgement | 861 s |
+| whole `.ci/run` | | 1579 s (26.3 min) |
+
+One ac run of the first cut at tt, pinned to one core, takes 22.1 s with the judgement and
+20.0 s with the old guard (one run each, side by side on two cores of this machine while other
+runs used the rest). The first cut oscillates, so ngspice takes its own short steps there. A
+network that decays runs at the 1 ns ceiling, 3400 points, which the design review's 42 s for
+10 000 points puts near 15 s.
+
+Runs that are coming, estimated on 2 cores from the figures above:
+
+| coming run | estimate | on 2 cores |
+|---|---|---|
+| tune bench, 13 points at 6 corners, each point a judgement (22 s on one core) and an AC sweep, one model load a corner | 6 × (4 s + 13 × 23.5 s) of one core | 15.5 min |
+| thd sines once the network decays, 5 µs at 0.5 ns at 6 corners | 6 × 42 s of one core | 2.1 min |
+| the AC, noise and psrr sweeps that a decaying network no longer skips | about 240 s of one core | 2 min |
+| the extracted stage bench of build step 3b as last measured (attempt 3 of its study) | 38.7 min, in place of the present stage bench (part of the 293 s above) | about +35 min |
+
+| sum | 2 cores |
+|---|---|
+| this commit | 26.3 min |
+| with the tune bench, the thd sines and the sweeps | 45.9 min |
+| with the extracted stage bench as last measured as well | about 81 min |
+
+Without the extracted stage bench the sum stays under 50 minutes with about 4 minutes to spare.
+With it, as attempt 3 measured it, the sum is about 31 minutes over 50. That bench must come down
+to a few minutes before build step 3b lands. The levers left are a coarse AC sweep of the
+extracted stage with a fine one only near the ring's phase turn, and a reduced RC extraction.
+Saving only the probed nets in the judgement gave no gain (doc/wave_lp4.md).

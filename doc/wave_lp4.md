@@ -286,9 +286,9 @@ between 1.03 and 1.035 at steps of 0.1, 1 and 2 ns alike, so the 1 ns step does 
 marginal mode. Saving only the probed nets did not shorten the run (28.3 s against 28.7 s, one
 pair of runs side by side on a loaded machine), so the benches save every net.
 
-One ac run of the first cut at tt on one core takes 22.1 s with the judgement and 20.0 s with the
-old guard (`bin/odeladder`'s runner, the same deck header as signoff's, one run each on an
-otherwise idle core).
+One ac run of the first cut at tt, pinned to one core, takes 22.1 s with the judgement and 20.0 s
+with the old guard (the project's runner, one run each, side by side on two cores while other runs
+used the rest of the machine). The whole CI time is in *CI budget*.
 
 ## Figures
 
