@@ -2,7 +2,7 @@
 #
 #   make            the main job: the gm/ID tables of every corner and the devices page, the
 #                   dvcccta views and its ports and stage testbenches, the MIM unit and capacitor tables,
-#                   the bias tree and wave_lp4 views and their ac, op, thd, noise and psrr
+#                   the bias tree and wave_lp4 views and their ac, op, thd, noise, psrr and tune
 #                   testbenches, built into build/ (tables, schematics, symbols, netlists,
 #                   bench decks, layout)
 #   make gmid       the gm/ID tables build/gmid/CORNER.csv, one ngspice run a corner
@@ -16,6 +16,7 @@
 #   make stage      the stage bench (loaded subtractor and ring) on the schematic netlist at tt
 #   make headroom   the least saturation margin over corners and the bias range (doc/dvcccta.md)
 #   make biastree   the bias tree's margins, copies, ratio and supply figures at every corner of the limits file
+#   make tunemap    the cell's tune map through the behavioural cascade and the control range it gives
 #   make wave       the wave_lp4 benches on the committed netlist at tt, while designing
 #   make lock       copies the locked specification into signoff/ (developers only; CI never does)
 #   make setup      installs the Debian packages the build uses and makes $HOME/.xschem
@@ -32,7 +33,7 @@ DESIGN    := designs/wave_lp4.tcl
 # One thread a simulation
 export OMP_NUM_THREADS := 1
 
-.PHONY: all gmid devices netlist views layout test signoff ports stage headroom biastree wave lock setup clean
+.PHONY: all gmid devices netlist views layout test signoff ports stage headroom biastree tunemap wave lock setup clean
 
 all: gmid devices netlist layout
 
@@ -55,7 +56,7 @@ build/doc/devices.md: build/gmid/tables.stamp bin/odeladder tcl/odeladder/device
 # from their descriptions and the cell's symbol, netlisted by xschem into the bench decks. Then the filter:
 # the MIM unit measured, the capacitors sized from the ports bench at tt, the bias tree and the
 # cascade emitted, and its benches.
-WAVE_BENCHES := ac op thd noise psrr
+WAVE_BENCHES := ac op thd noise psrr tune
 netlist: build/netlist/dvcccta.spice build/benches/ports.sp build/benches/stage.sp build/netlist/wave_lp4.spice \
     $(WAVE_BENCHES:%=build/benches/%.sp)
 build/xschem/dvcccta.sch build/xschem/dvcccta.sym build/netlist/dvcccta.spice &: \
@@ -89,7 +90,8 @@ build/xschem/wave_lp4.sch build/xschem/wave_lp4.sym build/netlist/wave_lp4.spice
 # One pattern rule makes both the schematic and the deck of a wave_lp4 bench (the explicit rules
 # of tb_ports and tb_stage above take precedence)
 build/xschem/tb_%.sch build/benches/%.sp: build/xschem/wave_lp4.sym tcl/odeladder/tb_wave.tcl \
-    tcl/odeladder/testbench.tcl tcl/odeladder/xschem.tcl bin/odeladder xschem/xschemrc
+    tcl/odeladder/tune.tcl sizes/bias_tree.tcl tcl/odeladder/testbench.tcl tcl/odeladder/xschem.tcl \
+    bin/odeladder xschem/xschemrc
 	bin/odeladder emit tb_$*
 
 # The committed views are the ones built here; signoff's rebuilt check compares them.
@@ -129,6 +131,9 @@ headroom: netlist
 
 biastree: build/netlist/bias_tree.spice
 	bin/odeladder biastree --netlist build/netlist/bias_tree.spice
+
+tunemap: netlist
+	tclsh doc/tune_map.tcl
 
 wave:
 	for bench in $(WAVE_BENCHES); do \

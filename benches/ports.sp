@@ -3,7 +3,9 @@
 *
 * Conditions:
 *   supply {vdd} from signoff's corner (3.3 V at tt); vcm = vdd/2 from an ideal source.
-*   each cell: IB1 = 15 uA into ib1, IB2 = 8*IB1 = 120 uA into ib2, ideal sources off vdd.
+*   each cell: IB1 = 15 uA*ibscale into ib1, IB2 = 8*IB1 = 120 uA*ibscale into ib2, ideal
+*     sources off vdd. ibscale is 1 here (nominal bias), and signoff or the tune study sets it
+*     with a later .param.
 *   xdut, the stage as in the filter: x held at vcm by the 0 V source VX, o fed back into z
 *     (z -> VZ -> zl <- VO <- o), zl loaded as a ring node of the filter: two Y gates (y1 of
 *     xl1 and xl2, cells biased like the DUT with their other signal pins at vcm) and
@@ -45,6 +47,9 @@
 * that is neither above nor below the limit (nan) prints an error line: no figure is
 * ever made up.
 
+
+.param ibscale=1
+
 **.subckt tb_ports
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
@@ -54,25 +59,25 @@ Vy2 y2 vcm 0 ac 0
 VX xd vcm 0 ac 0
 VZ zd zl 0
 VO zl od 0
-Ib1d vdd ib1d 15u
-Ib2d vdd ib2d 120u
+Ib1d vdd ib1d {15u*ibscale}
+Ib2d vdd ib2d {120u*ibscale}
 xdut y1 y2 vcm xd zd od ib1d ib2d vddd 0 dvcccta
 Cw zl 0 50f m=1
-Ib1l1 vdd ib1l1 15u
-Ib2l1 vdd ib2l1 120u
+Ib1l1 vdd ib1l1 {15u*ibscale}
+Ib2l1 vdd ib2l1 {120u*ibscale}
 xl1 zl vcm vcm vcm vcm vcm ib1l1 ib2l1 vdd 0 dvcccta
-Ib1l2 vdd ib1l2 15u
-Ib2l2 vdd ib2l2 120u
+Ib1l2 vdd ib1l2 {15u*ibscale}
+Ib2l2 vdd ib2l2 {120u*ibscale}
 xl2 zl vcm vcm vcm vcm vcm ib1l2 ib2l2 vdd 0 dvcccta
 VXA xa vcm 0
 VZA za vcm 0
-Ib1a vdd ib1a 15u
-Ib2a vdd ib2a 120u
+Ib1a vdd ib1a {15u*ibscale}
+Ib2a vdd ib2a {120u*ibscale}
 xa y1 y2 vcm xa za vcm ib1a ib2a vdd 0 dvcccta
 VZG zg vcm 0 ac 0
 VOG vcm og 0
-Ib1g vdd ib1g 15u
-Ib2g vdd ib2g 120u
+Ib1g vdd ib1g {15u*ibscale}
+Ib2g vdd ib2g {120u*ibscale}
 xgm vcm vcm vcm vcm zg og ib1g ib2g vdd 0 dvcccta
 **** begin user architecture code
 

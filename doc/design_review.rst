@@ -163,9 +163,11 @@ keeps the finding open.
    * - DR-17
      - Stability over the bias range held only by a cell-level proxy
      - blocks
-     - **Not built.** The tune bench counts the points that do not decay, and the locked row
-       tune_stable allows none. The tune bench is build step 8.
-     - Open: ``odeladder:wave_lp4:spec_tune_stable``, ``odeladder:wave_lp4:bench_tune``
+     - **Built, not met.** The tune bench runs the decay judgement at each of the 13 points of
+       the control range and counts those that do not decay. The first cut reads 13 at every
+       corner.
+     - ``tests/tune.test`` tu-3.4, tu-6.3; doc/wave_lp4.md, section Tune map of the first cut.
+       Open: ``wave_lp4:spec:tune_stable``
    * - DR-18
      - stage_gain allows twice the drift that tuning tolerates, and a ring without gain passes
      - blocks
@@ -302,7 +304,7 @@ keeps the finding open.
      - **Open.** The decay judgement and the repairs of build step 3a come first (this step);
        the tune bench, then the acceptance of the second cut, then the linearity and tuning
        study follow in that order.
-     - Open: ``odeladder:wave_lp4:bench_tune``, ``odeladder:dvcccta:linearity``
+     - Open: ``odeladder:dvcccta:linearity``
    * - DR-35
      - The bias tree's supply path at 1 MHz is unseen
      - degrades
@@ -343,22 +345,31 @@ keeps the finding open.
    * - DR-39
      - The judgement's floor lies above the tune list's lowest cut-off
      - blocks
-     - **Partly.** The judgement is calibrated from 0.8 MHz and reads a stable filter below it
-       as not decaying. Placing the control range so that no tune point lies below 0.8 MHz, and
-       failing a run that has one, belong to the tune bench (build step 8).
-     - ``tests/wave_benches.test`` wb-1.3, wb-1.5, wb-2.4. Open: ``odeladder:wave_lp4:bench_tune``
+     - **Handled.** The judgement is calibrated from 0.8 to 25 MHz. The control range is placed
+       so that no tune point lies below 0.8 MHz (0.843 MHz at ss_hot on the behavioural cascade,
+       0.807 MHz on the first cut's linearised network), and the tune bench fails a run with a
+       point below 0.8 or above 25 MHz, whether that point decays or not.
+     - ``tests/tune.test`` tu-3.6, tu-3.7, tu-6.8; ``tests/wave_benches.test`` wb-1.3, wb-1.5,
+       wb-2.4, wb-3.4
    * - DR-40
      - The control range is in the wrong place, and its rule was circular
      - blocks
-     - **Open.** The range is placed by the tune bench (build step 8).
-     - Open: ``odeladder:wave_lp4:bench_tune``, ``wave_lp4:spec:tune_low``,
+     - **Handled.** The range is placed by the crossings of the cell under study. For the first
+       cut, whose network does not decay, they come from the behavioural cascade driven by its
+       γ·gm at each tune point and corner: 4.141 µA for 2.5 MHz at ff_cold and 52.88 µA for
+       7.5 MHz at ss_hot, so the rule gives 3.106 to 66.11 µA and the 13 points with nominal
+       among them run from 3.1 to 72.58 µA. The headroom check now judges all 13 points at every
+       corner and fails at the top point (72.2 mV at ss_hot).
+     - doc/wave_lp4.md, section Control range (``doc/tune_map.tcl``); ``tests/headroom.test``.
+       Open: ``odeladder:dvcccta:headroom_range``, ``wave_lp4:spec:tune_low``,
        ``wave_lp4:spec:tune_high``
    * - DR-41
      - Windows that follow a point's own cut-off pass the growing mode
      - blocks
-     - **Partly.** Every wave_lp4 bench uses the same fixed windows, and the growing mode reads
-       decays = 0 in a 7.5 MHz filter. The same case at a tune point is the tune bench's.
-     - ``tests/wave_benches.test`` wb-4.4. Open: ``odeladder:wave_lp4:bench_tune``
+     - **Handled.** Every tune point runs the ac bench's judgement with its fixed windows. The
+       DR-31 mode planted at a 7.5 MHz tune point reads as unstable and is counted once, and on
+       l2_b2 of a 20 MHz filter it reads decays = 0.
+     - ``tests/tune.test`` tu-6.3, tu-6.4; ``tests/wave_benches.test`` wb-4.5
    * - DR-42
      - A candidate cell run with the landed cell's capacitors
      - blocks
@@ -403,9 +414,11 @@ keeps the finding open.
      - The translinear loop does not fit 3.0 V at ss_cold
      - blocks
      - **Partly.** The cell replaces the loop by two equal NMOS pairs in feedback, at the price
-       of linearity. The headroom report over the 13 tune points waits for the sizing engine.
-     - ``tests/headroom.test``, ``bin/odeladder headroom`` (least judged margin 104 mV, all
-       four corners, doc/dvcccta.md). Open: ``odeladder:dvcccta:linearity``, ``odeladder:size``
+       of linearity. The headroom check judges the 13 tune points at every corner, and the
+       first cut fails at the top point of the range the tune map placed.
+     - ``tests/headroom.test``, ``bin/odeladder headroom`` (least margin 72.2 mV at ss_hot,
+       72.58 µA, doc/dvcccta.md, section Headroom). Open: ``odeladder:dvcccta:headroom_range``,
+       ``odeladder:dvcccta:linearity``, ``odeladder:size``
    * - SR-3
      - The dvcccta cell had no vcm pin
      - blocks

@@ -119,9 +119,9 @@ test bt-1.6 {ib2_units 0 is refused} -body {
     list [catch {::odeladder::bias_tree::devices [::odeladder::sizes::read $path] $path 16} m] $m
 } -result {1 {sizes: tests/cases/bias_tree_ib2_0.tcl: line 20: ib2_units = '0' is not a positive number: size ib2_units       0}}
 
-test bt-1.7 {the iref range: 15 uA nominal, 1/16 and 4 times it at the ends} -body {
+test bt-1.7 {the iref range: 15 uA nominal, 3.1 and 72.5806 uA at the ends} -body {
     ::odeladder::bias_tree::range $sizes $sizes_path
-} -result {nominal 15 lo 0.9375 hi 60}
+} -result {nominal 15 lo 3.1 hi 72.5806}
 
 test bt-1.8 {a range whose ends are swapped is refused} -body {
     set path tests/cases/bias_tree_range_swapped.tcl

@@ -10,8 +10,14 @@ set sizes sizes/dvcccta.tcl
 set values [::odeladder::sizes::read $sizes]
 set table [::odeladder::dvcccta::devices $values $sizes]
 set nominal_ua [::odeladder::sizes::require $values $sizes ib1_ua]
-lassign [lmap k $::odeladder::headroom::range {expr {$k * $nominal_ua}}] lo_ua hi_ua
+set tree sizes/bias_tree.tcl
+set tree_values [::odeladder::sizes::read $tree]
+set judged [::odeladder::headroom::bias_points $tree]
+set lo_ua [lindex $judged 0]
+set hi_ua [lindex $judged end]
+set corners [lindex [::odeladder::corners::read signoff/wave_lp4.limits.toml] 1]
 set runs [file join $root build tests headroom-[pid]]
+set cli [file join $root bin odeladder]
 
 # Run IB1_LIST of the committed netlist at one corner, in a folder of its own
 proc corner {tag process temp_c vdd_v ib1_list {probe ""}} {
@@ -25,16 +31,38 @@ proc nominal_tt {} {
     return $::nominal_tt
 }
 
-# A log of a deck at IB1 = 15 uA as ngspice prints it: every margin 200 mV, sources as asked.
-# OVERRIDES maps names to other values; a value of {} drops the line.
-proc log_text {{overrides {}}} {
+# Run bin/odeladder with ARGS; return {exit-status output}
+proc odeladder {args} {
+    set code [catch {exec [info nameofexecutable] $::cli {*}$args 2>@1} out options]
+    set status 0
+    if {$code} {
+        set ec [dict get $options -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { set status [lindex $ec 2] } else { set status -1 }
+    }
+    return [list $status $out]
+}
+
+# The three corners that bound the margin, run side by side once; shared by their tests
+proc bounding {} {
+    if {![info exists ::bounding]} {
+        set chosen [lmap name {ss_cold ss_hot ff_cold} { ::odeladder::corners::find $::corners $name }]
+        set ::bounding [::odeladder::headroom::sweep netlist/dvcccta.spice $::table $chosen $::judged \
+            [file join $::runs bounding]]
+    }
+    return $::bounding
+}
+
+# A log of a deck over IB1_LIST (uA) as ngspice prints it: every margin 200 mV, sources as
+# asked. OVERRIDES maps names to other values; a value of {} drops the line.
+proc log_text {{overrides {}} {ib1_list 15}} {
     set lines {}
-    foreach name [::odeladder::headroom::names $::table 15] {
-        regexp {_p\d+_(\d+)_(\d+)_v$} $name -> i j
+    foreach name [::odeladder::headroom::names $::table $ib1_list] {
+        regexp {_p(\d+)_(\d+)_(\d+)_} $name -> b i j
+        set ib1_ua [lindex $ib1_list $b-1]
         switch -glob -- $name {
             margin_* { set value 200 }
-            ib1_* { set value 15 }
-            ib2_* { set value 120 }
+            ib1_* { set value $ib1_ua }
+            ib2_* { set value [expr {8 * $ib1_ua}] }
             y1_* { set value [lindex $::odeladder::headroom::offsets_v $i-1] }
             y2_* { set value [lindex $::odeladder::headroom::offsets_v $j-1] }
             z_* - o_* {
@@ -50,10 +78,10 @@ proc log_text {{overrides {}}} {
     return [join $lines \n]
 }
 
-# Read a log of the deck at IB1 = 15 uA into its points
-proc read_log {text} {
-    set names [::odeladder::headroom::names $::table 15]
-    ::odeladder::headroom::points [::odeladder::spice::figures $text $names] $::table 15
+# Read a log of the deck over IB1_LIST (uA) into its points
+proc read_log {text {ib1_list 15}} {
+    set names [::odeladder::headroom::names $::table $ib1_list]
+    ::odeladder::headroom::points [::odeladder::spice::figures $text $names] $::table $ib1_list
 }
 
 # A row of the judge at IB1 (uA) with margin MARGIN_MV
@@ -99,6 +127,18 @@ test headroom-3.4 {a point that ran at other sources than its own fails} -body {
          [catch {read_log [log_text [dict create ib2_p1_3_3_ua 15]]} m2] $m2
 } -result {1 {headroom: point p1_1_2 ran with y1_p1_1_2_v = 0, not -0.1} 1 {headroom: point p1_3_3 ran with ib2_p1_3_3_ua = 15, not 120}}
 
+test headroom-3.5 {a log over the tune points with the last point's margin missing fails, naming the figure} -body {
+    set name margin_p[llength $judged]_3_3_mt1_mv
+    list [llength [read_log [log_text {} $judged] $judged]] \
+         [catch {read_log [log_text [dict create $name {}] $judged] $judged} m] $m
+} -result [list 117 1 "spice: the log prints no margin_p13_3_3_mt1_mv"]
+
+test headroom-3.6 {the bias points are the 13 tune points, from the low end of the range to the high end} -body {
+    list [llength $judged] [expr {$lo_ua == [::odeladder::sizes::require $tree_values $tree iref_lo_ua]}] \
+         [::odeladder::headroom::inside [::odeladder::sizes::require $tree_values $tree iref_hi_ua] $hi_ua $hi_ua] \
+         [expr {[lsearch -exact -real $judged $nominal_ua] >= 0}] [expr {[lsort -real $judged] eq $judged}]
+} -result {13 1 1 1 1}
+
 test headroom-4 {a missing netlist fails the run} -body {
     list [catch {::odeladder::headroom::run /nonexistent/cell.spice $table tt 27 3.3 15 \
         [file join $runs missing]} m] [string match "spice: *no such file*" $m]
@@ -141,34 +181,54 @@ test headroom-7 {a point just outside the control range below the limit is not c
          [llength [dict get $v2 below]] [dict get $v2 least margin_mv]
 } -result {0 300 2 99.8}
 
+test headroom-7.0 {rows at each end of the range within the allowance are judged, rows just past it are not} -body {
+    set rows [list [row [expr {$lo_ua * (1 - 1e-10)}] 91] [row [expr {$hi_ua * (1 + 1e-10)}] 92] \
+        [row [expr {$lo_ua * (1 - 1e-8)}] 10] [row [expr {$hi_ua * (1 + 1e-8)}] 20] [row 15 300]]
+    set verdict [::odeladder::headroom::judge $rows $lo_ua $hi_ua]
+    list [lmap row [dict get $verdict below] {dict get $row margin_mv}] [dict get $verdict least margin_mv]
+} -result {{91 92} 91}
+
 test headroom-7.1 {the judge picks the least of two unequal margins, in both orders} -body {
     list [dict get [::odeladder::headroom::judge [list [row 15 120 mt1] [row 30 110 mt3]] $lo_ua $hi_ua] least device] \
          [dict get [::odeladder::headroom::judge [list [row 30 110 mt3] [row 15 120 mt1]] $lo_ua $hi_ua] least device]
 } -result {mt3 mt3}
 
-test headroom-7.2 {nothing inside the range, or a garbled margin, is an error} -body {
+test headroom-7.2 {nothing inside the range, or a garbled or missing margin, is an error} -body {
     list [catch {::odeladder::headroom::judge [list [row 120 300]] $lo_ua $hi_ua} m1] \
          [string match "*no point inside*" $m1] \
          [catch {::odeladder::headroom::judge [list [row 15 nan]] $lo_ua $hi_ua} m2] \
-         [string match "*not a number*" $m2]
-} -result {1 1 1 1}
+         [string match "*not a number*" $m2] \
+         [catch {::odeladder::headroom::judge [list [row 15 {}] [row 30 300]] $lo_ua $hi_ua} m3] \
+         [string match "*not a number*" $m3]
+} -result {1 1 1 1 1 1}
 
-# The case: every judged point keeps the limit at the corners that bound it
-set judged [lmap k $::odeladder::headroom::scales {
-    set ib1_ua [expr {$k * $nominal_ua}]
-    if {![::odeladder::headroom::inside $ib1_ua $lo_ua $hi_ua]} { continue }
-    set ib1_ua
-}]
-foreach {tag process temp_c vdd_v} {ss_cold ss -40 3.0 ss_hot ss 125 3.0 ff_cold ff -40 3.6} {
-    test headroom-$tag "every device keeps 100 mV at $tag over IB1 = $lo_ua to $hi_ua uA and nine signal points" -body {
-        set rows [::odeladder::headroom::rows $tag [dict get [corner $tag $process $temp_c $vdd_v $judged] points]]
+test headroom-7.3 {the least row at one bias point picks the smaller of two unequal margins, in both orders} -body {
+    set low [row 15 120 mt1]
+    set high [row 15 130 mt3]
+    list [dict get [::odeladder::headroom::least_at [list $low $high [row 30 50]] 15] device] \
+         [dict get [::odeladder::headroom::least_at [list $high [row 30 50] $low] 15] device] \
+         [catch {::odeladder::headroom::least_at [list $low] 30} m] $m
+} -result {mt1 mt1 1 {headroom: no row at IB1 = 30 uA}}
+
+test headroom-8 {a missing limits or bias tree file fails the command before any run} -body {
+    set out [file join $runs cli]
+    lassign [odeladder headroom --limits /nonexistent/limits.toml --runs $out] s1 m1
+    lassign [odeladder headroom --tree /nonexistent/tree.tcl --runs $out] s2 m2
+    list $s1 [string match "*headroom: /nonexistent/limits.toml: no such file*" $m1] \
+         $s2 [string match "*headroom: /nonexistent/tree.tcl: no such file*" $m2] [file exists $out]
+} -result {1 1 1 1 0}
+
+# The case: every tune point keeps the limit at the corners that bound it
+foreach tag {ss_cold ss_hot ff_cold} {
+    test headroom-$tag "every device keeps 100 mV at $tag over the tune points (IB1 = $lo_ua to $hi_ua uA) and nine signal points" -body {
+        set rows [dict get [bounding] $tag]
         set verdict [::odeladder::headroom::judge $rows $lo_ua $hi_ua]
         set below [dict get $verdict below]
         if {[llength $below]} {
-            return "[llength $below] points below, least [::odeladder::headroom::describe [dict get $verdict least]]"
+            return "[llength $below] points below: [join [lmap row $below {::odeladder::headroom::describe $row}] {; }]"
         }
         list [llength $rows] ok
-    } -result {63 ok}
+    } -result {117 ok}
 }
 
 file delete -force $runs

@@ -174,7 +174,7 @@ test tb-ports-6 {the comment block follows the title, unchanged} -body {
     set lines [split [slurp $deck] \n]
     set n [llength [split $comment \n]]
     list [expr {[join [lrange $lines 2 [expr {$n + 1}]] \n] eq $comment}] $n
-} -result {1 44}
+} -result {1 46}
 
 test tb-ports-7 {every element line of the description is in the deck once, in order} -body {
     set want [expected_lines [dict get $ports elements]]
@@ -200,7 +200,9 @@ test tb-ports-9 {two emits into different folders give identical files} -body {
 
 test tb-ports-clone {a copy of the tool elsewhere builds the same five views into its build/} -body {
     set clone [scratch clone]
-    foreach {from to} {bin/odeladder bin xschem/xschemrc xschem sizes/dvcccta.tcl sizes} {
+    # The tune bench is defined from the bias tree's sizes when the package loads
+    foreach {from to} {bin/odeladder bin xschem/xschemrc xschem sizes/dvcccta.tcl sizes
+            sizes/bias_tree.tcl sizes} {
         file mkdir [file join $clone $to]
         file copy [file join $root $from] [file join $clone $to]
     }

@@ -53,34 +53,6 @@ proc ac_alone {name} {
     return [spit [file join $::work $name ac_alone.sp] [join $lines \n]]
 }
 
-# Return the fc tolerance of the behavioural network as a fraction: the largest error
-# N*unit/(gm*tau) - 1 of the four capacitors, plus 0.2 %. Fails when an element has no unit
-# count or one that is not within a unit of gm*tau/unit.
-proc fc_bound {} {
-    set sizes [sizing]
-    set gm_s [expr {[dict get $sizes gm_gamma_us] * 1e-6}]
-    set unit_f [expr {[dict get $sizes mim_unit_ff] * 1e-15}]
-    set counts [dict create]
-    foreach line [block] {
-        if {[regexp -nocase {^\s*xxc_(\w+)\s.*\sm=(\d+)\s*$} $line -> element count]} {
-            dict set counts [string tolower $element] $count
-        }
-    }
-    set worst 0
-    foreach row [odeladder::caps::table [odeladder::prototype::read $::design] $gm_s] {
-        if {[dict get $row method] ne "wave"} { continue }
-        set element [string tolower [dict get $row name]]
-        if {![dict exists $counts $element]} { error "fc_bound: no unit count for $element" }
-        set count [dict get $counts $element]
-        set units [expr {[dict get $row c_f] / $unit_f}]
-        if {abs($count - $units) > 1} {
-            error "fc_bound: $element has $count units where gm*tau takes [format %.2f $units]"
-        }
-        set worst [expr {max($worst, abs($count / $units - 1))}]
-    }
-    return [expr {$worst + 0.002}]
-}
-
 # Return the verdict of FIGURES as 0 or 1, as ngspice prints it (0.0000000000e+00 or 1.0...)
 proc decays {figures} {
     set value [dict get $figures decays]
@@ -184,9 +156,10 @@ test wb-1.4 {a network without the ring net c1_b2 fails the run, not decays = 0}
 
 # The 0 dB ladder over the range the judgement serves. At 0.8 MHz the late swing and the ratio
 # are those of the analytic step response (case file): 0.538 mV and 0.047.
-test wb-1.5 {0 dB passive ladder from 0.8 to 15 MHz: decays at every cut-off} -body {
+# The tune bench serves cut-offs up to 25 MHz, where its AC sweep reaches 4*fc.
+test wb-1.5 {0 dB passive ladder from 0.8 to 25 MHz: decays at every cut-off} -body {
     set bad {}
-    foreach fc_mhz {0.8 1 2.5 3.5 5 7.5 15} {
+    foreach fc_mhz {0.8 1 2.5 3.5 5 7.5 15 20 25} {
         set got [ladder ladder_$fc_mhz [judge_alone ladder_$fc_mhz] $judge_names ${fc_mhz}e6]
         if {[decays $got] != 1} { lappend bad "$fc_mhz MHz: decays [decays $got]" }
     }
@@ -296,10 +269,10 @@ test wb-2.3 {behavioural network: op bench reads idd 1.615 mA and no offset} -bo
     misfits $got {decays {1 0} idd_ma {1.615 0.016} vos_mv {0 0.01}}
 } -result {}
 
-test wb-2.4 {behavioural network scaled from 0.8 to 15 MHz: decays, and fc follows gm} -body {
+test wb-2.4 {behavioural network scaled from 0.8 to 24 MHz: decays, and fc follows gm} -body {
     set bad {}
     set bound [fc_bound]
-    foreach fc_mhz {0.8 1 2.5 3.5 5 7.5 15} {
+    foreach fc_mhz {0.8 1 2.5 3.5 5 7.5 15 20 24} {
         set got [modal scaled_$fc_mhz $ac_deck $ac_names $fc_mhz 1]
         lappend bad {*}[misfits $got [dict create decays {1 0} \
             fc_mhz [list $fc_mhz [expr {$fc_mhz * $bound}]]]]
@@ -326,6 +299,9 @@ test wb-3.2 {gm*Rx 0.71: the ac bench's AC alone reads 4.59 MHz and 45.7 dB} -bo
         peak_db {0.76 0.15}}] \
         [misfits $ideal {gain_db {0 0.05} fc_mhz {5.00 0.05} atten_4fc_db {48.40 0.3}}]
 } -result {{} {}}
+test wb-3.4 {gm*Rx 0.71 at the top of the tune bench's range, 25 MHz: decays = 0} -body {
+    decays [modal planted_25mhz [judge_alone planted_25mhz] $judge_names 25 0.71]
+} -result 0
 test wb-3.3 {gm*Rx 0.71: the op bench's run fails on the void measure} -body {
     behavioural planted_op $op_deck $op_names 0.71
 } -returnCodes error -match glob -result {spice: *ngspice error: *guard_void*}
@@ -356,6 +332,12 @@ test wb-4.3 {a slowly growing mode on vout at 5 MHz: decays = 0, ratio about 4.1
 } -result {0 1}
 test wb-4.4 {the growing mode on l2_b2 at a 7.5 MHz cut-off: decays = 0, ratio about 4.1} -body {
     set got [modal growing_fast $ac_deck $void_names 7.5 1 {xl2_b2 dvcccta_mode} [mode_params 1.1]]
+    set ratio [expr {[dict get $got late_l2_b2_mv] / [dict get $got early_l2_b2_mv]}]
+    list [decays $got] [expr {abs($ratio / 4.09 - 1) < 0.1}]
+} -result {0 1}
+
+test wb-4.5 {the growing mode on l2_b2 at a 20 MHz cut-off: decays = 0, ratio about 4.1} -body {
+    set got [modal growing_top $ac_deck $void_names 20 1 {xl2_b2 dvcccta_mode} [mode_params 1.1]]
     set ratio [expr {[dict get $got late_l2_b2_mv] / [dict get $got early_l2_b2_mv]}]
     list [decays $got] [expr {abs($ratio / 4.09 - 1) < 0.1}]
 } -result {0 1}

@@ -93,3 +93,30 @@ proc misfits {figures want} {
     return $bad
 }
 
+# Return the fc tolerance of the behavioural network as a fraction: the largest error
+# N*unit/(gm*tau) - 1 of the four capacitors, plus 0.2 %. Fails when an element has no unit
+# count or one that is not within a unit of gm*tau/unit.
+proc fc_bound {} {
+    set sizes [sizing]
+    set gm_s [expr {[dict get $sizes gm_gamma_us] * 1e-6}]
+    set unit_f [expr {[dict get $sizes mim_unit_ff] * 1e-15}]
+    set counts [dict create]
+    foreach line [block] {
+        if {[regexp -nocase {^\s*xxc_(\w+)\s.*\sm=(\d+)\s*$} $line -> element count]} {
+            dict set counts [string tolower $element] $count
+        }
+    }
+    set worst 0
+    foreach row [odeladder::caps::table [odeladder::prototype::read $::design] $gm_s] {
+        if {[dict get $row method] ne "wave"} { continue }
+        set element [string tolower [dict get $row name]]
+        if {![dict exists $counts $element]} { error "fc_bound: no unit count for $element" }
+        set count [dict get $counts $element]
+        set units [expr {[dict get $row c_f] / $unit_f}]
+        if {abs($count - $units) > 1} {
+            error "fc_bound: $element has $count units where gm*tau takes [format %.2f $units]"
+        }
+        set worst [expr {max($worst, abs($count / $units - 1))}]
+    }
+    return [expr {$worst + 0.002}]
+}

@@ -4,9 +4,8 @@ namespace eval ::odeladder::headroom {
     # Least margin |VDS| - |VDSAT| every device must keep, mV
     variable limit_mv 100
 
-    # Bias points as multiples of the nominal IB1, and the control range that is judged
-    variable scales {0.0625 0.125 0.25 0.5 1 2 4 8}
-    variable range {0.0625 4}
+    # Corner runs side by side
+    variable jobs 2
 
     # Offsets of y1 and of y2 from vcm, V
     variable offsets_v {-0.1 0 0.1}
@@ -194,18 +193,33 @@ proc ::odeladder::headroom::points {figures devices ib1_list} {
     return $points
 }
 
-# Run the deck over IB1_LIST (uA) in the new run folder FOLDER: the cell netlist NETLIST, kit
-# process PROCESS, TEMP_C in degrees Celsius, VDD_V in volts, one model load. Returns a dict:
-# points (as the points proc gives them) and, with PROBE, probe (vdsat_v id_1_a id_2_a step_v).
-# Fails as odeladder::spice does, or when a figure is missing.
-proc ::odeladder::headroom::run {netlist devices process temp_c vdd_v ib1_list folder {probe ""}} {
-    variable probe_step_v
+# Return IB1 of every bias point in uA, lowest first: the tune points of the bias tree sizes
+# file PATH. The tree copies iref one to one into each cell's ib1 pin, so IB1 is taken as iref.
+# Its copy error (within the biastree check's tolerance) is not added here.
+proc ::odeladder::headroom::bias_points {path} {
+    return [::odeladder::tune::points [::odeladder::sizes::read $path] $path]
+}
+
+# Write the deck over IB1_LIST (uA) and the new run folder FOLDER for it: the cell netlist
+# NETLIST, kit process PROCESS, TEMP_C in degrees Celsius, VDD_V in volts, one model load.
+# Returns the job that Collect takes.
+proc ::odeladder::headroom::Prepare {netlist devices process temp_c vdd_v ib1_list folder {probe ""}} {
     file mkdir [file dirname $folder]
     set deck $folder.deck.sp
     write_deck $deck $devices $ib1_list $probe
     set header [::odeladder::spice::header -process $process -temp_c $temp_c -vdd_v $vdd_v \
         -include [list $netlist]]
-    set figures [::odeladder::spice::run_deck $deck $folder $header [names $devices $ib1_list $probe]]
+    ::odeladder::spice::write_run $folder $deck $header
+    return [dict create folder $folder devices $devices ib1_list $ib1_list probe $probe]
+}
+
+# Return the result of the finished JOB (from Prepare) whose log is TEXT: a dict of points (as
+# the points proc gives them) and, with a probe, probe (vdsat_v id_1_a id_2_a step_v).
+proc ::odeladder::headroom::Collect {job text} {
+    variable probe_step_v
+    dict with job {}
+    set figures [::odeladder::spice::figures $text [names $devices $ib1_list $probe] \
+        [file join $folder run.log]]
     set result [dict create points [points $figures $devices $ib1_list]]
     if {$probe ne ""} {
         dict set result probe [dict create vdsat_v [dict get $figures probe_vdsat_v] \
@@ -213,6 +227,52 @@ proc ::odeladder::headroom::run {netlist devices process temp_c vdd_v ib1_list f
             step_v $probe_step_v]
     }
     return $result
+}
+
+# Run the deck over IB1_LIST (uA) at one corner in the new run folder FOLDER, as Prepare sets it
+# up. Returns the result as Collect gives it. Fails as odeladder::spice does, or when a figure
+# is missing.
+proc ::odeladder::headroom::run {netlist devices process temp_c vdd_v ib1_list folder {probe ""}} {
+    set job [Prepare $netlist $devices $process $temp_c $vdd_v $ib1_list $folder $probe]
+    return [Collect $job [::odeladder::spice::run $folder]]
+}
+
+# Run the deck over IB1_LIST (uA) at every corner of CORNERS (dicts of odeladder::corners), each
+# in RUNS/NAME, jobs at a time. Returns a dict corner name -> its rows, in the order of CORNERS.
+proc ::odeladder::headroom::sweep {netlist devices corners ib1_list runs} {
+    variable jobs
+
+    # Every deck first, then the runs
+    set waiting {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set job [Prepare $netlist $devices [dict get $corner process] [dict get $corner temp] \
+            [dict get $corner vdd] $ib1_list [file join $runs $name]]
+        lappend waiting [dict replace $job corner $name]
+    }
+    set running {}
+    set rows [dict create]
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $waiting] && [llength $running] < $jobs} {
+            set job [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            dict set job channel [::odeladder::spice::start [dict get $job folder]]
+            lappend running $job
+        }
+        set job [lindex $running 0]
+        set running [lrange $running 1 end]
+        set code [catch {
+            set text [::odeladder::spice::finish [dict get $job folder] [dict get $job channel]]
+            rows [dict get $job corner] [dict get [Collect $job $text] points]
+        } result options]
+        if {$code} {
+            # Wait for the runs still going, so that none outlives the failure
+            foreach other $running { catch {close [dict get $other channel]} }
+            return -options $options $result
+        }
+        dict set rows [dict get $job corner] $result
+    }
+    return $rows
 }
 
 # Return the saturation edge (V) of a VDS sweep: the drain conductance falls about linearly
@@ -263,8 +323,20 @@ proc ::odeladder::headroom::rows {corner points} {
 
 # Return 1 when IB1_UA lies in the bias range LO_UA to HI_UA, ends included, else 0.
 proc ::odeladder::headroom::inside {ib1_ua lo_ua hi_ua} {
-    # Ends get a relative allowance so that nominal*4 computed in floating point still counts.
+    # Ends get a relative allowance so that a tune point computed in floating point still counts.
     expr {$ib1_ua >= $lo_ua * (1 - 1e-9) && $ib1_ua <= $hi_ua * (1 + 1e-9)}
+}
+
+# Return the row of least margin among ROWS at IB1_UA (the first of equals), or fail when
+# there is none.
+proc ::odeladder::headroom::least_at {rows ib1_ua} {
+    set least {}
+    foreach row $rows {
+        if {[dict get $row ib1_ua] != $ib1_ua} { continue }
+        if {$least eq "" || [dict get $row margin_mv] < [dict get $least margin_mv]} { set least $row }
+    }
+    if {$least eq ""} { error "headroom: no row at IB1 = $ib1_ua uA" }
+    return $least
 }
 
 # Judge ROWS over the bias range LO_UA to HI_UA (IB1, ends included); rows outside it are never

@@ -9,7 +9,9 @@ comment {
 *
 * Conditions:
 *   supply {vdd} from signoff's corner (3.3 V at tt); vcm = vdd/2 from an ideal source.
-*   each cell: IB1 = 15 uA into ib1, IB2 = 8*IB1 = 120 uA into ib2, ideal sources off vdd.
+*   each cell: IB1 = 15 uA*ibscale into ib1, IB2 = 8*IB1 = 120 uA*ibscale into ib2, ideal
+*     sources off vdd. ibscale is 1 here (nominal bias), and signoff or the tune study sets it
+*     with a later .param.
 *   xdut, the stage as in the filter: x held at vcm by the 0 V source VX, o fed back into z
 *     (z -> VZ -> zl <- VO <- o), zl loaded as a ring node of the filter: two Y gates (y1 of
 *     xl1 and xl2, cells biased like the DUT with their other signal pins at vcm) and
@@ -52,6 +54,10 @@ comment {
 * ever made up.
 }
 
+params {
+.param ibscale=1
+}
+
 elements {
 # supplies and bias
 vsource    Vdd     {vdd 0}        {vdd}
@@ -64,31 +70,31 @@ vsource    Vy2     {y2 vcm}       0 ac 0
 vsource    VX      {xd vcm}       0 ac 0
 vsource    VZ      {zd zl}        0
 vsource    VO      {zl od}        0
-isource    Ib1d    {vdd ib1d}     15u
-isource    Ib2d    {vdd ib2d}     120u
+isource    Ib1d    {vdd ib1d}     {15u*ibscale}
+isource    Ib2d    {vdd ib2d}     {120u*ibscale}
 instance   xdut    {y1 y2 vcm xd zd od ib1d ib2d vddd 0}            dvcccta
 
 # the Z-node load: two Y gates and the wiring
 capacitor  Cw      {zl 0}         50f
-isource    Ib1l1   {vdd ib1l1}    15u
-isource    Ib2l1   {vdd ib2l1}    120u
+isource    Ib1l1   {vdd ib1l1}    {15u*ibscale}
+isource    Ib2l1   {vdd ib2l1}    {120u*ibscale}
 instance   xl1     {zl vcm vcm vcm vcm vcm ib1l1 ib2l1 vdd 0}       dvcccta
-isource    Ib1l2   {vdd ib1l2}    15u
-isource    Ib2l2   {vdd ib2l2}    120u
+isource    Ib1l2   {vdd ib1l2}    {15u*ibscale}
+isource    Ib2l2   {vdd ib2l2}    {120u*ibscale}
 instance   xl2     {zl vcm vcm vcm vcm vcm ib1l2 ib2l2 vdd 0}       dvcccta
 
 # the current transfer X -> Z, with x and z held at vcm
 vsource    VXA     {xa vcm}       0
 vsource    VZA     {za vcm}       0
-isource    Ib1a    {vdd ib1a}     15u
-isource    Ib2a    {vdd ib2a}     120u
+isource    Ib1a    {vdd ib1a}     {15u*ibscale}
+isource    Ib2a    {vdd ib2a}     {120u*ibscale}
 instance   xa      {y1 y2 vcm xa za vcm ib1a ib2a vdd 0}            dvcccta
 
 # the transconductor Z -> O, with o held at vcm (VOG's current flows into o)
 vsource    VZG     {zg vcm}       0 ac 0
 vsource    VOG     {vcm og}       0
-isource    Ib1g    {vdd ib1g}     15u
-isource    Ib2g    {vdd ib2g}     120u
+isource    Ib1g    {vdd ib1g}     {15u*ibscale}
+isource    Ib2g    {vdd ib2g}     {120u*ibscale}
 instance   xgm     {vcm vcm vcm vcm zg og ib1g ib2g vdd 0}          dvcccta
 }
 

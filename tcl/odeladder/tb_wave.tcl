@@ -406,3 +406,89 @@ print gain_1m_db vdd_gain_1m_db psrr_1m_db}]
 *   psrr_1m_db       gain_1m_db - vdd_gain_1m_db, dB
 * vcm and iref come from ideal sources, so only vdd carries the ripple.
 } [::odeladder::tb_wave::PsrrControl]
+
+# Return the tune bench's control lines: at every iref of IREFS_UA (uA, lowest first) the decay
+# judgement and then the ac bench's AC and its figures, ending in one point line:
+#   tune_point P IREF_UA DECAYS FC_MHZ GAIN_DB PEAK_DB ATTEN_4FC_DB
+# The AC runs at every point, so that a point whose network does not decay still shows where
+# its cut-off lies: the post (bin/odeladder tunefigures) fails the run when a point lies below
+# the range the judgement serves. A cut-off above ABOVE_MHZ fails here, because the AC sweep
+# ends at 4 times it.
+proc ::odeladder::tb_wave::TuneControl {irefs_ua above_mhz} {
+    set indexes {}
+    for {set i 1} {$i <= [llength $irefs_ua]} {incr i} { lappend indexes $i }
+    set irefs_a [lmap ua $irefs_ua {format %.6e [expr {$ua * 1e-6}]}]
+    set guard [join [lmap line [split [guard] \n] {expr {$line eq "" ? "" : "  $line"}}] \n]
+    return [string map [list @IREFS [join $irefs_a] @INDEXES [join $indexes] @GUARD $guard \
+        @ABOVE [format %g $above_mhz] @HZLIMIT [format %.0f [expr {$above_mhz * 1e6}]] \
+        @COLUMNS [join $::odeladder::tune::columns]] {set tune_irefs = ( @IREFS )
+echo "tune_columns @COLUMNS"
+foreach point @INDEXES
+  alter iref dc = $tune_irefs[$point]
+  echo "note: tune point $point, iref $tune_irefs[$point] A"
+@GUARD
+
+  * the ac bench's AC and its figures, at every point
+  ac dec 100 10k 100Meg
+  let gain = db(v(vout)/v(vin))
+  meas ac gain_db find gain at=100k
+  let gain_rel = gain - gain_db
+  meas ac fc_hz when gain_rel = -3.0103 fall=1
+  let fc_mhz = fc_hz/1e6
+  if fc_hz gt @HZLIMIT
+    echo "error: tune point $point: the cut-off $&fc_mhz MHz lies above @ABOVE MHz, past the range of the judgement and of the sweep"
+    meas ac above_range when gain_rel = 1e3
+    let fc_hz = above_range
+  end
+  let f4_hz = 4*fc_hz
+  meas ac gain_4fc_db find gain_rel at=$&f4_hz
+  let atten_4fc_db = -gain_4fc_db
+  let peak_db = vecmax(gain_rel)
+  let point_decays = {$guard_plot}.decays
+  let iref_ua = 1e6*@iref[dc]
+  echo "tune_point $point $&iref_ua $&point_decays $&fc_mhz $&gain_db $&peak_db $&atten_4fc_db"
+  destroy all
+end}]
+}
+
+# Record the tune bench: the ac bench's conditions and elements, and a loop over the tune points
+# of sizes/bias_tree.tcl in one run.
+proc ::odeladder::tb_wave::define_tune {} {
+    set path [file join $::odeladder::bias_tree::root sizes bias_tree.tcl]
+    set sizes [::odeladder::sizes::read $path]
+    set irefs [::odeladder::tune::points $sizes $path]
+    set nominal [::odeladder::tune::nominal_point $sizes $path]
+    set above $::odeladder::tune::above_mhz
+    set values [lmap ua $irefs {format %.4g $ua}]
+    set lines {}
+    for {set i 0} {$i < [llength $values]} {incr i 7} {
+        lappend lines "*   [join [lrange $values $i [expr {$i + 6}]] {, }]"
+    }
+    ::odeladder::testbench::define tune [list \
+        title "\n* tune bench of wave_lp4: at each of [llength $irefs] iref points, the decay judgement and the ac bench's AC\n" \
+        comment [string cat [Conditions] "\n*\n" [string map [list @COUNT [llength $irefs] \
+            @LIST [join $lines \n] @NOMINAL $nominal @BELOW $::odeladder::tune::below_mhz \
+            @ABOVE $above @PEAK $::odeladder::tune::peak_max_db \
+            @GAIN $::odeladder::tune::gain_span_db @ATTEN $::odeladder::tune::atten_min_db] {* Tune points: @COUNT values of iref log-spaced over the control range of sizes/bias_tree.tcl,
+*   nominal being point @NOMINAL, in one ngspice run with iref altered between points, uA:
+@LIST
+* At each point: the decay judgement above, then the ac bench's AC (10 kHz to 100 MHz, 100 points
+*   a decade; gain_db at 100 kHz, fc_mhz at -3.0103 dB, atten_4fc_db, peak_db) and one line:
+*   tune_point P IREF_UA DECAYS FC_MHZ GAIN_DB PEAK_DB ATTEN_4FC_DB. The AC runs at every point,
+*   so a point that does not decay still shows its cut-off (that of the linearised network).
+*   A cut-off above @ABOVE MHz fails the run here (4*fc is past the sweep).
+* The post, bin/odeladder tunefigures, reads the point lines and prints:
+*   unstable_points            the points that do not decay
+*   valid_points               the points that decay, peak at most @PEAK dB, have a gain within
+*                              @GAIN dB of the nominal point's and an atten_4fc_db of at least @ATTEN
+*   fc_low_mhz, fc_high_mhz    the least and the greatest fc of the valid points, and their
+*   iref_low_ua, iref_high_ua  irefs; with no valid point none of the four is printed, so the rows
+*                              that read them fail
+*   iref_2p5_ua, iref_7p5_ua   the iref at which fc crosses 2.5 and 7.5 MHz, fc and iref both in log
+*                              between neighbouring valid points; a note where they do not reach it
+* A point line missing, repeated or garbled, or a point whose cut-off lies below @BELOW MHz (the
+* lowest the decay judgement is calibrated for), fails the run.}]] \
+        elements [Elements [Step]] \
+        control "\n.control\nset num_threads=1\n[TuneControl $irefs $above]\n.endc\n"]
+}
+::odeladder::tb_wave::define_tune

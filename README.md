@@ -62,14 +62,15 @@ not installed yet, because its datasheets are a later build step (pending `odela
 | `make` / `make all` | `gmid`, `devices`, `netlist` then `layout` |
 | `make gmid` | `bin/odeladder gmid`: the gm/ID tables `build/gmid/CORNER.csv` of every corner (`--corner NAME` for fewer, `--jobs N` for fewer runs at once) |
 | `make devices` | `bin/odeladder devices`: `build/doc/devices.md` and its plots from the tables |
-| `make netlist` | `bin/odeladder emit dvcccta` and `emit tb_ports`, then `mimunit` and `capsize` (the MIM unit and the capacitor counts, sized at the built cell and naming it and the prototype), `emit bias_tree`, `emit wave_lp4` and `emit tb_ac`, `tb_op`, `tb_thd`, `tb_noise` and `tb_psrr`: schematics, symbols, netlists, size tables and bench decks in `build/` |
+| `make netlist` | `bin/odeladder emit dvcccta` and `emit tb_ports`, then `mimunit` and `capsize` (the MIM unit and the capacitor counts, sized at the built cell and naming it and the prototype), `emit bias_tree`, `emit wave_lp4` and `emit tb_ac`, `tb_op`, `tb_thd`, `tb_noise`, `tb_psrr` and `tb_tune`: schematics, symbols, netlists, size tables and bench decks in `build/` |
 | `make views` | copies the built views over the committed ones in `xschem/`, `netlist/`, `benches/`, `sizes/` (the two generated tables) and `doc/` (the devices page) |
 | `make layout` | `layout/dvcccta.tcl` in Magic: `build/layout/dvcccta.{mag,gds}` |
 | `make test` | `tclsh tests/all.tcl` |
 | `make ports` | the `ports` bench on the committed schematic netlist at tt (`signoff sim`; run `make views` first after a change) |
-| `make headroom` | `bin/odeladder headroom` on the built netlist: the least saturation margin over four corners, the bias range and the input common mode; exits 1 below 100 mV |
+| `make headroom` | `bin/odeladder headroom` on the built netlist: the least saturation margin at every corner of the limits file, the 13 tune points of the control range and the input common mode; exits 1 below 100 mV |
 | `make biastree` | `bin/odeladder biastree` on the built bias tree: margins, copies, IB2/(8·IB1) and supply figure at every corner of the limits file over the iref range, with ΔI/I per volt of vdd at DC and 1 MHz (printed, not judged); exits 1 on a miss |
-| `make wave` | the ac, op, thd, noise and psrr benches of wave_lp4 on the committed schematic netlist at tt (`signoff sim`) |
+| `make wave` | the ac, op, thd, noise, psrr and tune benches of wave_lp4 on the committed schematic netlist at tt (`signoff sim`; the tune bench takes about 6 minutes) |
+| `make tunemap` | `doc/tune_map.tcl`: the tune map of the cell through the behavioural cascade at every corner, and the control range its rule gives (doc/wave_lp4.md, section Control range) |
 | `make signoff` | `signoff run` on `signoff/dvcccta.toml` and `signoff/wave_lp4.toml` |
 | `make lock` | copies `../shared/lock` into the project (for developers; CI never names `../shared`) |
 
@@ -82,7 +83,8 @@ not installed yet, because its datasheets are a later build step (pending `odela
                            their reader, devices page, prototype reader and Butterworth
                            generator, wave equivalents and capacitor equations (caps.tcl), the
                            wave cascade (wave.tcl), MIM unit and capacitor counts (mim.tcl), the
-                           bias tree and its check (bias_tree.tcl), the wave_lp4 emitter
+                           bias tree and its check (bias_tree.tcl), the tune points and the
+                           tune bench's post (tune.tcl), the wave_lp4 emitter
     designs/wave_lp4.tcl   the filter's input: its normalised ladder prototype and cut-off
     sizes/dvcccta.tcl      the cell's sizes (hand-sized first cut; the sizing engine will write it)
     sizes/bias_tree.tcl    the bias tree's sizes and the iref range (hand-sized)
@@ -90,7 +92,7 @@ not installed yet, because its datasheets are a later build step (pending `odela
     sizes/wave_lp4.tcl     the capacitor counts from the ports bench's gamma*gm, naming their
                            prototype and cell (generated)
     xschem/  netlist/      emitted schematics and symbol; xschem's netlist (the LVS reference)
-    benches/               the ports bench and the five wave_lp4 benches, netlisted by xschem
+    benches/               the ports and stage benches and the six wave_lp4 benches, netlisted by xschem
                            from xschem/tb_*.sch
     layout/dvcccta.tcl     Magic layout generator
     signoff/               configurations, the locked limits (exact copies), pending

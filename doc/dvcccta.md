@@ -52,8 +52,9 @@ the plan allowed "or find another loop that fits").
 | nbias | nfet_g5v0d10v5 | 20 µm | 2 µm | 2 | ib1 diode (1), tails (8 each), ib2 diode (8) |
 
 Nominal IB1 = 15 µA gives tails of about 120 µA, 60 µA in each input device. The bias control
-range of the cell is IB1 = 0.94 µA to 60 µA (nominal/16 to nominal·4, 64:1), IB2 = 8·IB1
-throughout: the range in which it keeps its saturation margin (section Headroom). The pairs
+range is IB1 = 3.1 to 72.58 µA (0.2067 to 4.839 times nominal, 23.4 : 1), IB2 = 8·IB1
+throughout, placed by the tune map of *wave_lp4*. The first cut keeps its saturation margin only
+up to 55.81 µA (section Headroom). The pairs
 (120 µm a side) and the 20 µm tail fingers were widened from a first try of 80 µm pairs and
 10 µm tail fingers, which lost the margin above twice the nominal bias at ss.
 
@@ -132,30 +133,40 @@ meet them are the next build step (pending rows `dvcccta:spec:stage_gain`,
 devices, from ngspice operating points of `netlist/dvcccta.spice` with one model load per corner.
 Each of y1 and y2 takes vcm − 0.1, vcm and vcm + 0.1 V (nine points: input common mode ±0.1 V,
 differential up to ±0.2 V), z = o = vcm + (y1 − y2) as a subtractor of gain 1 would put them,
-x = vcm = vdd/2, and IB2 = 8·IB1 at every octave of the control range. The command exits 1 when a
-point inside the range keeps less than 100 mV. The table is this commit's run; each entry is the
-least margin over the nine signal points in mV, the device, and the signal point (y1 − vcm,
-y2 − vcm) in V.
+x = vcm = vdd/2, and IB2 = 8·IB1. The bias points are the 13 tune points of the control range in
+`sizes/bias_tree.tcl` (IB1 = iref, 3.1 to 72.58 µA), at every corner of
+`signoff/wave_lp4.limits.toml`. The command exits 1 when a point keeps less than 100 mV. Each
+entry is the least margin over the nine signal points, the device, and the signal point
+(y1 − vcm, y2 − vcm) in V.
 
-| corner | IB1 = 0.94 µA | 1.875 µA | 3.75 µA | 7.5 µA | 15 µA (nominal) | 30 µA | 60 µA | 120 µA (outside the range) |
-|---|---|---|---|---|---|---|---|---|
-| ss, −40 °C, 3.0 V | 370 mt1 (−0.1, −0.1) | 343 mt1 (−0.1, −0.1) | 313 mt1 (−0.1, −0.1) | 278 mt1 (−0.1, −0.1) | 235 mt1 (−0.1, −0.1) | 179 mt1 (−0.1, −0.1) | 104 mt1 (−0.1, −0.1) | 4 mt1 (−0.1, −0.1) |
-| ss, 125 °C, 3.0 V | 406 mn4 (−0.1, +0.1) | 453 mn4 (−0.1, +0.1) | 447 mt1 (−0.1, −0.1) | 390 mt1 (−0.1, −0.1) | 320 mt1 (−0.1, −0.1) | 231 mt1 (−0.1, −0.1) | 112 mt1 (−0.1, −0.1) | −46 mt1 (−0.1, −0.1) |
-| ff, −40 °C, 3.6 V | 593 mn4 (−0.1, +0.1) | 622 mn4 (−0.1, +0.1) | 596 mt1 (−0.1, −0.1) | 561 mt1 (−0.1, −0.1) | 517 mt1 (−0.1, −0.1) | 462 mt1 (−0.1, −0.1) | 387 mt1 (−0.1, −0.1) | 282 mt1 (−0.1, −0.1) |
-| tt, 27 °C, 3.3 V | 524 mn4 (−0.1, +0.1) | 546 mt1 (−0.1, −0.1) | 508 mt1 (−0.1, −0.1) | 464 mt1 (−0.1, −0.1) | 410 mt1 (−0.1, −0.1) | 340 mt1 (−0.1, −0.1) | 247 mt1 (−0.1, −0.1) | 118 mt1 (−0.1, −0.1) |
+Run: `bin/odeladder headroom --netlist build/netlist/dvcccta.spice` on the views committed with
+this page (23 s, two corners at a time). It fails at the top point.
 
-The tightest device is the Y pair's tail mt1 when both inputs sit 0.1 V below vcm, and at the
-lowest bias the NMOS diode mn4. The least judged margin is 104 mV (ss, −40 °C, 60 µA), only 4 mV
-above the limit, and the margin is lost at eight times the nominal bias at ss. The control range
-therefore stays nominal/16 to nominal·4 (IB1 = 0.94 to 60 µA, 64:1). The O pair's tail mt3,
-which the first version of this check tried alone, keeps 134 mV at ss −40 °C and 130 mV at
-ss 125 °C for y1 = vcm − 0.1, y2 = vcm + 0.1 at 60 µA. `tests/headroom.test` holds every judged
-point at ss_cold, ss_hot and ff_cold to 100 mV. It also checks the model's VDSAT of mt3 against
-the saturation edge of a DC VDS sweep of the same device (within 20 %, the edge reads 6 to 7 %
-lower at every corner). 2·ID/gm is no reference here because it reads 41 to 44 % above the
-model's VDSAT in this moderate inversion. Whether the range reaches 2.5 MHz at ff_cold and
-7.5 MHz at ss_hot is for the tune bench (pending `odeladder:wave_lp4:bench_tune`), and the sizing
-engine's headroom report over the 13 tune points is part of `odeladder:size`.
+| IB1 | tt | ss_hot | ss_cold | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| 3.1 µA | 519 mt1 (−0.1, −0.1) | 461 mt1 (−0.1, −0.1) | 322 mt1 (−0.1, −0.1) | 604 mt1 (−0.1, −0.1) | 512 mn4 (−0.1, +0.1) | 462 mt1 (−0.1, −0.1) |
+| 6.819 µA | 470 mt1 | 398 mt1 | 283 mt1 | 566 mt1 | 527 mt1 | 414 mt1 |
+| 15 µA | 410 mt1 | 320 mt1 | 235 mt1 | 517 mt1 | 467 mt1 | 353 mt1 |
+| 33.00 µA | 329 mt1 | 216 mt1 | 170 mt1 | 453 mt1 | 386 mt1 | 272 mt1 |
+| 42.91 µA | 295 mt1 | 174 mt1 | 143 mt1 | 426 mt1 | 352 mt1 | 239 mt1 |
+| 55.81 µA | 258 mt1 | 126 mt1 | 113 mt1 | 396 mt1 | 315 mt1 | 201 mt1 |
+| 72.58 µA | 215 mt1 | **72 mt1** | **79 mt1** | 361 mt1 | 272 mt1 | 159 mt1 |
+
+Margins are in mV. The least device is mt1 at (−0.1, −0.1) everywhere except at sf from 3.1 to
+5.243 µA, where it is the NMOS diode mn4 at (−0.1, +0.1). The six points the table leaves out fall
+between their neighbours. Three points miss 100 mV, all at 72.58 µA: mt1 72.2 mV and
+mt3 88.3 mV (y1 = vcm − 0.1, y2 = vcm + 0.1) at ss_hot, and mt1 79.4 mV at ss_cold.
+
+The tightest device is the Y pair's tail mt1 when both inputs sit 0.1 V below vcm. The control
+range is placed by the tune map (*wave_lp4*, section Control range), which needs 52.9 µA at
+ss_hot for 7.5 MHz and 66.1 µA with the spare current. The first cut keeps its 100 mV only up to
+55.81 µA, so the check fails until the cell of build step 3b gives its tails more room.
+`tests/headroom.test` holds every point at ss_cold, ss_hot and ff_cold to 100 mV, and the two
+misses are listed in `tests/misses`. It also checks the model's VDSAT of mt3 against the
+saturation edge of a DC VDS sweep of the same device (within 20 %, the edge reads 6 to 7 % lower
+at every corner). 2·ID/gm is no reference here because it reads 41 to 44 % above the model's
+VDSAT in this moderate inversion. The bias tree copies iref 0.4 to 6.3 % high, which this check
+leaves out. The sizing engine's headroom report is part of `odeladder:size`.
 
 ## Offset and linearity (not met)
 

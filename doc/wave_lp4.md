@@ -19,7 +19,7 @@ therefore not usable yet, and the cell whose network decays is the next build st
 | vin | input | signal, referred to vcm; the source resistance of the ladder is the cells' Rx |
 | vout | output | B2 of the last element, the load voltage times two, so the pass-band gain is 0 dB |
 | vcm | reference | mid-supply, on every X pin and every unused input; see Conditions |
-| iref | bias in | one reference current sunk by the bias tree, 15 µA nominal, 0.9375 to 60 µA for tuning |
+| iref | bias in | one reference current sunk by the bias tree, 15 µA nominal, 3.1 to 72.58 µA for tuning (see Control range) |
 | vdd, vss | supply | 3.3 V nominal (3.0 to 3.6 V), ground |
 
 ## Cascade
@@ -116,11 +116,11 @@ which the schematic and the check both read.
 | mpa1 to mpa16 | pfet_g5v0d10v5 | 20 / 4 µm, 2 | 1 each | ib1_n |
 | mpb1 to mpb16 | pfet_g5v0d10v5 | 20 / 4 µm, 2 | 8 each | ib2_n |
 
-The nominal iref is 15 µA, which gives IB1 = 15 µA and IB2 = 120 µA in every cell. The tuning
-range is 1/16 to 4 times that (0.9375 to 60 µA, 64:1), because reaching 2.5 and 7.5 MHz at
-ss_hot and ff_cold takes 34 to 53 : 1. At nominal bias the tree draws 2.19 mA from vdd with iref
-included (16 × 135 µA, the copy and iref). No cascode is used because a PMOS cascode at 60 µA
-leaves its drain below the cell's diode at ss, −40 °C and 3.0 V.
+The nominal iref is 15 µA, which gives IB1 = 15 µA and IB2 = 120 µA in every cell. The control
+range is 3.1 to 72.58 µA (0.2067 to 4.839 times nominal, 23.4 : 1), placed by the rule of section
+Control range. At nominal bias the tree draws 2.19 mA from vdd with iref included (16 × 135 µA,
+the copy and iref). No cascode is used because a PMOS cascode at the top of the range leaves its
+drain below the cell's diode at ss, −40 °C and 3.0 V.
 
 `bin/odeladder biastree` (`make biastree`) loads the tree with sixteen cells of
 `netlist/dvcccta.spice`, each signal pin on vcm, at every corner of the limits file, at both ends
@@ -136,40 +136,40 @@ because the psrr bench judges its effect on the filter. A cell's ib1 and ib2 pin
 voltage, so their figures are nearly equal, and the sixteen cells are alike.
 
 Run: `bin/odeladder biastree --netlist build/netlist/bias_tree.spice` on the views committed with
-this page (26 s, two corners at a time). Every point passes.
+this page (23 s, two corners at a time). Every point passes.
 
 | corner | iref | least margin | ib1 against iref | IB2/(8·IB1) − 1 | least supply figure | ΔI/I per volt, DC | ΔI/I per volt, 1 MHz |
 |---|---|---|---|---|---|---|---|
-| tt | 0.9375 µA | 683.4 mV (mr) | +7.28 % | 0.000 % | 24.2 V (ib1_1) | 4.14 %/V | 61.75 %/V |
+| tt | 3.1 µA | 732.9 mV (mr) | +5.09 % | 0.000 % | 31.6 V (ib2_1) | 3.17 %/V | 43.54 %/V |
 | tt | 15 µA | 787.5 mV (mr) | +3.00 % | 0.000 % | 44.5 V (ib2_1) | 2.25 %/V | 19.38 %/V |
-| tt | 60 µA | 840.5 mV (mr) | +1.53 % | 0.000 % | 52.8 V (ib1_1) | 1.89 %/V | 7.84 %/V |
-| ss_hot | 0.9375 µA | 544.7 mV (mr) | +6.41 % | 0.000 % | 27.9 V (ib1_1) | 3.59 %/V | 47.70 %/V |
+| tt | 72.58 µA | 849.9 mV (mr) | +1.31 % | 0.000 % | 52.9 V (ib1_1) | 1.89 %/V | 6.96 %/V |
+| ss_hot | 3.1 µA | 611.2 mV (mr) | +4.50 % | 0.000 % | 35.2 V (ib1_1) | 2.84 %/V | 35.26 %/V |
 | ss_hot | 15 µA | 683.9 mV (mr) | +2.62 % | 0.000 % | 46.2 V (ib1_1) | 2.16 %/V | 16.75 %/V |
-| ss_hot | 60 µA | 751.5 mV (mr) | +1.07 % | 0.000 % | 47.6 V (ib1_1) | 2.10 %/V | 6.94 %/V |
-| ss_cold | 0.9375 µA | 819.9 mV (mr) | +5.18 % | 0.000 % | 20.4 V (ib1_1) | 4.91 %/V | 72.00 %/V |
+| ss_hot | 72.58 µA | 763.2 mV (mr) | +0.80 % | 0.000 % | 45.8 V (ib2_1) | 2.18 %/V | 6.25 %/V |
+| ss_cold | 3.1 µA | 857.8 mV (mr) | +3.44 % | 0.000 % | 26.9 V (ib2_1) | 3.72 %/V | 48.58 %/V |
 | ss_cold | 15 µA | 900.2 mV (mr) | +1.78 % | 0.000 % | 38.3 V (ib1_1) | 2.61 %/V | 20.85 %/V |
-| ss_cold | 60 µA | 943.2 mV (mr) | +0.56 % | 0.000 % | 44.1 V (ib1_1) | 2.27 %/V | 8.54 %/V |
-| ff_cold | 0.9375 µA | 769.3 mV (mr) | +9.07 % | 0.000 % | 20.9 V (ib1_1) | 4.78 %/V | 76.66 %/V |
+| ss_cold | 72.58 µA | 951.0 mV (mr) | +0.37 % | 0.000 % | 43.8 V (ib2_1) | 2.28 %/V | 7.59 %/V |
+| ff_cold | 3.1 µA | 807.3 mV (mr) | +6.33 % | 0.000 % | 27.9 V (ib2_1) | 3.59 %/V | 52.05 %/V |
 | ff_cold | 15 µA | 849.7 mV (mr) | +3.76 % | 0.000 % | 41.2 V (ib2_1) | 2.43 %/V | 22.40 %/V |
-| ff_cold | 60 µA | 892.7 mV (mr) | +2.16 % | 0.000 % | 53.4 V (ib2_1) | 1.87 %/V | 8.94 %/V |
-| sf | 0.9375 µA | 627.0 mV (mr) | +7.17 % | 0.000 % | 24.2 V (ib1_1) | 4.13 %/V | 61.52 %/V |
+| ff_cold | 72.58 µA | 900.5 mV (mr) | +1.95 % | 0.000 % | 54.6 V (ib2_1) | 1.83 %/V | 7.87 %/V |
+| sf | 3.1 µA | 676.5 mV (mr) | +5.01 % | 0.000 % | 31.6 V (ib2_1) | 3.17 %/V | 43.22 %/V |
 | sf | 15 µA | 731.1 mV (mr) | +2.94 % | 0.000 % | 44.2 V (ib1_1) | 2.26 %/V | 19.17 %/V |
-| sf | 60 µA | 784.1 mV (mr) | +1.47 % | 0.000 % | 52.1 V (ib2_1) | 1.92 %/V | 7.78 %/V |
-| fs | 0.9375 µA | 739.8 mV (mr) | +7.42 % | 0.000 % | 24.1 V (ib2_1) | 4.15 %/V | 61.98 %/V |
+| sf | 72.58 µA | 793.4 mV (mr) | +1.25 % | 0.000 % | 52.1 V (ib2_1) | 1.92 %/V | 6.91 %/V |
+| fs | 3.1 µA | 789.3 mV (mr) | +5.19 % | 0.000 % | 31.5 V (ib1_1) | 3.17 %/V | 43.86 %/V |
 | fs | 15 µA | 843.9 mV (mr) | +3.07 % | 0.000 % | 44.7 V (ib2_1) | 2.24 %/V | 19.60 %/V |
-| fs | 60 µA | 897.0 mV (mr) | +1.59 % | 0.000 % | 53.3 V (ib1_1) | 1.88 %/V | 7.91 %/V |
+| fs | 72.58 µA | 906.4 mV (mr) | +1.37 % | 0.000 % | 53.5 V (ib1_1) | 1.87 %/V | 7.02 %/V |
 
 The copy reads high at the low end of the range because the drains of mrc and of the sources sit
 about 1.45 V further from their sources than the diodes' drains do. The ratio is exact to the
 printed digit because every ib2 pin is a diode of eight units against the ib1 pin's one, so both
-outputs of a cell sit at the same voltage. The tightest margins are at 0.9375 µA: the copy at
-ff_cold (+9.07 % against 10 %) and the supply figure at ss_cold (20.4 V against 20 V). At 1 MHz the
+outputs of a cell sit at the same voltage. The tightest figures are at 3.1 µA: the copy at
+ff_cold (+6.33 % against 10 %) and the supply figure at ss_cold (26.9 V against 20 V). At 1 MHz the
 shared gate node of the PMOS sources no longer follows vdd, because the diode's gm is small against
-the gate capacitance it drives. An output then moves by 48 to 77 % of its current per volt at the
-low end of the range, against about 4 % at DC, and by 7 to 9 % at 60 µA.
+the gate capacitance it drives. An output then moves by 35 to 52 % of its current per volt at the
+low end of the range, against about 3 to 4 % at DC, and by 6 to 8 % at 72.58 µA.
 
-Longer devices were tried for the copy error, each with the same command and a sizes file that
-changed only these lengths:
+Longer devices were tried for the copy error while the range was still 0.9375 to 60 µA, each
+with the same command and a sizes file that changed only these lengths:
 
 | nref L | pbias L | worst copy (ss_hot, 0.9375 µA) | least supply figure | check |
 |---|---|---|---|---|
@@ -260,7 +260,9 @@ behavioural cells scaled in gm (`wave_behavioural.spice`), the same with cells t
 |---|---|---|---|---|
 | 0 dB ladder at 0.8 MHz | vout 11.440 / 0.5375 mV, ratio 0.047 (numpy, analytic step response) | 11.44 / 0.538 mV, 0.047 | 1 | wb-1.5 |
 | 0 dB ladder at 1, 2.5, 3.5, 5, 7.5 and 15 MHz | ratio below 0.034 | late vout 0.21 mV at 1 MHz, below 0.2 µV from 2.5 MHz up | 1 | wb-1.5 |
-| behavioural cascade, gm·Rx = 1, scaled to 0.8 to 15 MHz | fc = the scale within the rounding of the counts | 0.80 to 15.0 MHz | 1 | wb-2.4 |
+| 0 dB ladder at 20 and 25 MHz, the tune bench's top | ratio below 0.034 | | 1 | wb-1.5 |
+| behavioural cascade, gm·Rx = 1, scaled to 0.8 to 24 MHz | fc = the scale within the rounding of the counts | 0.80 to 24.0 MHz | 1 | wb-2.4 |
+| behavioural cascade, gm·Rx = 0.71, at 25 MHz | poles in the right half-plane | | 0 | wb-3.4 |
 | −6 dB ladder at 5 and 1.5 MHz | 48.16 dB at 4·fc | 4.999 and 1.50 MHz | 1 | wb-1.1, wb-1.2 |
 | −6 dB ladder at 0.5 MHz, below the range | late vout 1.20 mV (numpy) | 1.196 mV | 0 | wb-1.3 |
 | behavioural cascade, gm·Rx = 0.71 | poles in the right half-plane | ratio 1, hundreds of mV | 0 | wb-3.1 |
@@ -268,6 +270,7 @@ behavioural cells scaled in gm (`wave_behavioural.spice`), the same with cells t
 | the same ring at Q 1.05, just past marginal | ratio 1 | 0.52 mV pp, ratio 1.00 | 0 | wb-4.2 |
 | a mode at +0.16 ± j3 MHz on vout, 5 MHz filter | grows 4.09 times a window | 2.35 then 9.66 mV, ratio 4.12 | 0 | wb-4.3 |
 | the same mode on l2_b2, 7.5 MHz filter | 4.09 | ratio 3.81 | 0 | wb-4.4 |
+| the same mode on l2_b2, 20 MHz filter | 4.09 | within 10 % of 4.09 | 0 | wb-4.5 |
 | damped sines, ratio 0.49 and 0.51 (on vout and on c1_b2) | exact, the windows hold two whole periods | 0.490 and 0.510 | 1 and 0 | wb-1.6 |
 | damped sines, late swing 0.99 and 1.01 mV | exact | 0.990 and 1.010 mV | 1 and 0 | wb-1.7 |
 | held sines, late swing 9.9 and 10.1 µV | exact | 9.90 and 10.10 µV | 1 and 0 | wb-1.8 |
@@ -290,10 +293,124 @@ One ac run of the first cut at tt, pinned to one core, takes 22.1 s with the jud
 with the old guard (the project's runner, one run each, side by side on two cores while other runs
 used the rest of the machine). The whole CI time is in *CI budget*.
 
+## Tune bench
+
+The tune bench (`benches/tune.sp`) runs the 13 points of the control range in one ngspice run per
+corner. iref is altered between points, and every point gets the ac bench's decay judgement with
+its fixed windows and then the ac bench's AC and figures. The AC runs even where the network does
+not decay, so the map shows where such a point's cut-off would lie (that of the linearised
+network). The deck prints one line a point and the post, `bin/odeladder tunefigures`, turns the
+lines into the rows' figures.
+
+| point | iref | times nominal |
+|---|---|---|
+| 1 | 3.1 µA | 0.2067 |
+| 4 | 6.819 µA | 0.4546 |
+| 7 | 15 µA | 1 |
+| 10 | 33.00 µA | 2.200 |
+| 13 | 72.58 µA | 4.839 |
+
+The points are log-spaced 1.30053 apart, and nominal must be one of them, so the high end of the
+range is the square of nominal over the low end. A point is valid when it decays, peaks at most
+1 dB, has a gain within 1 dB of the nominal point's and attenuates at least 40 dB at 4·fc.
+
+| figure | meaning |
+|---|---|
+| unstable_points | points that do not decay (row tune_stable) |
+| valid_points | points that are valid |
+| fc_low_mhz, iref_low_ua | the least fc of the valid points and its iref (row tune_low) |
+| fc_high_mhz, iref_high_ua | the greatest fc of the valid points and its iref (row tune_high) |
+| iref_2p5_ua, iref_7p5_ua | where fc crosses 2.5 and 7.5 MHz, with fc and iref both in log between neighbouring valid points |
+
+With no valid point the four fc and iref figures are not printed, so the tune rows fail as
+unmeasured. Printing 0 there, as the plan had it, would pass tune_low, whose only limit is a
+maximum. A crossing that the valid points do not reach gets a note in place of its figure. The run
+fails on a missing, repeated, out-of-order or garbled point line, on a point that ran at another
+iref than its own, and on a point whose cut-off lies below 0.8 MHz, the lowest the decay judgement
+is calibrated for. That holds whether the point decays or not, because a stable network there reads
+as not decaying. A cut-off above 25 MHz fails as well, because the sweep ends at 4·fc there.
+
+### Calibration of the tune bench
+
+`tests/tune.test` reads the post on point lines written for each case and the whole bench on
+`tests/cases/wave_tuned.spice`. That is the behavioural cascade with γ·gm set by the bias through
+the first cut's law (ports bench at tt, interpolated in log-log), so fc = 5 MHz · g/1052.63.
+
+| case | by hand | read | test |
+|---|---|---|---|
+| first-cut law, 13 points | fc from 1.2743 to 13.266 MHz | within 0.1 % at every point, all valid | tu-6.1 |
+| crossings of the same | 6.4623 and 26.763 µA | within the capacitor rounding | tu-6.2 |
+| gm·Rx 0.71 above 4.2 times nominal | point 13 oscillates | unstable, counted once | tu-6.3 |
+| DR-31 mode (kick 1/20) at point 9, put at 7.5 MHz | grows | 7.504 MHz, unstable | tu-6.3, tu-6.4 |
+| peak 1.05 and 0.95 dB at 1 MHz (points 6 and 5) | 1.05 and 0.95 dB | 1.042 and 0.942 dB, not valid and valid | tu-6.4 |
+| gain +1.05, −1.05 and −0.95 dB (points 8, 4 and 10) | as planted | +1.035, −1.040 and −0.928 dB | tu-6.4 |
+| band-pass at 40 MHz at point 11 | attenuation below 40 dB | 38.55 dB, not valid | tu-6.4 |
+| crossings across the invalid points | log-log between points 3 and 5, and 7 and 10 | within 1e-5 | tu-6.5 |
+| law spanning 2.51 to 7.49 MHz, and 2.49 to 7.51 MHz | the ends | within 0.003 and 0.009 MHz | tu-6.6, tu-6.7 |
+| the first-cut law at 0.6 times, point 1 at 0.76 MHz | below the range | the run fails | tu-6.8 |
+| peak 1.0000 / 1.0001, gain ±1.0000 / ±1.0001 from nominal, attenuation 40.000 / 39.999 dB | valid / not valid | as by hand | tu-3.1 to tu-3.3 |
+| 2.5 MHz between 2.4 and 2.6 MHz at points 3 and 4 | 5.99525 µA | as by hand | tu-4.4 |
+| 7.5 MHz between points 9 and 11 across an invalid point 10 | 31.905 µA | as by hand | tu-4.5 |
+| least and greatest fc in both orders, and equal least fc | | the right point, the lower iref | tu-4.1 to tu-4.3 |
+
+The vcm line's 2 Ω carries the shaped output cell's X current, so the planted gains and peaks read
+up to 0.02 dB nearer 0 than planted. The planted mode's kick is 1/20 of the DR-31 case's, because
+the damped mode still answers the step at every other point and moves their gain. Gating the kick
+by the bias instead stopped the operating point from converging.
+
+One tune run of the first cut takes 327 to 412 s of one core per corner (six corners side by side
+on eight cores), against 22 s for the ac bench.
+
+## Control range
+
+The control range runs from 0.75 times the lowest iref of 2.5 MHz to 1.25 times the highest iref of
+7.5 MHz over the corners. The first cut's network does not decay, so the crossings come from the
+behavioural cascade driven by the cell's own γ·gm. The ports bench reads γ·gm at every tune point
+and corner, and the tune bench runs on `tests/cases/wave_tuned.spice` with those 13 values as its
+law and the corner's MIM unit (179.96, 206.05 and 234.06 fF at low, typical and high).
+
+Run: `tclsh doc/tune_map.tcl --jobs 6` (`make tunemap` runs it with four jobs) on the views
+committed with this page (130 s on six cores).
+
+γ·gm of the first cut and fc of the behavioural cascade at each tune point (every point decays):
+
+| iref (µA) | tt | ss_hot | ss_cold | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| 3.1 | 268.5 µS, 1.276 MHz | 201.5 µS, 0.843 MHz | 324.1 µS, 1.356 MHz | 350.9 µS, 1.909 MHz | 269.6 µS, 1.281 MHz | 267.6 µS, 1.272 MHz |
+| 4.032 | 343.9 µS, 1.634 MHz | 258.2 µS, 1.081 MHz | 414.9 µS, 1.736 MHz | 448.5 µS, 2.440 MHz | 345.2 µS, 1.641 MHz | 342.6 µS, 1.628 MHz |
+| 5.243 | 437.6 µS, 2.080 MHz | 328.9 µS, 1.376 MHz | 527.4 µS, 2.207 MHz | 569.8 µS, 3.100 MHz | 439.3 µS, 2.088 MHz | 436.1 µS, 2.072 MHz |
+| 6.819 | 552.8 µS, 2.627 MHz | 415.8 µS, 1.740 MHz | 665.1 µS, 2.783 MHz | 718.4 µS, 3.908 MHz | 554.8 µS, 2.637 MHz | 550.8 µS, 2.618 MHz |
+| 8.868 | 692.1 µS, 3.289 MHz | 521.0 µS, 2.180 MHz | 831.1 µS, 3.478 MHz | 898.0 µS, 4.885 MHz | 694.6 µS, 3.301 MHz | 689.8 µS, 3.278 MHz |
+| 11.53 | 858.2 µS, 4.079 MHz | 646.6 µS, 2.706 MHz | 1027.8 µS, 4.301 MHz | 1111.4 µS, 6.046 MHz | 861.1 µS, 4.092 MHz | 855.3 µS, 4.065 MHz |
+| 15 | 1052.6 µS, 5.003 MHz | 793.8 µS, 3.322 MHz | 1257.2 µS, 5.261 MHz | 1360.7 µS, 7.403 MHz | 1056.0 µS, 5.019 MHz | 1049.3 µS, 4.987 MHz |
+| 19.51 | 1276.5 µS, 6.066 MHz | 963.3 µS, 4.031 MHz | 1519.8 µS, 6.359 MHz | 1647.0 µS, 8.960 MHz | 1280.3 µS, 6.084 MHz | 1272.6 µS, 6.048 MHz |
+| 25.37 | 1529.6 µS, 7.270 MHz | 1155.0 µS, 4.833 MHz | 1815.2 µS, 7.596 MHz | 1970.0 µS, 10.718 MHz | 1533.8 µS, 7.290 MHz | 1525.1 µS, 7.249 MHz |
+| 33 | 1810.8 µS, 8.605 MHz | 1367.6 µS, 5.723 MHz | 2141.7 µS, 8.962 MHz | 2328.0 µS, 12.664 MHz | 1815.4 µS, 8.628 MHz | 1805.6 µS, 8.581 MHz |
+| 42.91 | 2118.0 µS, 10.066 MHz | 1599.0 µS, 6.691 MHz | 2496.6 µS, 10.448 MHz | 2718.8 µS, 14.792 MHz | 2123.0 µS, 10.089 MHz | 2112.0 µS, 10.038 MHz |
+| 55.81 | 2448.4 µS, 11.636 MHz | 1845.8 µS, 7.724 MHz | 2876.5 µS, 12.038 MHz | 3139.4 µS, 17.078 MHz | 2453.8 µS, 11.662 MHz | 2441.5 µS, 11.603 MHz |
+| 72.58 | 2799.2 µS, 13.303 MHz | 2103.5 µS, 8.802 MHz | 3277.4 µS, 13.714 MHz | 3587.0 µS, 19.515 MHz | 2805.0 µS, 13.330 MHz | 2790.8 µS, 13.263 MHz |
+
+| corner | iref of 2.5 MHz | iref of 7.5 MHz |
+|---|---|---|
+| tt | 6.448 µA | 26.63 µA |
+| ss_hot | 10.47 µA | 52.88 µA |
+| ss_cold | 6.039 µA | 24.9 µA |
+| ff_cold | 4.141 µA | 15.27 µA |
+| sf | 6.421 µA | 26.52 µA |
+| fs | 6.475 µA | 26.75 µA |
+
+The rule gives 3.106 to 66.11 µA (0.75 × 4.141 µA at ff_cold, 1.25 × 52.88 µA at ss_hot). With
+nominal among 13 log-spaced points the range becomes 3.1 to 72.58 µA, so the top lies 10 % above the
+rule's. The lowest point reads 0.843 MHz at ss_hot, 5 % above the decay judgement's floor. The
+bias tree copies iref 0.4 to 6.3 % high into IB1, which moves fc by up to 5 % at the low end, and
+this map leaves that out. The headroom check judges the 13 points at every corner, and the first
+cut keeps too little at the top point (*dvcccta*, section Headroom).
+
 ## Figures
 
 Run: `signoff run signoff/wave_lp4.toml` on the schematic netlist of the views committed with this
-page, at the six locked corners and in 30 mismatch samples at tt (SIGNOFF OPEN, 248 s on 8 cores).
+page, at the six locked corners and in 30 mismatch samples at tt (SIGNOFF OPEN, 660 s on 8 cores
+with the tune bench).
 The judgement reads the same in every bench, because each runs the same step on the same circuit.
 The swings are peak to peak, early from 0.6 to 2.0 µs and late from 2.0 to 3.4 µs.
 
@@ -311,5 +428,37 @@ The network does not decay anywhere. Every ring node holds a swing of about half
 ratio of 1.00, which is the oscillation of the delay-free rings that the first cut's stage peaking
 causes (findings DR-12 and DR-16 in *Design review of the plan*). The cutoff, cutoff_mismatch and
 attenuation rows fail as figures, the psrr, thd and noise rows and the three stretch rows get no
-figure, and the thd bench runs no sine. The tune rows wait for their bench. Each of these stands
-in `signoff/pending`.
+figure, and the thd bench runs no sine. Each of these stands in `signoff/pending`.
+
+### Tune map of the first cut
+
+The tune bench ran in the same signoff run. No point decays at any corner (unstable_points = 13
+everywhere, every ring net holding 0.21 to 1.22 V pp with a ratio of 0.95 to 1.10), so no point is
+valid and fc_low_mhz and fc_high_mhz are not printed. The AC still reads the linearised network at
+each point, which is where the cut-off would lie if the rings were stable. The gain is vout/vin at
+100 kHz.
+
+| iref (µA) | tt | ss_hot | ss_cold | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| 3.1 | 1.246 MHz, +1.16 dB | 0.807 MHz, -0.13 dB | 1.313 MHz, -0.17 dB | 1.894 MHz, +3.26 dB | 1.257 MHz, +2.19 dB | 1.237 MHz, +0.33 dB |
+| 4.032 | 1.591 MHz, +0.73 dB | 1.030 MHz, -0.45 dB | 1.676 MHz, -0.41 dB | 2.415 MHz, +2.49 dB | 1.604 MHz, +1.61 dB | 1.579 MHz, +0.01 dB |
+| 5.243 | 2.016 MHz, +0.31 dB | 1.305 MHz, -0.79 dB | 2.124 MHz, -0.64 dB | 3.057 MHz, +1.80 dB | 2.032 MHz, +1.06 dB | 2.002 MHz, -0.31 dB |
+| 6.819 | 2.534 MHz, -0.10 dB | 1.640 MHz, -1.14 dB | 2.669 MHz, -0.88 dB | 3.837 MHz, +1.16 dB | 2.552 MHz, +0.53 dB | 2.517 MHz, -0.63 dB |
+| 8.868 | 3.154 MHz, -0.52 dB | 2.041 MHz, -1.52 dB | 3.320 MHz, -1.13 dB | 4.771 MHz, +0.58 dB | 3.174 MHz, +0.01 dB | 3.134 MHz, -0.96 dB |
+| 11.53 | 3.883 MHz, -0.93 dB | 2.509 MHz, -1.93 dB | 4.084 MHz, -1.39 dB | 5.869 MHz, +0.04 dB | 3.905 MHz, -0.49 dB | 3.861 MHz, -1.31 dB |
+| 15 | 4.721 MHz, -1.36 dB | 3.045 MHz, -2.39 dB | 4.961 MHz, -1.68 dB | 7.135 MHz, -0.46 dB | 4.746 MHz, -1.01 dB | 4.698 MHz, -1.67 dB |
+| 19.51 | 5.667 MHz, -1.82 dB | 3.643 MHz, -2.92 dB | 5.950 MHz, -1.99 dB | 8.568 MHz, -0.95 dB | 5.692 MHz, -1.53 dB | 5.642 MHz, -2.07 dB |
+| 25.37 | 6.709 MHz, -2.31 dB | 4.292 MHz, -3.53 dB | 7.037 MHz, -2.34 dB | 10.157 MHz, -1.43 dB | 6.734 MHz, -2.08 dB | 6.681 MHz, -2.51 dB |
+| 33 | 7.829 MHz, -2.84 dB | 4.973 MHz, -4.26 dB | 8.205 MHz, -2.73 dB | 11.880 MHz, -1.90 dB | 7.851 MHz, -2.68 dB | 7.800 MHz, -3.00 dB |
+| 42.91 | 9.002 MHz, -3.44 dB | 5.664 MHz, -5.12 dB | 9.428 MHz, -3.19 dB | 13.713 MHz, -2.39 dB | 9.019 MHz, -3.33 dB | 8.973 MHz, -3.55 dB |
+| 55.81 | 10.199 MHz, -4.12 dB | 6.334 MHz, -6.16 dB | 10.673 MHz, -3.72 dB | 15.617 MHz, -2.91 dB | 10.206 MHz, -4.06 dB | 10.171 MHz, -4.19 dB |
+| 72.58 | 11.376 MHz, -4.90 dB | 6.947 MHz, -7.43 dB | 11.893 MHz, -4.36 dB | 17.551 MHz, -3.47 dB | 11.366 MHz, -4.92 dB | 11.355 MHz, -4.93 dB |
+
+The linearised map shows a second defect behind the oscillation. The pass-band gain falls 6.1 dB
+from the bottom of the range to the top at tt and 7.3 dB at ss_hot, which is the cell's k drift
+(stage_drift) raised to the tenth power by the cascade. Against the nominal point's gain only
+points 5 to 9 at tt would be within 1 dB, and at ss_hot the top point reaches 6.95 MHz, short of
+7.5 MHz, where the behavioural cascade with k = 1 reaches 8.80 MHz. Point 1 at ss_hot lies at
+0.807 MHz, 0.8 % above the judgement's floor. The cell of build step 3b must hold its gain over
+the range as well as stop the rings.
+
