@@ -171,4 +171,30 @@ test spice-6.6 {the header of a kit run} -body {
     odeladder::spice::header -process ss -temp_c -40 -vdd_v 3.0
 } -match regexp -result {^\.lib \S+/sky130A/libs\.tech/combined/sky130\.lib\.spice ss\n\.temp -40\n\.param vdd=3\.0\n$}
 
+# Jobs side by side: three dividers at 3.0, 3.3 and 3.6 V, read back in their own order
+proc jobs {prefix} {
+    set jobs {}
+    foreach vdd {3.0 3.3 3.6} {
+        set name $prefix-$vdd
+        odeladder::spice::write_run [folder $name] [deck $name $::divider] \
+            [odeladder::spice::header -process {} -vdd_v $vdd]
+        lappend jobs [dict create folder [folder_path $name] vdd $vdd]
+    }
+    return $jobs
+}
+proc divider_mv {job text} {
+    format %.1f [dict get [odeladder::spice::figures $text v_mv] v_mv]
+}
+test spice-7.1 {jobs one and two at a time give their results in the jobs' order} -body {
+    list [odeladder::spice::run_jobs [jobs one] 1 divider_mv] \
+        [odeladder::spice::run_jobs [jobs two] 2 divider_mv]
+} -result {{2000.0 2200.0 2400.0} {2000.0 2200.0 2400.0}}
+test spice-7.2 {a job whose run fails fails the lot} -body {
+    set jobs [jobs broken]
+    set bad broken-nothing
+    odeladder::spice::write_run [folder $bad] [deck $bad [string map {v(out) v(nothing)} $::divider]] $plain
+    lset jobs 1 [dict create folder [folder_path $bad]]
+    odeladder::spice::run_jobs $jobs 2 divider_mv
+} -returnCodes error -match glob -result {spice: *broken-nothing*nothing*}
+
 cleanupTests

@@ -360,6 +360,14 @@ proc ::odeladder::bias_tree::run {sizes_path count tree_netlist cell_netlist cor
     return [Collect $job [::odeladder::spice::run [dict get $job folder]]]
 }
 
+# Print the lines of the finished JOB whose log is TEXT and return its misses.
+proc ::odeladder::bias_tree::Report {job text} {
+    set name [dict get $job corner]
+    set points [Collect $job $text]
+    foreach point $points { puts [Line $name $point] }
+    return [misses $name $points]
+}
+
 # Return the line that the check prints for POINT of corner CORNER, its verdict last.
 proc ::odeladder::bias_tree::Line {corner point} {
     variable ib2_ratio
@@ -421,26 +429,7 @@ proc ::odeladder::bias_tree::cli_check {args} {
         lappend waiting [Prepare [dict get $opts sizes] $count [dict get $opts netlist] \
             [dict get $opts cell] $corner $folder]
     }
-    set running {}
-    set all {}
-    while {[llength $waiting] || [llength $running]} {
-        while {[llength $waiting] && [llength $running] < $jobs} {
-            set job [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            dict set job channel [::odeladder::spice::start [dict get $job folder]]
-            lappend running $job
-        }
-        set job [lindex $running 0]
-        set running [lrange $running 1 end]
-        if {[catch {Collect $job [::odeladder::spice::finish [dict get $job folder] [dict get $job channel]]} points options]} {
-            # Wait for the runs still going, so that none outlives the command
-            foreach other $running { catch {close [dict get $other channel]} }
-            return -options $options $points
-        }
-        set name [dict get $job corner]
-        foreach point $points { puts [Line $name $point] }
-        lappend all {*}[misses $name $points]
-    }
+    set all [concat {*}[::odeladder::spice::run_jobs $waiting $jobs ::odeladder::bias_tree::Report]]
     puts [format "biastree_s = %.1f" [expr {([clock milliseconds] - $start) / 1000.0}]]
     if {[llength $all]} { error "biastree: [join $all "\nbiastree: "]" }
     puts "biastree = pass"

@@ -250,29 +250,16 @@ proc ::odeladder::headroom::sweep {netlist devices corners ib1_list runs} {
             [dict get $corner vdd] $ib1_list [file join $runs $name]]
         lappend waiting [dict replace $job corner $name]
     }
-    set running {}
     set rows [dict create]
-    while {[llength $waiting] || [llength $running]} {
-        while {[llength $waiting] && [llength $running] < $jobs} {
-            set job [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            dict set job channel [::odeladder::spice::start [dict get $job folder]]
-            lappend running $job
-        }
-        set job [lindex $running 0]
-        set running [lrange $running 1 end]
-        set code [catch {
-            set text [::odeladder::spice::finish [dict get $job folder] [dict get $job channel]]
-            rows [dict get $job corner] [dict get [Collect $job $text] points]
-        } result options]
-        if {$code} {
-            # Wait for the runs still going, so that none outlives the failure
-            foreach other $running { catch {close [dict get $other channel]} }
-            return -options $options $result
-        }
+    foreach job $waiting result [::odeladder::spice::run_jobs $waiting $jobs ::odeladder::headroom::Rows] {
         dict set rows [dict get $job corner] $result
     }
     return $rows
+}
+
+# Return the rows of the finished JOB (from sweep) whose log is TEXT.
+proc ::odeladder::headroom::Rows {job text} {
+    rows [dict get $job corner] [dict get [Collect $job $text] points]
 }
 
 # Return the saturation edge (V) of a VDS sweep: the drain conductance falls about linearly

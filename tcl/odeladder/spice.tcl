@@ -167,6 +167,31 @@ proc ::odeladder::spice::finish {folder channel} {
     return $text
 }
 
+# Run the prepared JOBS (dicts, each with the folder that write_run filled), LIMIT at a time,
+# and return the results of COLLECT (a command prefix called with the job and its log text), in
+# the order of JOBS. On a failure the runs still going are waited for, so that none outlives it,
+# and the error is raised again.
+proc ::odeladder::spice::run_jobs {jobs limit collect} {
+    set waiting $jobs
+    set running {}
+    set results {}
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $waiting] && [llength $running] < $limit} {
+            set job [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            lappend running [list $job [start [dict get $job folder]]]
+        }
+        lassign [lindex $running 0] job channel
+        set running [lrange $running 1 end]
+        if {[catch {{*}$collect $job [finish [dict get $job folder] $channel]} result options]} {
+            foreach other $running { catch {close [lindex $other 1]} }
+            return -options $options $result
+        }
+        lappend results $result
+    }
+    return $results
+}
+
 # Return the path of the program NAME on $PATH, or empty (read now, not from a cache).
 proc ::odeladder::spice::Which {name} {
     if {![info exists ::env(PATH)]} { return "" }

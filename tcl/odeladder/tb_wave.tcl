@@ -203,6 +203,30 @@ proc ::odeladder::tb_wave::bench {name title comment body {sine 0}} {
         control "\n.control\nset num_threads=1\n[guard]\n\n[string trim $body \n]\n.endc\n"]
 }
 
+# Return the ac bench's AC and its figures as control lines indented by two, shared with the
+# tune bench. ABOVE_HZ, when given, fails the run on a cut-off above it before 4*fc is read.
+proc ::odeladder::tb_wave::AcLines {{above_hz {}}} {
+    set check {}
+    if {$above_hz ne ""} {
+        set check [string map [list @HZ [format %.0f $above_hz] @MHZ [format %g [expr {$above_hz / 1e6}]]] {
+  if fc_hz gt @HZ
+    echo "error: tune point $point: the cut-off $&fc_mhz MHz lies above @MHZ MHz, past the range of the judgement and of the sweep"
+    meas ac above_range when gain_rel = 1e3
+    let fc_hz = above_range
+  end}]
+    }
+    return [string cat {  ac dec 100 10k 100Meg
+  let gain = db(v(vout)/v(vin))
+  meas ac gain_db find gain at=100k
+  let gain_rel = gain - gain_db
+  meas ac fc_hz when gain_rel = -3.0103 fall=1
+  let fc_mhz = fc_hz/1e6} $check {
+  let f4_hz = 4*fc_hz
+  meas ac gain_4fc_db find gain_rel at=$&f4_hz
+  let atten_4fc_db = -gain_4fc_db
+  let peak_db = vecmax(gain_rel)}]
+}
+
 ::odeladder::tb_wave::bench ac {ac bench of wave_lp4: decay judgement, then the small-signal response} {
 * AC 10 kHz to 100 MHz, 100 points a decade, after the guard:
 *   gain_db       vout/vin at 100 kHz, dB
@@ -211,25 +235,16 @@ proc ::odeladder::tb_wave::bench {name title comment body {sine 0}} {
 *   peak_db       the greatest gain of the sweep minus gain_db, dB
 * A network that does not decay has no cut-off: fc_mhz = 0 and atten_4fc_db = 0 are printed
 * and the AC is not measured, so the rows fail as figures.
-} {
+} [string map [list @AC [::odeladder::tb_wave::AcLines]] {
 if decays eq 1
-  ac dec 100 10k 100Meg
-  let gain = db(v(vout)/v(vin))
-  meas ac gain_db find gain at=100k
-  let gain_rel = gain - gain_db
-  meas ac fc_hz when gain_rel = -3.0103 fall=1
-  let fc_mhz = fc_hz/1e6
-  let f4_hz = 4*fc_hz
-  meas ac gain_4fc_db find gain_rel at=$&f4_hz
-  let atten_4fc_db = -gain_4fc_db
-  let peak_db = vecmax(gain_rel)
+@AC
   print gain_db fc_mhz atten_4fc_db peak_db
 else
   echo "note: the step response of the network does not decay, so it has no cut-off"
   let fc_mhz = 0
   let atten_4fc_db = 0
   print fc_mhz atten_4fc_db
-end}
+end}]
 
 ::odeladder::tb_wave::bench op {op bench of wave_lp4: decay judgement, then the operating point} {
 * Operating point after the guard, vin at vcms:
@@ -420,8 +435,7 @@ proc ::odeladder::tb_wave::TuneControl {irefs_ua above_mhz} {
     set irefs_a [lmap ua $irefs_ua {format %.6e [expr {$ua * 1e-6}]}]
     set guard [join [lmap line [split [guard] \n] {expr {$line eq "" ? "" : "  $line"}}] \n]
     return [string map [list @IREFS [join $irefs_a] @INDEXES [join $indexes] @GUARD $guard \
-        @ABOVE [format %g $above_mhz] @HZLIMIT [format %.0f [expr {$above_mhz * 1e6}]] \
-        @COLUMNS [join $::odeladder::tune::columns]] {set tune_irefs = ( @IREFS )
+        @AC [AcLines [expr {$above_mhz * 1e6}]] @COLUMNS [join $::odeladder::tune::columns]] {set tune_irefs = ( @IREFS )
 echo "tune_columns @COLUMNS"
 foreach point @INDEXES
   alter iref dc = $tune_irefs[$point]
@@ -429,21 +443,7 @@ foreach point @INDEXES
 @GUARD
 
   * the ac bench's AC and its figures, at every point
-  ac dec 100 10k 100Meg
-  let gain = db(v(vout)/v(vin))
-  meas ac gain_db find gain at=100k
-  let gain_rel = gain - gain_db
-  meas ac fc_hz when gain_rel = -3.0103 fall=1
-  let fc_mhz = fc_hz/1e6
-  if fc_hz gt @HZLIMIT
-    echo "error: tune point $point: the cut-off $&fc_mhz MHz lies above @ABOVE MHz, past the range of the judgement and of the sweep"
-    meas ac above_range when gain_rel = 1e3
-    let fc_hz = above_range
-  end
-  let f4_hz = 4*fc_hz
-  meas ac gain_4fc_db find gain_rel at=$&f4_hz
-  let atten_4fc_db = -gain_4fc_db
-  let peak_db = vecmax(gain_rel)
+@AC
   let point_decays = {$guard_plot}.decays
   let iref_ua = 1e6*@iref[dc]
   echo "tune_point $point $&iref_ua $&point_decays $&fc_mhz $&gain_db $&peak_db $&atten_4fc_db"
