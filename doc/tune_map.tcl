@@ -1,13 +1,6 @@
 #!/usr/bin/env tclsh
-# Tune map of a cell through the behavioural cascade (doc/wave_lp4.md, section Control range).
-#
-#   tclsh doc/tune_map.tcl [--netlist CELL] [--jobs N] [--runs DIR]
-#
-# At every corner of signoff/wave_lp4.limits.toml and every tune point of sizes/bias_tree.tcl the
-# ports bench reads the cell's gamma*gm. The tune bench then runs at each corner on the cascade
-# of tests/cases/wave_tuned.spice with those 13 values as its law and the corner's MIM unit, and
-# the table of fc per point, the iref of 2.5 and 7.5 MHz per corner and the control range that
-# the rule gives are printed. One ngspice thread a run, N runs at a time (default 4).
+# Tune map of a cell through the behavioural cascade, and the control range its rule gives
+# (doc/wave_lp4.md, section Control range; make tunemap).
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]

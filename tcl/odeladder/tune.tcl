@@ -1,11 +1,4 @@
-# odeladder::tune -- the tune bench of wave_lp4 (benches/tune.sp): its 13 points over the
-# control range of sizes/bias_tree.tcl, and the figures that its post (bin/odeladder
-# tunefigures) makes of the point lines the deck prints.
-#
-# The deck runs the ac bench's decay judgement and AC at every point and prints one line a
-# point: 'tune_point P IREF_UA DECAYS FC_MHZ GAIN_DB PEAK_DB ATTEN_4FC_DB'. The post reads
-# those lines, fails on a missing, repeated or garbled one, judges each point and prints the
-# locked rows' figures.
+# odeladder::tune -- the tune points of the control range and the tune bench's post.
 
 namespace eval ::odeladder::tune {
     # Points of the control range, log-spaced from its low end to its high end; nominal iref
