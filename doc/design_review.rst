@@ -294,10 +294,11 @@ keeps the finding open.
    * - DR-33
      - The CI budget is spent before the block is drawn
      - process
-     - **Partly.** This step's whole ``.ci/run`` is timed on 2 cores with the coming runs added
-       to the sum. The extracted stage bench of the second cut, which alone took 38.7 minutes,
-       must come down before build step 3b lands.
-     - *CI budget*, section Build step 3d. Open: ``odeladder:wave_lp4:ci_budget_full``
+     - **Partly.** Every step's whole ``.ci/run`` is timed on 2 cores with the coming runs added
+       to the sum. With the tune bench it takes 48.0 minutes, so the runs of a decaying network
+       already go past 50, and the extracted stage bench of the second cut, which alone took
+       38.7 minutes, must come down before build step 3b lands.
+     - *CI budget*, section Build step 8. Open: ``odeladder:wave_lp4:ci_budget_full``
    * - DR-34
      - The build order no longer fits what is known
      - process

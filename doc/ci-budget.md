@@ -154,3 +154,34 @@ With it, as attempt 3 measured it, the sum is about 31 minutes over 50. That ben
 to a few minutes before build step 3b lands. The levers left are a coarse AC sweep of the
 extracted stage with a fine one only near the ring's phase turn, and a reduced RC extraction.
 Saving only the probed nets in the judgement gave no gain (doc/wave_lp4.md).
+
+## Build step 8 (the tune bench, moved ahead)
+
+Run: the same command in a fresh clone of commit 0d48ed0, pinned to cores 0 and 1 (CI PASS). The
+commits after it share the AC lines of the ac and tune benches (the decks are unchanged) and the
+corner runner of the bias tree and headroom checks.
+
+| stage | what runs | wall time, 2 cores |
+|---|---|---|
+| setup | `make setup`, unchanged | 3 s |
+| build | `make -B all`, now with the tune bench's schematic and deck | 172 s |
+| make test | 539 tcltest cases, now with the tune bench's post and five runs of the tune bench on the behavioural cascade (about 42 to 76 s each on one core), and the headroom check over the 13 tune points at three corners | 421 s |
+| signoff dvcccta | unchanged | 310 s |
+| signoff wave_lp4 | the 90 runs of build step 3d and the tune bench at 6 corners | 1971 s |
+| whole `.ci/run` | | 2877 s (48.0 min) |
+
+One tune run of the first cut at tt, pinned to one idle core, takes 365 s (`signoff sim
+signoff/wave_lp4.toml tune --corner tt --schematic`), 13 points of about 28 s each. Six corners on
+two cores account for the 1110 s that the wave_lp4 stage gained, 3 minutes more than the 15.5 min
+estimated at build step 3d, and `make test` gained 227 s, most of it the tune bench's runs.
+
+| sum | 2 cores |
+|---|---|
+| this commit | 48.0 min |
+| with the thd sines and the sweeps of a decaying network | about 52 min |
+| with the extracted stage bench as last measured as well | about 87 min |
+
+The run now stays under 50 minutes by 2 minutes, so the next runs that come with a decaying
+network do not fit. Levers for the tune bench itself: a network that decays runs the judgement at
+the 1 ns ceiling (near 15 s a point instead of 28 s), and the tune bench's five calibration runs in
+`make test` could share one run of 13 planted points with the clean law.
