@@ -62,12 +62,6 @@ proc ::odeladder::tune::nominal_point {sizes path} {
     return [expr {$i + 1}]
 }
 
-# Return 1 when TEXT is a finite decimal number, else 0. Tcl reads nan and inf as doubles; a
-# finite number has no letter n in any spelling.
-proc ::odeladder::tune::Finite {text} {
-    expr {[string is double -strict $text] && ![string match -nocase *n* $text]}
-}
-
 # Return the points of the deck's output TEXT against the tune points IREFS_UA: a list of dicts
 # with the keys of columns, in point order. Fails when the column line is missing or differs,
 # when a point is missing, repeated, out of order or beyond the list, when a point line does not
@@ -97,7 +91,7 @@ proc ::odeladder::tune::parse {text irefs_ua} {
         }
         set point [dict create]
         foreach name $columns value [lrange $fields 1 end] {
-            if {![Finite $value]} {
+            if {![regexp $::odeladder::spice::number $value]} {
                 error "tune: line $n: $name '$value' is not a finite number"
             }
             dict set point $name $value
