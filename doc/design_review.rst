@@ -24,16 +24,17 @@ keeps the finding open.
      - "Every pole ≥ 10·fc" is not enough, so the cell must be sized to an excess-phase budget
      - blocks
      - **Open.** The ports bench prints each port pole and its phase at 5 MHz (``ph_vx_deg``
-       from the worse Y transfer), but the first cut is about three times over the budget.
+       from the worse Y transfer), but the second cut, like the first, is about three times over
+       the budget (0.081 at tt, 0.097 at ss_hot, against 0.03).
        Predistortion of Cd waits for the prediction model.
      - ``benches/ports.sp`` in the dvcccta signoff run, ``tests/ports.test`` (poles and phases
        in both orders). Open: ``odeladder:dvcccta:excess_phase``, ``odeladder:predict``
    * - DR-2
      - gm·Rx drifts over the tuning range
      - blocks
-     - **Open.** gm·Rx = 1 is a unit count (three equal pairs at one current density) and holds
-       at nominal bias at every corner, but k does not track the bias, so the finding is not
-       handled while k drifts.
+     - **Open.** gm·Rx = 1 is a unit count (equal pairs at one current density, the O pair
+       twice the units on twice the tail) and holds within 3.2 % at nominal bias at every corner
+       (second cut), but k does not track the bias, so the finding is not handled while k drifts.
      - rows ``gm_rx`` and ``gm_rx_corners`` of the dvcccta signoff run (nominal bias only).
        Open: ``odeladder:dvcccta:k_over_bias``, ``dvcccta:spec:stage_drift``,
        ``odeladder:size``
@@ -120,24 +121,33 @@ keeps the finding open.
    * - DR-12
      - Stage peaking makes the delay-free rings oscillate
      - blocks
-     - **Open.** The first cut peaks under the filter's load and its ring margin is negative, and
-       the emitted network of sixteen first-cut cells does not settle at any corner (l1_b2 swings
-       433 to 626 mV pp after the step). The stage bench and a second cut that rolls off as one
-       pole are build step 3b.
-     - The ac bench in the wave_lp4 signoff run (doc/wave_lp4.md, section Figures). Open:
-       ``dvcccta:spec:stage_peaking``, ``dvcccta:spec:loop_margin``,
-       ``wave_lp4:spec:cutoff``, ``wave_lp4:spec:attenuation``
+     - **Handled at schematic level.** The second cut's O stage sinks Io straight from o, with
+       no mirror in Z's feedback: a loaded stage peaks 0 dB and the ring margin is 8.38 to
+       9.76 dB at 18 points on the extracted cell (the first cut peaked 1.95 to 3.75 dB with
+       margins of −6.52 to −2.05 dB), and the network of sixteen cells decays at every corner,
+       in all 30 samples and at 77 of the 78 tune points. The remaining point (3.1 µA at ss_hot,
+       0.85 MHz) reads decays = 0.
+     - rows stage_peaking and loop_margin of the dvcccta signoff run (doc/dvcccta.md, section
+       Figures after extraction); the ac and tune benches in the wave_lp4 signoff run
+       (doc/wave_lp4.md, sections Figures and Tune map of the second cut). Open:
+       ``wave_lp4:spec:tune_stable``
    * - DR-13
      - Mirror offset turns the cubic term into HD2
      - blocks
-     - **Open.** The mirrors copy at unequal drain voltages and put a subtractor further off vcm
-       than the ±2 mV target. Drain-matched or cascoded mirrors come with the second cut.
-     - Open: ``odeladder:dvcccta:linearity``
+     - **Partly.** The second cut's subtractor sits +1.42 mV off vcm at tt (−0.52 to +3.11 mV
+       over 18 points; first cut −12.0 mV), inside the ±2 mV target at tt, because the O stage's
+       standing current is returned by a replica. The X stage's mirrors still copy at unequal
+       drain voltages; drain-matched or cascoded mirrors are still to come.
+     - The stage bench's vos_mv in the dvcccta signoff run (doc/dvcccta.md). Open:
+       ``odeladder:dvcccta:linearity``
    * - DR-14
      - k drifts with bias though gm·Rx tracks
      - blocks
-     - **Open.** The output resistance at Z falls with current, so k falls from nominal/16 to
-       four times nominal. Cascoded Z and O outputs belong to the second cut.
+     - **Open.** The second cut's k falls by 6 to 8 % from 0.25 to 4 times nominal at every
+       corner (drift 3.63 to 5.62 %). The operating points show that the conductance at Z moves
+       by less than 1 % of g over the range; the X stage's copy error (copies at other drain
+       voltages than their diodes) is most of it. Mirrors that copy at equal drain voltages,
+       with cascodes, are the fix still to land (attempts 1 to 3 of the study).
      - Open: ``odeladder:dvcccta:k_over_bias``, ``dvcccta:spec:stage_gain``,
        ``dvcccta:spec:stage_drift``
    * - DR-15
@@ -156,17 +166,18 @@ keeps the finding open.
      - blocks
      - **Handled.** The stage bench loads every ring node with exactly two Y gates and 50 fF of
        wiring (the least until the block's extraction gives it), and the ports bench carries the
-       same load. The rows it judges wait for the second cut.
+       same load. The second cut meets stage_peaking and loop_margin under that load.
      - ``benches/stage.sp`` and ``benches/ports.sp``; ``tests/stage.test`` st-1.1 (the planted
-       cell's 200 fF of ring node, two gates included) and ``tests/testbench.test`` tb-ports-7.
-       Open: ``dvcccta:spec:stage_peaking``, ``dvcccta:spec:loop_margin``
+       cell's 200 fF of ring node, two gates included) and ``tests/testbench.test`` tb-ports-7;
+       the dvcccta signoff run
    * - DR-17
      - Stability over the bias range held only by a cell-level proxy
      - blocks
      - **Built, not met.** The tune bench runs the decay judgement at each of the 13 points of
-       the control range and counts those that do not decay. The first cut reads 13 at every
-       corner.
-     - ``tests/tune.test`` tu-3.4, tu-6.3; doc/wave_lp4.md, section Tune map of the first cut.
+       the control range and counts those that do not decay. The first cut read 13 at every
+       corner, the second cut reads 1 at ss_hot and 0 at the other corners.
+     - ``tests/tune.test`` tu-3.4, tu-6.3; doc/wave_lp4.md, sections Tune map of the second
+       cut and Tune map of the first cut.
        Open: ``wave_lp4:spec:tune_stable``
    * - DR-18
      - stage_gain allows twice the drift that tuning tolerates, and a ring without gain passes
@@ -175,10 +186,10 @@ keeps the finding open.
        nominal bias in one run for the locked row stage_drift (and fails when the bias did not
        follow), takes k as the lower of the Y1 and Y2 gains, and prints no margin unless the
        ring reads −k1 times B's gain at its own level, within 1 %, with B's gain above half of
-       the stage's. The first cut misses the rows.
+       the stage's. The second cut misses stage_gain and stage_drift.
      - ``tests/stage.test``: st-4.1 to st-4.5 (k), st-5.1 to st-5.5 (drift), st-6.1 to st-6.5
        and st-7.1 to st-7.9 (the ring check). Open: ``dvcccta:spec:stage_drift``,
-       ``dvcccta:spec:loop_margin``
+       ``dvcccta:spec:stage_gain``
    * - DR-19
      - CI budget over 60 minutes
      - process
@@ -203,16 +214,19 @@ keeps the finding open.
    * - DR-22
      - The O pair must match the input pair
      - blocks
-     - **Partly.** The Y, X and O pairs are the same unit device in the same count. The THD that
-       the match buys needs the thd bench.
+     - **Partly.** The Y, X and O pairs are the same unit device at the same current density;
+       the second cut's O pair has twice the units on twice the tail and uses one side, whose
+       transfer is that of a Y device at the same density. The network's THD is 13.56 % at tt
+       (thd bench, doc/wave_lp4.md), so what the match buys is not shown yet.
      - ``netlist/dvcccta.spice`` against the device table (``tests/xschem.test``), LVS with
-       sizes in the dvcccta signoff run. Open: ``odeladder:wave_lp4:bench_thd``
+       sizes in the dvcccta signoff run. Open: ``wave_lp4:spec:thd``
    * - DR-23
      - The cell's own HD2 blocks the thd row
      - blocks
-     - **Open.** One half of the X stage's current reaches x and z through one mirror and the
-       other half through two, and Z and O have no cascodes. Symmetric paths and high output
-       resistance belong to build steps 3b and 3c.
+     - **Open.** The second cut's O stage takes one side of its pair straight into o, but one
+       half of the X stage's current still reaches x and z through one mirror and the other half
+       through two, and Z has no cascodes. The network reads HD2 4.88 % and HD3 12.08 % at tt.
+       Symmetric paths and high output resistance belong to build steps 3b and 3c.
      - Open: ``odeladder:dvcccta:linearity``
    * - DR-24
      - Triode degeneration flattens tuning and adds HD2
@@ -360,10 +374,12 @@ keeps the finding open.
        γ·gm at each tune point and corner: 4.141 µA for 2.5 MHz at ff_cold and 52.88 µA for
        7.5 MHz at ss_hot, so the rule gives 3.106 to 66.11 µA and the 13 points with nominal
        among them run from 3.1 to 72.58 µA. The headroom check now judges all 13 points at every
-       corner and fails at the top point (72.2 mV at ss_hot).
-     - doc/wave_lp4.md, section Control range (``doc/tune_map.tcl``); ``tests/headroom.test``.
-       Open: ``odeladder:dvcccta:headroom_range``, ``wave_lp4:spec:tune_low``,
-       ``wave_lp4:spec:tune_high``
+       corner; the first cut failed at the top point (72.2 mV at ss_hot), the second cut keeps
+       106.1 mV. The second cut's network decays, but its gain drifts with k, and by the rule its
+       tune map asks a range up to about 131 µA, so the range is not placed again for it.
+     - doc/wave_lp4.md, sections Control range (``doc/tune_map.tcl``) and Tune map of the second
+       cut; ``tests/headroom.test``. Open: ``odeladder:wave_lp4:control_range``,
+       ``wave_lp4:spec:tune_low``, ``wave_lp4:spec:tune_high``
    * - DR-41
      - Windows that follow a point's own cut-off pass the growing mode
      - blocks
@@ -415,11 +431,11 @@ keeps the finding open.
      - The translinear loop does not fit 3.0 V at ss_cold
      - blocks
      - **Partly.** The cell replaces the loop by two equal NMOS pairs in feedback, at the price
-       of linearity. The headroom check judges the 13 tune points at every corner, and the
-       first cut fails at the top point of the range the tune map placed.
-     - ``tests/headroom.test``, ``bin/odeladder headroom`` (least margin 72.2 mV at ss_hot,
-       72.58 µA, doc/dvcccta.md, section Headroom). Open: ``odeladder:dvcccta:headroom_range``,
-       ``odeladder:dvcccta:linearity``, ``odeladder:size``
+       of linearity. The headroom check judges the 13 tune points at every corner; the second
+       cut's wider tail units keep 106.1 mV at the top point (the first cut 72.2 mV).
+     - ``tests/headroom.test``, ``bin/odeladder headroom`` (least margin 106.1 mV at ss_cold,
+       72.58 µA, doc/dvcccta.md, section Headroom). Open: ``odeladder:dvcccta:linearity``,
+       ``odeladder:size``
    * - SR-3
      - The dvcccta cell had no vcm pin
      - blocks

@@ -88,8 +88,8 @@ proc ::odeladder::layout::fold {seq} {
 # (from ::odeladder::dvcccta::devices): NMOS rows first, then PMOS rows.
 proc ::odeladder::layout::rows {table} {
     foreach dev $table { set deva([dict get $dev name]) $dev }
-    foreach name {mb1 mt1 mt2 mb2 mt3 my1 my2 mx1 mx2 mo1 mo2 mn3 mn3x mn3z mn4 mn4o
-                  mp1 mp2 mp1x mp1z mp2c mp3 mp4 mp4o mp3c} {
+    foreach name {mb1 mt1 mt2 mb2 mt3 mr my1 my2 mx1 mx2 mo1 mo2 mrr mn3 mn3x mn3z
+                  mp1 mp2 mp1x mp1z mp2c mp3 mp3o} {
         if {![info exists deva($name)]} { error "layout: device $name is not in the table" }
     }
     set n {}
@@ -102,23 +102,22 @@ proc ::odeladder::layout::rows {table} {
     }}}
 
     set rows {}
-    # Bias sources: ib2 gate (mb2, mt3), then ib1 gate (mb1, mt1, mt2), two rows each.
-    foreach grp {{mb2 mt3} {mb1 mt1 mt2}} {
+    # Bias sources: ib2 gate (mb2, mt3, mr), then ib1 gate (mb1, mt1, mt2), two rows each.
+    foreach grp {{mb2 mt3 mr} {mb1 mt1 mt2}} {
         foreach half [fold [interleave [{*}$counts $n $grp]]] {
             lappend rows [row deva [list $half]]
         }
     }
-    # NMOS signal mirrors, then pair O with mirror mn4, then pairs Y and X.
+    # NMOS signal mirror, then pair O with the replica of its z side, then pairs Y and X.
     lappend rows [row deva [list [interleave [{*}$counts $n {mn3 mn3x mn3z}]]]]
     lappend rows [row deva [list [abba mo1 mo2 [dict get $n mo1]] \
-        [interleave [{*}$counts $n {mn4 mn4o}]]]]
+        [lrepeat [dict get $n mrr] mrr]]]
     lappend rows [row deva [list [abba my1 my2 [dict get $n my1]] \
         [abba mx1 mx2 [dict get $n mx1]]]]
     # PMOS mirrors: diodes with their copies.
     lappend rows [row deva [list [interleave [{*}$counts $n {mp2 mp2c}]] \
-        [interleave [{*}$counts $n {mp3 mp3c}]]]]
-    lappend rows [row deva [list [interleave [{*}$counts $n {mp1 mp1x mp1z}]] \
-        [interleave [{*}$counts $n {mp4 mp4o}]]]]
+        [interleave [{*}$counts $n {mp1 mp1x mp1z}]]]]
+    lappend rows [row deva [list [interleave [{*}$counts $n {mp3 mp3o}]]]]
     # Every unit of every device must be placed exactly once.
     foreach r $rows {
         foreach u [dict get $r units] {

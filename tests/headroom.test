@@ -104,12 +104,12 @@ test headroom-3 {no margin at all, or a garbled one, is an error, never a pass} 
          [catch {::odeladder::headroom::least {margin_a_mv nan}} m2] [string match "*not a number*" $m2]
 } -result {1 {headroom: no device margin among the figures} 1 1}
 
-test headroom-3.1 {a whole log of the deck reads into nine points of 25 margins} -body {
+test headroom-3.1 {a whole log of the deck reads into nine points of 23 margins} -body {
     set points [read_log [log_text [dict create margin_p1_3_1_mo1_mv 150.5]]]
     list [llength $points] [llength [dict keys [dict get [lindex $points 0] figures] margin_*]] \
         [::odeladder::headroom::least [dict get [lindex $points 6] figures]] \
         [dict get [lindex $points 6] y1_v] [dict get [lindex $points 6] y2_v]
-} -result {9 25 {mo1 150.5} 0.1 -0.1}
+} -result {9 23 {mo1 150.5} 0.1 -0.1}
 
 test headroom-3.2 {a log of the deck with a line missing fails, naming the figure} -body {
     list [catch {read_log [log_text [dict create margin_p1_2_3_mt3_mv {}]]} m] $m
@@ -118,8 +118,8 @@ test headroom-3.2 {a log of the deck with a line missing fails, naming the figur
 test headroom-3.3 {a log of the deck with a garbled or non-finite margin fails} -body {
     list [catch {read_log [log_text [dict create margin_p1_2_3_mt3_mv nan]]} m1] \
          [string match "spice: *margin_p1_2_3_mt3_mv is not a finite number" $m1] \
-         [catch {read_log [log_text [dict create margin_p1_1_1_mp4o_mv 12.5.1]]} m2] \
-         [string match "spice: *margin_p1_1_1_mp4o_mv is not a finite number" $m2]
+         [catch {read_log [log_text [dict create margin_p1_1_1_mp3o_mv 12.5.1]]} m2] \
+         [string match "spice: *margin_p1_1_1_mp3o_mv is not a finite number" $m2]
 } -result {1 1 1 1}
 
 test headroom-3.4 {a point that ran at other sources than its own fails} -body {

@@ -54,8 +54,9 @@ set table [::odeladder::dvcccta::devices [::odeladder::sizes::read $good] $good]
 set rows [::odeladder::layout::rows $table]
 
 test floorplan-1 {each input pair is A B B A repeated, common-centroid, with a dummy at each end} -body {
-    # The pattern for pair_units units a side: A B B A A B B A ..., 2*pair_units units in all.
-    set n [::odeladder::sizes::require [::odeladder::sizes::read $good] $good pair_units integer]
+    # The pattern for n units a side (the device table's count of A): A B B A A B B A ..., 2*n
+    # units in all. The Y and X pairs have pair_units a side, the O pair twice that.
+    foreach dev $table { dict set units [dict get $dev name] [dict get $dev units] }
     set bad {}
     set seen 0
     foreach r $rows {
@@ -65,6 +66,7 @@ test floorplan-1 {each input pair is A B B A repeated, common-centroid, with a d
             set i [lsearch $names $a]
             if {$i < 0} continue
             incr seen
+            set n [dict get $units $a]
             set segment [lrange $names [expr {$i - 1}] [expr {$i + 2 * $n}]]
             set want D
             for {set k 0} {$k < 2 * $n} {incr k} { lappend want [expr {$k % 4 in {0 3} ? $a : $b}] }

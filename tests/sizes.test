@@ -27,7 +27,7 @@ proc try_read {path} {
 test sizes-1 {the project's sizes file reads, every value a positive number} -body {
     set s [::odeladder::sizes::read [file join $root sizes dvcccta.tcl]]
     list [dict get $s pair_units] [dict get $s nbias_w_um] [expr {[dict size $s] >= 14}]
-} -result {6 20 1}
+} -result {6 15 1}
 
 test sizes-2 {a value just above zero is taken; zero and a negative value are refused} -body {
     set ok [dict get [::odeladder::sizes::read [sizes_file "size a_um 1e-9"]] a_um]

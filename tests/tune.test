@@ -1,6 +1,7 @@
 # Tests of the tune bench of wave_lp4 (benches/tune.sp and its post, bin/odeladder tunefigures):
 # the post on point lines written here, then the whole bench on the behavioural cascade of
-# tests/cases/wave_tuned.spice, whose gm follows iref by the first cut's law.
+# tests/cases/wave_tuned.spice, whose gm follows iref by the first cut's law, with capacitor
+# counts sized at that law's nominal gamma*gm.
 # Run from the project root: tclsh tests/tune.test   (the last part needs ngspice)
 
 package require tcltest
@@ -271,8 +272,27 @@ test tu-5.3 {the deck's AC and figures are the ac bench's, at the sizes' points}
 
 # Run the tune bench on the cascade of wave_tuned.spice with the parameter line PARAMS and the
 # cells of SWAPS (instance -> subcircuit); returns the deck's output.
+# The knots of the case file are the first cut's gamma*gm. The network of every run takes the
+# committed netlist's block with its capacitor counts replaced by those of designs/wave_lp4.tcl
+# sized at the first cut's gamma*gm (1052.63 uS, mim::capsize), so the nominal point sits at 5 MHz
+# and a point's cut-off is 5 MHz*g/1052.63 whatever cell is landed, as worked out by hand below.
+proc law_counts {} {
+    set path [file join $::work law_counts.tcl]
+    if {![file exists $path]} {
+        file mkdir $::work
+        ::odeladder::mim::capsize $::design $::unit_sizes $path 1052.63 \
+            "tests/tune.test: the counts of the knots' law" [::odeladder::mim::cell_identity $::netlist]
+    }
+    return [odeladder::sizes::read $path]
+}
 proc tuned_run {name params {swaps {}}} {
+    set counts [law_counts]
     set text "[join [block] \n]\n"
+    foreach {cap key} {xc_l1 cd_l1_units xc_c1 cd_c1_units xc_l2 cd_l2_units xc_c2 cd_c2_units} {
+        if {[regsub -line -nocase "^(X$cap\\s.*\\sm=)\\d+\\s*$" $text "\\1[dict get $counts $key]" text] != 1} {
+            error "tuned_run: the block has no single capacitor line X$cap"
+        }
+    }
     dict for {cell kind} $swaps {
         if {[regsub -line -nocase "^($cell\\s.*\\s)dvcccta\\s*$" $text "\\1$kind" text] != 1} {
             error "tuned_run: the block has no single dvcccta line $cell"
@@ -324,7 +344,7 @@ test tu-6.1 {first-cut law: fc = 5 MHz*g/1052.63 at every point, by hand within 
     set bound [fc_bound]
     set bad {}
     foreach point [dict get $got map] iref $irefs {
-        set hand [expr {5.0 * [law_us [expr {$iref / 15.0}]] / [dict get [sizing] gm_gamma_us]}]
+        set hand [expr {5.0 * [law_us [expr {$iref / 15.0}]] / 1052.63}]
         if {abs([dict get $point fc] / $hand - 1) > $bound} {
             lappend bad "iref $iref: fc [dict get $point fc], by hand $hand"
         }

@@ -423,9 +423,11 @@ test wave-6.3 {wave_lp4's counts are refused for its ladder at 2 MHz, with the c
 
 test wave-6.4 {counts sized at another cell are refused; counts of this ladder at this cell are accepted} -body {
     set dir [views cells]
-    set other [counts $dir/other.tcl designs/wave_lp4.tcl tests/cases/dvcccta_ideal.spice 1052.63]
+    # The landed cell's gm, as the committed counts give it.
+    regexp -line {^size gm_gamma_us (\S+)$} [slurp sizes/wave_lp4.tcl] -> gm
+    set other [counts $dir/other.tcl designs/wave_lp4.tcl tests/cases/dvcccta_ideal.spice $gm]
     lassign [run emit wave_lp4 --caps $other --out $dir --netlist $dir] refused message
-    set mine [counts $dir/wave_lp4.tcl designs/wave_lp4.tcl $dir/dvcccta.spice 1052.63]
+    set mine [counts $dir/wave_lp4.tcl designs/wave_lp4.tcl $dir/dvcccta.spice $gm]
     lassign [run emit wave_lp4 --caps $mine --out $dir --netlist $dir] accepted
     list $refused [string match "odeladder emit: mim: $other holds counts sized at another cell\
         (dvcccta of tests/cases/dvcccta_ideal.spice, sha256 *...), not at dvcccta of $dir/dvcccta.spice\

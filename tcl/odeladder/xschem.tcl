@@ -22,7 +22,7 @@ namespace eval ::odeladder::xschem {
         nfet {d {20 -30} g {-20 0} s {20 30} b {20 0}} \
         pfet {d {20 30} g {-20 0} s {20 -30} b {20 0}}]
     # Schematic grid (xschem units): one column per device group, in this order.
-    variable groups {bias pair_y pair_x pair_o nmir pmir}
+    variable groups {bias pair_y pair_x pair_o replica nmir pmir}
     variable col_pitch 360
     variable row_pitch 140
     # Ports that are inputs only (ipin); the others are iopin.

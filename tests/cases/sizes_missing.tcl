@@ -6,18 +6,24 @@
 # Nominal bias at the typical corner (IB2 = 8 * IB1 by unit count)
 size ib1_ua          15
 
-# Signal-path NMOS unit: input pairs (Y, X and O pairs) and the NMOS signal mirrors.
+# Signal-path NMOS unit: input pairs (Y, X and O pairs) and the O side's replica.
 size nsig_w_um       10   ;# width of one finger
 size nsig_l_um       1
 size nsig_nf         2
 size pair_units      4    ;# units on each side of every input pair (common-centroid ABBA)
+
+# NMOS mirror unit of the X stage.
+size nmir_w_um       15
+size nmir_l_um       1.5
+size nmir_nf         2
 size nmir_units      4    ;# units of each NMOS signal mirror device
 
 # Signal-path PMOS unit: the PMOS diodes and their copies.
 size psig_w_um       10
 size psig_l_um       1
 size psig_nf         2
-size pmir_units      4    ;# units of each PMOS mirror device
+size pmir_units      4    ;# units of each PMOS mirror device of the X stage
+size omir_units      8    ;# units of the O stage's PMOS mirror
 
 # Bias NMOS unit: the ib1 diode is one unit; the ib2 diode is 8 units; each tail is tail_units.
 size nbias_w_um      10

@@ -13,8 +13,8 @@
 ** so k = 1/gm_rx and every time constant scales as 1/g. g is interpolated in log-log between
 ** the 13 knots (law_s1, law_g1) to (law_s13, law_g13): ibscale and uS, times gm_scale. The
 ** default knots are the first cut's gamma*gm_us at tt (signoff sim signoff/dvcccta.toml ports
-** --corner tt --schematic --at ibscale=S, for S = 2^(k/2), k = -6 to 6). The capacitors were
-** sized at gamma*gm = 1052.63 uS for 5 MHz, so a point's cut-off is
+** --corner tt --schematic --at ibscale=S, for S = 2^(k/2), k = -6 to 6). tests/tune.test gives
+** the network capacitor counts sized at gamma*gm = 1052.63 uS for 5 MHz, so a point's cut-off is
 **   fc = 5 MHz * g(ibscale)/1052.63
 ** within the rounding of the capacitor counts (tests/wave_benches.test, fc_bound), and in exact
 ** proportion to g between two runs of the same network.

@@ -11,8 +11,10 @@ testbench, the ladder prototype reader with the capacitor equations
 (`bin/odeladder caps designs/wave_lp4.tcl --gm-us 627`, derived in `doc/equations.md`), and
 `wave_lp4` at schematic level: the emitted cascade of sixteen cells with its MIM capacitors and
 bias tree, and its ac, op, thd, noise and psrr testbenches (`doc/wave_lp4.md`). Every filter
-testbench first judges whether the network's response to a small step decays. The first-cut cell
-makes that network oscillate, so the filter's rows fail for now.
+testbench first judges whether the network's response to a small step decays. With the
+second cut of the cell (`doc/dvcccta.md`) the network decays at every corner and meets the
+cut-off, attenuation and noise rows on the schematic netlist; its gain still drifts with the bias,
+and THD and the tune range are far from met.
 Everything of the plan not built or not met yet stands in `signoff/pending`, one row each with
 its reason; CI prints that list.
 
@@ -86,7 +88,7 @@ not installed yet, because its datasheets are a later build step (pending `odela
                            bias tree and its check (bias_tree.tcl), the tune points and the
                            tune bench's post (tune.tcl), the wave_lp4 emitter
     designs/wave_lp4.tcl   the filter's input: its normalised ladder prototype and cut-off
-    sizes/dvcccta.tcl      the cell's sizes (hand-sized first cut; the sizing engine will write it)
+    sizes/dvcccta.tcl      the cell's sizes (hand-sized second cut; the sizing engine will write it)
     sizes/bias_tree.tcl    the bias tree's sizes and the iref range (hand-sized)
     sizes/mim_unit.tcl     the MIM unit measured on the kit's model (generated)
     sizes/wave_lp4.tcl     the capacitor counts from the ports bench's gamma*gm, naming their

@@ -9,8 +9,10 @@ wave_lp4 is the 4th-order Butterworth low-pass of `designs/wave_lp4.tcl` (0.7654
 netlists them into `netlist/wave_lp4.spice`. There is no layout yet, so every figure below is
 from the schematic netlist.
 
-The first-cut cell makes this network oscillate at every corner (see Figures). The block is
-therefore not usable yet, and the cell whose network decays is the next build step.
+With the second cut of the cell the network decays at every corner and meets the cut-off,
+attenuation and noise rows on the schematic netlist (see Figures); the first cut made it
+oscillate. The block is not usable yet: its gain drifts with the bias, so few tune points are
+valid, THD is 13.6 % at tt, and psrr misses at ss_hot.
 
 ## Pins
 
@@ -33,20 +35,20 @@ kept as the internal net `hp`.
 
 | cell | element | makes | y1 | y2 | z (output) | capacitor on z |
 |---|---|---|---|---|---|---|
-| xl1_lossy | L1 | X = A1 − A2 | vin | c1_b1 | l1_x | Xxc_l1, 62 units |
+| xl1_lossy | L1 | X = A1 − A2 | vin | c1_b1 | l1_x | Xxc_l1, 59 units |
 | xl1_b1 | L1 | B1 = A1 − X | vin | l1_x | hp | |
 | xl1_inv | L1 | −X | vcm | l1_x | l1_nx | |
 | xl1_b2 | L1 | B2 = A2 + X | c1_b1 | l1_nx | l1_b2 | |
 | xc1_inv | C1 | −A2 | vcm | l2_b1 | c1_na2 | |
-| xc1_lossy | C1 | X = A1 + A2 | l1_b2 | c1_na2 | c1_x | Xxc_c1, 150 units |
+| xc1_lossy | C1 | X = A1 + A2 | l1_b2 | c1_na2 | c1_x | Xxc_c1, 143 units |
 | xc1_b1 | C1 | B1 = X − A1 | c1_x | l1_b2 | c1_b1 | |
 | xc1_b2 | C1 | B2 = X − A2 | c1_x | l2_b1 | c1_b2 | |
-| xl2_lossy | L2 | X = A1 − A2 | c1_b2 | c2_b1 | l2_x | Xxc_l2, 150 units |
+| xl2_lossy | L2 | X = A1 − A2 | c1_b2 | c2_b1 | l2_x | Xxc_l2, 143 units |
 | xl2_b1 | L2 | B1 = A1 − X | c1_b2 | l2_x | l2_b1 | |
 | xl2_inv | L2 | −X | vcm | l2_x | l2_nx | |
 | xl2_b2 | L2 | B2 = A2 + X | c2_b1 | l2_nx | l2_b2 | |
 | xc2_inv | C2 | −A2 (A2 is vcm) | vcm | vcm | c2_na2 | |
-| xc2_lossy | C2 | X = A1 + A2 | l2_b2 | c2_na2 | c2_x | Xxc_c2, 62 units |
+| xc2_lossy | C2 | X = A1 + A2 | l2_b2 | c2_na2 | c2_x | Xxc_c2, 59 units |
 | xc2_b1 | C2 | B1 = X − A1 | c2_x | l2_b2 | c2_b1 | |
 | xc2_b2 | C2 | B2 = X − A2 | c2_x | vcm | vout | |
 
@@ -84,19 +86,19 @@ through `make netlist` to new counts.
 
 | quantity | value |
 |---|---|
-| γ·gm, ports bench at tt on `netlist/dvcccta.spice` | 1052.63 µS |
+| γ·gm, ports bench at tt on `netlist/dvcccta.spice` (second cut) | 1001.13 µS |
 | MIM unit at the cap corners low / typical / high | 179.96 / 206.05 / 234.06 fF |
 
 | element | e | wanted Cd | units | drawn Cd |
 |---|---|---|---|---|
-| L1 | 0.7654 | 12.823 pF | 62 | 12.775 pF |
-| C1 | 1.8485 | 30.968 pF | 150 | 30.907 pF |
-| L2 | 1.8485 | 30.968 pF | 150 | 30.907 pF |
-| C2 | 0.7654 | 12.823 pF | 62 | 12.775 pF |
+| L1 | 0.7654 | 12.196 pF | 59 | 12.157 pF |
+| C1 | 1.8485 | 29.453 pF | 143 | 29.464 pF |
+| L2 | 1.8485 | 29.453 pF | 143 | 29.464 pF |
+| C2 | 0.7654 | 12.196 pF | 59 | 12.157 pF |
 
 Counts are rounded to the nearest unit, so the drawn value is within half a unit of the wanted one
-(−0.37 % and −0.20 % here). The correction for Cz and the wiring, and the predistortion for the
-cells' excess phase, come later. The 424 units take about 4.2 × 10⁴ µm² of MIM.
+(−0.32 % and +0.04 % here). The correction for Cz and the wiring, and the predistortion for the
+cells' excess phase, come later. The 404 units take about 4.0 × 10⁴ µm² of MIM.
 
 ## Bias tree
 
@@ -140,36 +142,36 @@ this page (23 s, two corners at a time). Every point passes.
 
 | corner | iref | least margin | ib1 against iref | IB2/(8·IB1) − 1 | least supply figure | ΔI/I per volt, DC | ΔI/I per volt, 1 MHz |
 |---|---|---|---|---|---|---|---|
-| tt | 3.1 µA | 732.9 mV (mr) | +5.09 % | 0.000 % | 31.6 V (ib2_1) | 3.17 %/V | 43.54 %/V |
-| tt | 15 µA | 787.5 mV (mr) | +3.00 % | 0.000 % | 44.5 V (ib2_1) | 2.25 %/V | 19.38 %/V |
-| tt | 72.58 µA | 849.9 mV (mr) | +1.31 % | 0.000 % | 52.9 V (ib1_1) | 1.89 %/V | 6.96 %/V |
-| ss_hot | 3.1 µA | 611.2 mV (mr) | +4.50 % | 0.000 % | 35.2 V (ib1_1) | 2.84 %/V | 35.26 %/V |
-| ss_hot | 15 µA | 683.9 mV (mr) | +2.62 % | 0.000 % | 46.2 V (ib1_1) | 2.16 %/V | 16.75 %/V |
-| ss_hot | 72.58 µA | 763.2 mV (mr) | +0.80 % | 0.000 % | 45.8 V (ib2_1) | 2.18 %/V | 6.25 %/V |
-| ss_cold | 3.1 µA | 857.8 mV (mr) | +3.44 % | 0.000 % | 26.9 V (ib2_1) | 3.72 %/V | 48.58 %/V |
-| ss_cold | 15 µA | 900.2 mV (mr) | +1.78 % | 0.000 % | 38.3 V (ib1_1) | 2.61 %/V | 20.85 %/V |
-| ss_cold | 72.58 µA | 951.0 mV (mr) | +0.37 % | 0.000 % | 43.8 V (ib2_1) | 2.28 %/V | 7.59 %/V |
-| ff_cold | 3.1 µA | 807.3 mV (mr) | +6.33 % | 0.000 % | 27.9 V (ib2_1) | 3.59 %/V | 52.05 %/V |
-| ff_cold | 15 µA | 849.7 mV (mr) | +3.76 % | 0.000 % | 41.2 V (ib2_1) | 2.43 %/V | 22.40 %/V |
-| ff_cold | 72.58 µA | 900.5 mV (mr) | +1.95 % | 0.000 % | 54.6 V (ib2_1) | 1.83 %/V | 7.87 %/V |
-| sf | 3.1 µA | 676.5 mV (mr) | +5.01 % | 0.000 % | 31.6 V (ib2_1) | 3.17 %/V | 43.22 %/V |
-| sf | 15 µA | 731.1 mV (mr) | +2.94 % | 0.000 % | 44.2 V (ib1_1) | 2.26 %/V | 19.17 %/V |
-| sf | 72.58 µA | 793.4 mV (mr) | +1.25 % | 0.000 % | 52.1 V (ib2_1) | 1.92 %/V | 6.91 %/V |
-| fs | 3.1 µA | 789.3 mV (mr) | +5.19 % | 0.000 % | 31.5 V (ib1_1) | 3.17 %/V | 43.86 %/V |
-| fs | 15 µA | 843.9 mV (mr) | +3.07 % | 0.000 % | 44.7 V (ib2_1) | 2.24 %/V | 19.60 %/V |
-| fs | 72.58 µA | 906.4 mV (mr) | +1.37 % | 0.000 % | 53.5 V (ib1_1) | 1.87 %/V | 7.02 %/V |
+| tt | 3.1 µA | 732.9 mV (mr) | +5.15 % | 0.000 % | 31.6 V (ib1_1) | 3.17 %/V | 43.56 %/V |
+| tt | 15 µA | 787.5 mV (mr) | +3.05 % | 0.000 % | 44.5 V (ib2_1) | 2.25 %/V | 19.40 %/V |
+| tt | 72.58 µA | 849.9 mV (mr) | +1.37 % | 0.000 % | 53.1 V (ib1_1) | 1.88 %/V | 6.96 %/V |
+| ss_hot | 3.1 µA | 611.2 mV (mr) | +4.56 % | 0.000 % | 35.2 V (ib1_1) | 2.84 %/V | 35.28 %/V |
+| ss_hot | 15 µA | 683.9 mV (mr) | +2.68 % | 0.000 % | 46.4 V (ib1_1) | 2.16 %/V | 16.76 %/V |
+| ss_hot | 72.58 µA | 763.2 mV (mr) | +0.89 % | 0.000 % | 46.6 V (ib2_1) | 2.15 %/V | 6.21 %/V |
+| ss_cold | 3.1 µA | 857.8 mV (mr) | +3.48 % | 0.000 % | 27.0 V (ib2_1) | 3.71 %/V | 48.59 %/V |
+| ss_cold | 15 µA | 900.2 mV (mr) | +1.82 % | 0.000 % | 38.2 V (ib1_1) | 2.62 %/V | 20.87 %/V |
+| ss_cold | 72.58 µA | 951.0 mV (mr) | +0.43 % | 0.000 % | 44.1 V (ib1_1) | 2.27 %/V | 7.57 %/V |
+| ff_cold | 3.1 µA | 807.3 mV (mr) | +6.38 % | 0.000 % | 27.9 V (ib2_1) | 3.59 %/V | 52.08 %/V |
+| ff_cold | 15 µA | 849.7 mV (mr) | +3.80 % | 0.000 % | 41.1 V (ib2_1) | 2.43 %/V | 22.43 %/V |
+| ff_cold | 72.58 µA | 900.5 mV (mr) | +2.01 % | 0.000 % | 54.7 V (ib1_1) | 1.83 %/V | 7.87 %/V |
+| sf | 3.1 µA | 676.5 mV (mr) | +5.06 % | 0.000 % | 31.6 V (ib2_1) | 3.17 %/V | 43.24 %/V |
+| sf | 15 µA | 731.1 mV (mr) | +2.99 % | +0.001 % | 44.3 V (ib1_1) | 2.26 %/V | 19.19 %/V |
+| sf | 72.58 µA | 793.4 mV (mr) | +1.32 % | 0.000 % | 52.3 V (ib2_1) | 1.91 %/V | 6.91 %/V |
+| fs | 3.1 µA | 789.3 mV (mr) | +5.25 % | 0.000 % | 31.5 V (ib2_1) | 3.18 %/V | 43.88 %/V |
+| fs | 15 µA | 843.9 mV (mr) | +3.12 % | 0.000 % | 44.7 V (ib2_1) | 2.24 %/V | 19.62 %/V |
+| fs | 72.58 µA | 906.4 mV (mr) | +1.44 % | 0.000 % | 53.8 V (ib1_1) | 1.86 %/V | 7.01 %/V |
 
 The copy reads high at the low end of the range because the drains of mrc and of the sources sit
 about 1.45 V further from their sources than the diodes' drains do. The ratio is exact to the
 printed digit because every ib2 pin is a diode of eight units against the ib1 pin's one, so both
 outputs of a cell sit at the same voltage. The tightest figures are at 3.1 µA: the copy at
-ff_cold (+6.33 % against 10 %) and the supply figure at ss_cold (26.9 V against 20 V). At 1 MHz the
+ff_cold (+6.38 % against 10 %) and the supply figure at ss_cold (27.0 V against 20 V). At 1 MHz the
 shared gate node of the PMOS sources no longer follows vdd, because the diode's gm is small against
 the gate capacitance it drives. An output then moves by 35 to 52 % of its current per volt at the
 low end of the range, against about 3 to 4 % at DC, and by 6 to 8 % at 72.58 µA.
 
-Longer devices were tried for the copy error while the range was still 0.9375 to 60 µA, each
-with the same command and a sizes file that changed only these lengths:
+Longer devices were tried for the copy error while the range was still 0.9375 to 60 µA and the
+cells were the first cut's, each with the same command and a sizes file that changed only these lengths:
 
 | nref L | pbias L | worst copy (ss_hot, 0.9375 µA) | least supply figure | check |
 |---|---|---|---|---|
@@ -334,7 +336,10 @@ as not decaying. A cut-off above 25 MHz fails as well, because the sweep ends at
 
 `tests/tune.test` reads the post on point lines written for each case and the whole bench on
 `tests/cases/wave_tuned.spice`. That is the behavioural cascade with γ·gm set by the bias through
-the first cut's law (ports bench at tt, interpolated in log-log), so fc = 5 MHz · g/1052.63.
+the first cut's law (ports bench at tt, interpolated in log-log). The committed capacitor counts
+are sized at the landed cell's γ·gm (1001.13 µS for the second cut), so the test replaces them in
+its copy of the network by the counts sized at the law's 1052.63 µS: the nominal point sits at
+5 MHz and fc = 5 MHz · g/1052.63 whatever cell is landed.
 
 | case | by hand | read | test |
 |---|---|---|---|
@@ -403,14 +408,71 @@ The rule gives 3.106 to 66.11 µA (0.75 × 4.141 µA at ff_cold, 1.25 × 52.88 �
 nominal among 13 log-spaced points the range becomes 3.1 to 72.58 µA, so the top lies 10 % above the
 rule's. The lowest point reads 0.843 MHz at ss_hot, 5 % above the decay judgement's floor. The
 bias tree copies iref 0.4 to 6.3 % high into IB1, which moves fc by up to 5 % at the low end, and
-this map leaves that out. The headroom check judges the 13 points at every corner, and the first
-cut keeps too little at the top point (*dvcccta*, section Headroom).
+this map leaves that out. The headroom check judges the 13 points at every corner; the first
+cut kept too little at the top point, the second cut keeps 106.1 mV (*dvcccta*, section
+Headroom). The range stays where the first cut's map placed it: the second cut's own map, which
+by the rule would ask up to about 131 µA, is in section *Tune map of the second cut*.
 
 ## Figures
 
 Run: `signoff run signoff/wave_lp4.toml` on the schematic netlist of the views committed with this
-page, at the six locked corners and in 30 mismatch samples at tt (SIGNOFF OPEN, 660 s on 8 cores
-with the tune bench).
+page, with the second cut of *dvcccta*, at the six locked corners and in 30 mismatch samples at
+tt (SIGNOFF OPEN once `signoff/pending` holds the rows below; 4 min 8 s on 6 cores, 23 min 54 s of
+CPU). The network decays at every corner and in every sample. The swings of the decay judgement
+are peak to peak, early from 0.6 to 2.0 µs and late from 2.0 to 3.4 µs.
+
+| corner | vout early / late | l2_b2 early / late | fc_mhz | gain_db | peak_db | atten_4fc_db |
+|---|---|---|---|---|---|---|
+| tt | 0.272 mV / 9.7e-6 mV | 0.295 mV / 1.1e-5 mV | 4.610 | −0.23 | 1.07 | 51.57 |
+| ss_hot | 0.599 mV / 1.5e-4 mV | 0.391 mV / 1.7e-4 mV | 3.059 | −1.25 | 0.44 | 49.72 |
+| ss_cold | 0.107 mV / 1.8e-7 mV | 0.101 mV / 2.0e-7 mV | 4.808 | −1.41 | 0.51 | 48.97 |
+| ff_cold | 0.161 mV / 1.5e-6 mV | 0.170 mV / 1.3e-6 mV | 6.789 | +1.04 | 2.30 | 53.70 |
+| sf | 0.233 mV / 6.0e-6 mV | 0.254 mV / 6.5e-6 mV | 4.606 | −0.41 | 0.99 | 51.31 |
+| fs | 0.323 mV / 1.7e-5 mV | 0.346 mV / 1.8e-5 mV | 4.613 | −0.02 | 1.17 | 51.88 |
+| 30 samples at tt | | late up to 1.5e-3 mV (l1_b2) | 4.221 to 4.770 | −1.03 to +1.38 | 0.53 to 2.22 | 49.34 to 55.22 |
+
+| corner | thd_pct (HD2, HD3) | vn_uvrms | psrr_1m_db | idd_ma | vos_mv |
+|---|---|---|---|---|---|
+| tt | 13.56 (4.88, 12.08) | 208.0 | 32.57 | 18.24 | +5.85 |
+| ss_hot | 6.98 (2.55, 6.45) | 225.0 | 27.54 | 18.11 | +8.22 |
+| ss_cold | void: 0.173 % between the bins | 160.2 | 30.13 | 17.75 | +3.75 |
+| ff_cold | void: 6.91 % between the bins | 202.5 | 41.92 | 18.51 | +2.53 |
+| sf | void: 0.137 % between the bins | 204.8 | 33.73 | 18.26 | +1.52 |
+| fs | 12.88 (2.39, 12.20) | 211.9 | 31.70 | 18.22 | +10.25 |
+| 30 samples at tt (op) | | | | 17.42 to 19.08 | −39.0 to +55.7 (σ 21.9) |
+
+Read against the specification: the cut-off at tt (4.61 MHz, 4.5 to 5.5), the attenuation
+(48.97 dB and more, at least 40) and the noise (225.0 µVrms and less, at most 300) are met on the
+schematic netlist, and wait for the layout. The cut-off sits 2.4 % above the row's floor, so 12 of
+the 30 samples fall below 4.5 MHz (cutoff_mismatch). The capacitors are sized for 5 MHz at the
+cell's γ·gm at tt, and the port poles of the second cut (about −3.8° at 5 MHz for the Y
+transfers) and its k pull the cut-off down; the study's attempt 5, whose Y transfers turn
+−1.64° (schematic), read 5.06 MHz at tt with capacitors sized at its own γ·gm. The predistortion of Cd is build step 6. THD is far over its 1 %
+(DR-21, the linearity study of build step 3c), and at three corners the thd bench voids its
+figure because more than 0.1 % of the output lies between the harmonic bins. psrr misses 30 dB
+at ss_hot only. The stretch rows (supply current 5 mA, offset ±20 mV at 3σ, psrr 40 dB) are
+missed. Each of these stands in `signoff/pending`.
+
+At 0.25 and 4 times nominal bias, at ss_hot and ff_cold, the network decays too. Run: the ac
+decks of the signoff run above (`run.sp` and `cells.spice` of `spec/ac/ss_hot` and
+`spec/ac/ff_cold`), copied with the `Iref` source set to 3.75 µA and 60 µA, one ngspice run each:
+
+| corner, iref | decays | fc_mhz | gain_db | peak_db | atten_4fc_db |
+|---|---|---|---|---|---|
+| ss_hot, 3.75 µA | 1 | 1.012 | +0.97 | 0.98 | 53.22 |
+| ss_hot, 60 µA | 1 | 6.512 | −5.57 | 0.00 | 41.72 |
+| ff_cold, 3.75 µA | 1 | 2.325 | +3.77 | 4.49 | 58.01 |
+| ff_cold, 60 µA | 1 | 14.805 | −1.81 | 0.93 | 45.47 |
+
+The decay judgement watches vout and the ring nets l1_b2, c1_b2 and l2_b2. The nodes that drive
+one gate (the inverters) or none (B1 of the first element) are not watched on their own; the
+network is linear about its operating point, so a growing mode would show on the watched nets
+unless it were hidden from all four, which this page does not rule out by a run.
+
+### Figures of the first cut
+
+The same run on the first cut's views (660 s on 8 cores with the tune bench):
+
 The judgement reads the same in every bench, because each runs the same step on the same circuit.
 The swings are peak to peak, early from 0.6 to 2.0 µs and late from 2.0 to 3.4 µs.
 
@@ -429,6 +491,55 @@ ratio of 1.00, which is the oscillation of the delay-free rings that the first c
 causes (findings DR-12 and DR-16 in *Design review of the plan*). The cutoff, cutoff_mismatch and
 attenuation rows fail as figures, the psrr, thd and noise rows and the three stretch rows get no
 figure, and the thd bench runs no sine. Each of these stands in `signoff/pending`.
+
+### Tune map of the second cut
+
+The tune bench in the same signoff run. Each entry is fc in MHz, the gain in dB (vout/vin at
+100 kHz) and the peak in dB; **v** marks a valid point (it decays, peaks at most 1 dB, its gain is
+within 1 dB of the nominal point's and it attenuates at least 40 dB at 4·fc).
+
+| iref (µA) | tt | ss_hot | ss_cold | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| 3.1 | 1.300, +2.19, 2.02 | 0.849, +1.04, 0.98, **does not decay** | 1.345, +0.53, 0.88 | 1.967, +4.05, 4.84 | 1.306, +2.26, 2.05 | 1.295, +2.27, 2.09 |
+| 4.032 | 1.639, +1.81, 1.83 | 1.074, +0.72, 0.89 | 1.702, +0.26, 0.82 | 2.470, +3.53, 4.22 | 1.645, +1.83, 1.83 | 1.634, +1.91, 1.89 |
+| 5.243 | 2.053, +1.43, 1.65 | 1.350, +0.39, 0.80 | 2.136, -0.02, 0.77 | 3.079, +3.04, 3.72 | 2.059, +1.41, 1.63 | 2.048, +1.55, 1.73 |
+| 6.819 | 2.551, +1.04, 1.50 | 1.683, +0.05, 0.72 | 2.659, -0.32, 0.71 | 3.809, +2.54, 3.30 | 2.557, +0.98, 1.46 | 2.547, +1.18, 1.58 |
+| 8.868 | 3.141, +0.65, 1.36 | 2.078, -0.33, 0.63 **v** | 3.276, -0.64, 0.65 **v** | 4.667, +2.05, 2.93 | 3.145, +0.55, 1.30 | 3.138, +0.81, 1.44 |
+| 11.53 | 3.827, +0.22, 1.21 | 2.537, -0.76, 0.54 **v** | 3.993, -1.00, 0.58 **v** | 5.660, +1.55, 2.61 | 3.828, +0.08, 1.14 | 3.826, +0.41, 1.31 |
+| 15 | 4.610, -0.23, 1.07 | 3.059, -1.25, 0.44 **v** | 4.808, -1.41, 0.51 **v** | 6.789, +1.04, 2.30 | 4.606, -0.41, 0.99 **v** | 4.613, -0.02, 1.17 |
+| 19.51 | 5.487, -0.72, 0.92 **v** | 3.640, -1.82, 0.34 **v** | 5.715, -1.86, 0.42 **v** | 8.052, +0.51, 2.01 | 5.476, -0.94, 0.83 **v** | 5.495, -0.49, 1.02 |
+| 25.37 | 6.449, -1.27, 0.76 | 4.267, -2.52, 0.22 | 6.704, -2.38, 0.33 **v** | 9.440, -0.04, 1.73 | 6.427, -1.52, 0.67 | 6.463, -1.02, 0.85 **v** |
+| 33 | 7.480, -1.89, 0.59 | 4.920, -3.37, 0.11 | 7.756, -2.98, 0.22 | 10.941, -0.62, 1.44 | 7.446, -2.18, 0.50 | 7.503, -1.62, 0.67 |
+| 42.91 | 8.562, -2.60, 0.41 | 5.574, -4.45, 0.02 | 8.841, -3.70, 0.11 | 12.538, -1.23, 1.16 | 8.512, -2.93, 0.32 | 8.595, -2.31, 0.48 |
+| 55.81 | 9.663, -3.44, 0.23 | 6.189, -5.85, 0.00 | 9.921, -4.59, 0.02 | 14.211, -1.89, 0.89 | 9.589, -3.82, 0.16 | 9.707, -3.14, 0.29 |
+| 72.58 | 10.741, -4.47, 0.07 | 6.707, -7.76, 0.00 | 10.937, -5.72, 0.00 | 15.931, -2.62, 0.61 | 10.634, -4.91, 0.03 | 10.793, -4.17, 0.11 |
+
+| figure | tt | ss_hot | ss_cold | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| unstable_points | 0 | 1 | 0 | 0 | 0 | 0 |
+| valid_points | 1 | 4 | 5 | 0 | 2 | 1 |
+| fc_low_mhz (iref) | 5.487 (19.51 µA) | 2.078 (8.868 µA) | 3.276 (8.868 µA) | not printed | 4.606 (15 µA) | 6.463 (25.37 µA) |
+| fc_high_mhz (iref) | 5.487 (19.51 µA) | 3.640 (19.51 µA) | 6.704 (25.37 µA) | not printed | 5.476 (19.51 µA) | 6.463 (25.37 µA) |
+| iref_2p5_ua | not reached | 11.31 | not reached | not reached | not reached | not reached |
+| iref_7p5_ua | not reached | not reached | not reached | not reached | not reached | not reached |
+
+The network decays at 77 of the 78 points; the one that reads decays = 0 is the lowest point at
+ss_hot, at 0.849 MHz, 6 % above the 0.8 MHz floor of the decay judgement's calibration, peaking
+0.98 dB. Whether it grows or only decays too slowly for the fixed windows is not settled here;
+the judgement counts it unstable, and so does tune_stable. The map has the first cut's second
+defect still: the gain follows k to the tenth, and k falls with bias (*dvcccta*, section Stage
+gain over bias), so the pass-band gain drops 6.7 dB from the bottom of the range to the top at tt
+and 8.8 dB at ss_hot, and the peak falls with it (2.0 dB at the bottom, 0.07 dB at the top, tt).
+Against the nominal point's gain and the 1 dB peak, few points are valid, and at ff_cold none
+(every point below 55.81 µA peaks more than 1 dB, and the two from 55.81 µA up lie more than 1 dB below the
+nominal gain). Read on fc alone, valid or not, ss_hot reaches 6.707 MHz at the top point, short of
+7.5 MHz, and ff_cold crosses 2.5 MHz near 4.09 µA (by log interpolation between 4.032 and
+5.243 µA). By the rule of section *Control range* that asks 3.07 µA at the bottom, 1 % under the
+range's 3.1 µA, and at the top, extrapolating ss_hot's last two points (fc rising as iref to the
+0.306), about 105 µA for 7.5 MHz and 131 µA with the spare current, where the tails' headroom is
+already at 106 mV at 72.58 µA. The range is therefore not placed again for this cut: the cell
+whose k holds over bias (stage_drift) and whose pairs reach the tune range (the linearity and
+tuning study, build step 3c, DR-32) come first (pending `odeladder:wave_lp4:control_range`).
 
 ### Tune map of the first cut
 

@@ -32,33 +32,36 @@ Rows, bottom to top, for `sizes/dvcccta.tcl` (D: dummy unit, gate/source/drain o
 
 | row | kind | w/l/nf (um) | units | sequence |
 |---|---|---|---|---|
-| 0 | nfet | 20 / 2 / 2 | 10 | D mb2 mt3 mb2 mt3 mb2 mt3 mb2 mt3 D |
-| 1 | nfet | 20 / 2 / 2 | 10 | D mt3 mb2 mt3 mb2 mt3 mb2 mt3 mb2 D |
-| 2 | nfet | 20 / 2 / 2 | 11 | D mt1 mt2 mt1 mt2 mb1 mt2 mt1 mt2 mt1 D |
-| 3 | nfet | 20 / 2 / 2 | 10 | D mt2 mt1 mt2 mt1 mt1 mt2 mt1 mt2 D |
-| 4 | nfet | 10 / 1 / 2 | 14 | D mn3 mn3x mn3z mn3z mn3x mn3 mn3 mn3x mn3z mn3z mn3x mn3 D |
-| 5 | nfet | 10 / 1 / 2 | 23 | D mo1 mo2 mo2 mo1 mo1 mo2 mo2 mo1 mo1 mo2 mo2 mo1 D mn4 mn4o mn4o mn4 mn4 mn4o mn4o mn4 D |
+| 0 | nfet | 15 / 2 / 4 | 18 | D mt3 mr mt3 mb2 mt3 mr mt3 mb2 mt3 mr mt3 mb2 mt3 mr mt3 mb2 D |
+| 1 | nfet | 15 / 2 / 4 | 18 | D mb2 mt3 mr mt3 mb2 mt3 mr mt3 mb2 mt3 mr mt3 mb2 mt3 mr mt3 D |
+| 2 | nfet | 15 / 2 / 4 | 11 | D mt1 mt2 mt1 mt2 mb1 mt2 mt1 mt2 mt1 D |
+| 3 | nfet | 15 / 2 / 4 | 10 | D mt2 mt1 mt2 mt1 mt1 mt2 mt1 mt2 D |
+| 4 | nfet | 15 / 1.5 / 2 | 14 | D mn3 mn3x mn3z mn3z mn3x mn3 mn3 mn3x mn3z mn3z mn3x mn3 D |
+| 5 | nfet | 10 / 1 / 2 | 39 | D mo1 mo2 mo2 mo1 mo1 mo2 mo2 mo1 mo1 mo2 mo2 mo1 mo1 mo2 mo2 mo1 mo1 mo2 mo2 mo1 mo1 mo2 mo2 mo1 D mrr mrr mrr mrr mrr mrr mrr mrr mrr mrr mrr mrr D |
 | 6 | nfet | 10 / 1 / 2 | 27 | D my1 my2 my2 my1 my1 my2 my2 my1 my1 my2 my2 my1 D mx1 mx2 mx2 mx1 mx1 mx2 mx2 mx1 mx1 mx2 mx2 mx1 D |
-| 7 | pfet | 10 / 1 / 2 | 19 | D mp2 mp2c mp2c mp2 mp2 mp2c mp2c mp2 D mp3 mp3c mp3c mp3 mp3 mp3c mp3c mp3 D |
-| 8 | pfet | 10 / 1 / 2 | 23 | D mp1 mp1x mp1z mp1z mp1x mp1 mp1 mp1x mp1z mp1z mp1x mp1 D mp4 mp4o mp4o mp4 mp4 mp4o mp4o mp4 D |
+| 7 | pfet | 15 / 1.5 / 2 | 23 | D mp2 mp2c mp2c mp2 mp2 mp2c mp2c mp2 D mp1 mp1x mp1z mp1z mp1x mp1 mp1 mp1x mp1z mp1z mp1x mp1 D |
+| 8 | pfet | 15 / 1.5 / 2 | 18 | D mp3 mp3o mp3o mp3 mp3 mp3o mp3o mp3 mp3 mp3o mp3o mp3 mp3 mp3o mp3o mp3 D |
 
-The bias groups (ib2: mb2, mt3; ib1: mb1, mt1, mt2) are interleaved and folded into two rows
-(even places to the first row, odd to the second), so mb1 sits in the middle of row 2.
+The bias groups (ib2: mb2, mt3, mr; ib1: mb1, mt1, mt2) are interleaved and folded into two rows
+(even places to the first row, odd to the second), so mb1 sits in the middle of row 2. The O
+side's replica mrr shares row 5 with the O pair, so it is the same unit beside the devices it
+copies. Bias units have four 15 um fingers: two 30 um fingers put the middle of each finger more
+than 15 um from a tap (LU.2).
 
 ## Figures
 
-Run: `signoff run signoff/dvcccta.toml` (signoff 1.6c, build step 1) on the layout of this commit's
-`sizes/dvcccta.tcl` against xschem's `netlist/dvcccta.spice`; extraction is Magic's, capacitance only
-(parasitics "c").
+Run: `signoff run signoff/dvcccta.toml` (signoff 1.6c, build step 3b, the second cut) on the layout
+of this commit's `sizes/dvcccta.tcl` against xschem's `netlist/dvcccta.spice`; extraction is
+Magic's, capacitance only (parasitics "c").
 
 | figure | value | condition |
 |---|---|---|
 | drc | pass, no violation | Magic full rules and the kit's KLayout deck (density and antenna rules not run) |
-| lvs | pass, 25 devices and 10 ports match | sizes compared, shorted dummies dropped |
-| dvcccta.area_um2 | 19586 | signoff, from the GDS |
-| dvcccta.wiring_fF | 1442 | all wiring capacitance of the extracted netlist |
+| lvs | pass, 23 devices and 10 ports match | sizes compared, shorted dummies dropped |
+| dvcccta.area_um2 | 35962 | signoff, from the GDS (184.3 x 195.0 um; first cut 19586) |
+| dvcccta.wiring_fF | 2725 | all wiring capacitance of the extracted netlist (first cut 1442) |
 
-The rows table above is printed by `layout::rows` for these sizes. Known limits of this first cut:
-the met3 straps run in one band over the middle of all rows, so they pass over part of the devices
-(more of the X pair than of the Y pair), and the rows are left-aligned, so the right side of the
-NMOS region is partly empty.
+The rows table above is printed by `layout::rows` for these sizes. Known limits: the met3 straps
+run in one band over the middle of all rows, so they pass over part of the devices, and the rows
+are left-aligned, so the right side of rows with fewer units is partly empty (row 5, the O pair
+with its replica, is the widest).
