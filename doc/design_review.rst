@@ -126,7 +126,7 @@ keeps the finding open.
        9.76 dB at 18 points on the extracted cell (the first cut peaked 1.95 to 3.75 dB with
        margins of −6.52 to −2.05 dB), and the network of sixteen cells decays at every corner,
        in all 30 samples and at 77 of the 78 tune points. The remaining point (3.1 µA at ss_hot,
-       0.85 MHz) reads decays = 0.
+       0.85 MHz) reads decays = 0, but a 12 µs run of it decays (finding DR-39).
      - rows stage_peaking and loop_margin of the dvcccta signoff run (doc/dvcccta.md, section
        Figures after extraction); the ac and tune benches in the wave_lp4 signoff run
        (doc/wave_lp4.md, sections Figures and Tune map of the second cut). Open:
@@ -360,12 +360,16 @@ keeps the finding open.
    * - DR-39
      - The judgement's floor lies above the tune list's lowest cut-off
      - blocks
-     - **Handled.** The judgement is calibrated from 0.8 to 25 MHz. The control range is placed
+     - **Partly.** The judgement is calibrated from 0.8 to 25 MHz. The control range is placed
        so that no tune point lies below 0.8 MHz (0.843 MHz at ss_hot on the behavioural cascade,
        0.807 MHz on the first cut's linearised network), and the tune bench fails a run with a
-       point below 0.8 or above 25 MHz, whether that point decays or not.
+       point below 0.8 or above 25 MHz, whether that point decays or not. Near the floor it
+       misses a stable point that peaks: the second cut's lowest point at ss_hot (0.849 MHz,
+       0.98 dB of peak) reads decays = 0, while a 12 µs run of it falls 13 times every 2 µs.
+       A peaked stand-in near 0.8 MHz is not in the calibration yet.
      - ``tests/tune.test`` tu-3.6, tu-3.7, tu-6.8; ``tests/wave_benches.test`` wb-1.3, wb-1.5,
-       wb-2.4, wb-3.4
+       wb-2.4, wb-3.4; doc/wave_lp4.md, section Tune map of the second cut. Open:
+       ``wave_lp4:spec:tune_stable``
    * - DR-40
      - The control range is in the wrong place, and its rule was circular
      - blocks

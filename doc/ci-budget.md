@@ -185,3 +185,22 @@ The run now stays under 50 minutes by 2 minutes, so the next runs that come with
 network do not fit. Levers for the tune bench itself: a network that decays runs the judgement at
 the 1 ns ceiling (near 15 s a point instead of 28 s), and the tune bench's five calibration runs in
 `make test` could share one run of 13 planted points with the clean law.
+
+## Build step 3b (the second cut of dvcccta)
+
+Run: the same command in a fresh clone of commit fe8928d, pinned to cores 0 and 1 (CI PASS).
+
+| stage | what runs | wall time, 2 cores |
+|---|---|---|
+| setup | `make setup`, unchanged | 2 s |
+| build | `make -B all`, the second cut's views and layout | 187 s |
+| make test | 543 tcltest cases | 432 s |
+| signoff dvcccta | DRC, LVS, extraction, and the ports and stage benches at 6 corners on the extracted second cut (24 stage runs of 35 to 75 s each on one core) | 568 s |
+| signoff wave_lp4 | the 90 runs of build step 3d and the tune bench at 6 corners, now on a network that decays: the thd sines run and no sweep is skipped | 742 s |
+| whole `.ci/run` | | 1931 s (32.2 min) |
+
+The wave_lp4 stage fell from 1971 s to 742 s although more runs now go to their end: the first
+cut's oscillating network forced ngspice into short steps through every 3.4 µs judgement, and a
+decaying network is integrated at the 1 ns ceiling. The dvcccta stage takes 258 s more than with
+the first cut (310 s), most of it the extracted stage bench of the larger cell, far less than
+attempt 3's 38.7 min (41 devices). The whole run stays under 50 minutes with about 18 minutes to spare.

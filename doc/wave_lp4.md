@@ -525,8 +525,15 @@ within 1 dB of the nominal point's and it attenuates at least 40 dB at 4·fc).
 
 The network decays at 77 of the 78 points; the one that reads decays = 0 is the lowest point at
 ss_hot, at 0.849 MHz, 6 % above the 0.8 MHz floor of the decay judgement's calibration, peaking
-0.98 dB. Whether it grows or only decays too slowly for the fixed windows is not settled here;
-the judgement counts it unstable, and so does tune_stable. The map has the first cut's second
+0.98 dB. It decays, only too slowly for the fixed windows: the ac deck of the signoff run at
+ss_hot, copied with `Iref` at 3.1 µA and the transient run to 12 µs, shows l1_b2 swinging 0.77 mV
+pp from 2 to 4 µs, 0.060, 0.0044 and 3.1e-4 mV in the next three 2 µs windows and 2.1e-5 mV from
+10 to 12 µs, a fall of about 13 times every 2 µs, while the judgement asks the late window
+(2.0 to 3.4 µs) to hold at most half the early one's swing (0.6 to 2.0 µs), or less than
+0.01 mV. So the
+judgement, calibrated down to 0.8 MHz on stand-ins without this peaking, counts a stable point
+unstable here, and tune_stable fails on it. That is a miss of the judgement near its floor, not
+of the network; it stays counted until the judgement is calibrated on a peaked stand-in. The map has the first cut's second
 defect still: the gain follows k to the tenth, and k falls with bias (*dvcccta*, section Stage
 gain over bias), so the pass-band gain drops 6.7 dB from the bottom of the range to the top at tt
 and 8.8 dB at ss_hot, and the peak falls with it (2.0 dB at the bottom, 0.07 dB at the top, tt).
