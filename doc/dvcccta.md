@@ -175,7 +175,9 @@ mn3z), the n1 half one (mp1z). The error is largest at low current, where the di
 lowest, so k is above 1 at 0.25 and falls with bias. The fix the figures call for is the one
 the issue names: mirrors that copy at equal drain voltages, with cascodes that raise the output
 resistance at z (attempts 1 to 3 of the study; attempt 3 drifted 0.24 to 1.24 % but failed the
-headroom check). The pending rows `dvcccta:spec:stage_gain` and `dvcccta:spec:stage_drift` stay.
+headroom check). A Z output that leaves a pair's side straight, as the O output does (attempts
+7 and 7b), drifts 1.11 to 2.21 % but puts the stage 14 mV off vcm through its DC copies. The
+pending rows `dvcccta:spec:stage_gain` and `dvcccta:spec:stage_drift` stay.
 
 ## Headroom
 
@@ -414,6 +416,8 @@ dvcccta` and run by `signoff sim signoff/dvcccta.toml stage` and `ports` with `-
 | 5 | the second cut's O stage (mo1 into o, DC half from the replica mrr through one PMOS mirror) on the first cut's L = 1 µm mirrors (tt; gm_rx 0.954 at tt, 0.945 to 0.982 over the six corners) | 0.000 | 8.54 to 9.06 | 0.955 to 1.043 | 5.85 | −0.57 to −0.13 |
 | 6 | as 5 with L = 2 µm mirrors (tt; gm_rx 0.977 to 0.990 and fp_vx_mhz 54.1 to 75.6 over the six corners) | 0.000 | 8.55 to 9.36 | 0.960 to 1.013 | 3.32 | +2.52 to +2.71 |
 | second cut | as 5 with L = 1.5 µm mirrors and 60 µm tail units (all six corners, extracted) | 0.000 | 8.38 to 9.76 | 0.931 to 1.046 | 3.63 to 5.62 | −0.52 to +3.11 |
+| 7 | the second cut with a Z output free of mirrors as well: a Y pair and an X pair, each twice the units on twice the tail (ib2), their y2 and x sides draining z and their other sides vdd, the X stage's mirrors kept for x only (mp1z, mn3z removed), and z's standing current (240 µA) from a 16-unit copy mp3z of the O reference's diode (all six corners, schematic) | 0.0005 | 26.6 to 29.2 | 0.942 to 1.035 | 1.79 to 3.89 | +9.8 to +27.1 |
+| 7b | as 7 with the O reference's PMOS mirror (mp3, mp3o, mp3z) at L = 4 µm, W 40 µm a finger (all six corners, schematic) | 0.000 | 27.0 to 28.6 | 0.958 to 1.007 | 1.11 to 2.21 | +9.5 to +18.4 |
 
 Removing the mirror from the O stage's feedback on Z is what lifts the ring margin (100 fF on the
 O mirror's diode node of attempt 1 cost 1.2 dB at tt, 100 fF on Z gave 0.8 dB back). With attempt
@@ -426,3 +430,18 @@ diode-side PMOS cascode -63 mV at ss_hot, 60 uA), a met row that may not come ba
 extracted stage bench took 38.7 min on 2 cores, past the CI budget. A cascode bias that holds the
 mains' drain voltage near a constant (not a replica of the overdrive) and a lighter extracted
 view are the next steps.
+
+Attempts 7 and 7b test the O stage's idea on Z as well: when the Z current leaves a side of a
+pair straight, as the O current does, k is the ratio of two like devices that drain the same
+node, and the drift falls to 1.11 to 2.21 % with the long DC mirror (7b), against 3.63 to 5.62 %
+for the second cut. Both keep the headroom check (7b: least margin 106.1 mV, mt1 at 72.58 µA,
+ss_cold, `bin/odeladder headroom` run with attempt 7's device table on 7b's netlist) and a ring
+margin near 27 dB. They fail the ±2 mV offset at tt (+19.7 and +14.4 mV): 360 µA of standing
+current now comes back through PMOS copies and the replica, which sit at other drain voltages
+than the devices they stand for (the diode mp3 at vdd − VSG, mrr's drain at that node, the
+copies and the pair sides at vcm), and the offset in turn unbalances the O pair and moves k. They
+also add two tails of 240 µA a cell. So every route tried so far ends at the same obstacle: copies that
+sit at the drain voltage of what they copy, over 23 : 1 of current and 3.0 V at ss. Netlists of
+7 and 7b: the second cut's device table with the rows of the table above, emitted by
+`bin/odeladder emit dvcccta` and, for 7b, the three mp3 lines changed to L = 4 and W = 80;
+run by `signoff sim signoff/dvcccta.toml stage --schematic` at each corner.
