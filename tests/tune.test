@@ -270,8 +270,6 @@ test tu-5.3 {the deck's AC and figures are the ac bench's, at the sizes' points}
 
 # --- the whole bench on the behavioural cascade ---
 
-# Run the tune bench on the cascade of wave_tuned.spice with the parameter line PARAMS and the
-# cells of SWAPS (instance -> subcircuit); returns the deck's output.
 # The knots of the case file are the first cut's gamma*gm. The network of every run takes the
 # committed netlist's block with its capacitor counts replaced by those of designs/wave_lp4.tcl
 # sized at the first cut's gamma*gm (1052.63 uS, mim::capsize), so the nominal point sits at 5 MHz
@@ -285,6 +283,9 @@ proc law_counts {} {
     }
     return [odeladder::sizes::read $path]
 }
+
+# Run the tune bench on the cascade of wave_tuned.spice with the parameter line PARAMS and the
+# cells of SWAPS (instance -> subcircuit); returns the deck's output.
 proc tuned_run {name params {swaps {}}} {
     set counts [law_counts]
     set text "[join [block] \n]\n"
