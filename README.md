@@ -13,8 +13,9 @@ testbench, the ladder prototype reader with the capacitor equations
 bias tree, and its ac, op, thd, noise and psrr testbenches (`doc/wave_lp4.md`). Every filter
 testbench first judges whether the network's response to a small step decays. With the
 second cut of the cell (`doc/dvcccta.md`) the network decays at every corner and meets the
-cut-off, attenuation and noise rows on the schematic netlist; its gain still drifts with the bias,
-and THD and the tune range are far from met.
+cut-off, attenuation and noise rows on the schematic netlist; with the extracted cell the cut-off
+row fails at tt, until the capacitor correction of build steps 5 and 6. Its gain still drifts with
+the bias, and THD and the tune range are far from met.
 Everything of the plan not built or not met yet stands in `signoff/pending`, one row each with
 its reason; CI prints that list.
 

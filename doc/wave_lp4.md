@@ -11,8 +11,10 @@ from the schematic netlist.
 
 With the second cut of the cell the network decays at every corner and meets the cut-off,
 attenuation and noise rows on the schematic netlist (see Figures); the first cut made it
-oscillate. The block is not usable yet: its gain drifts with the bias, so few tune points are
-valid, THD is 13.6 % at tt, and psrr misses at ss_hot.
+oscillate. With the extracted cell in place of the schematic one the cut-off row fails at tt,
+until the capacitor correction of build steps 5 and 6. The block is not usable yet: its gain
+drifts with the bias, so few tune points are valid, THD is 13.6 % at tt, and psrr misses at
+ss_hot.
 
 ## Pins
 
@@ -20,7 +22,7 @@ valid, THD is 13.6 % at tt, and psrr misses at ss_hot.
 |---|---|---|
 | vin | input | signal, referred to vcm; the source resistance of the ladder is the cells' Rx |
 | vout | output | B2 of the last element, the load voltage times two, so the pass-band gain is 0 dB |
-| vcm | reference | mid-supply, on every X pin and every unused input; see Conditions |
+| vcm | reference | mid-supply, on every X pin and every unused input; it must come from a reference held against vss that does not follow vdd (not a divider of vdd), since the capacitors' bottom plates are on vss, and the psrr figures hold only so; see Conditions |
 | iref | bias in | one reference current sunk by the bias tree, 15 µA nominal, 3.1 to 72.58 µA for tuning (see Control range) |
 | vdd, vss | supply | 3.3 V nominal (3.0 to 3.6 V), ground |
 
@@ -188,7 +190,7 @@ so the first cut keeps 2 µm. The error moves the tuning map, not a row.
 | condition | value |
 |---|---|
 | supply | vdd of the corner, drawn through the one source Vdd |
-| vcm | vdd/2 from an ideal source through Rvs = 1 Ω and Rvl = 1 Ω |
+| vcm | vdd/2 from an ideal source held against vss, which does not follow vdd, through Rvs = 1 Ω and Rvl = 1 Ω; a user's vcm must be such a reference, not a divider of vdd, and the psrr figures hold only so |
 | iref | 15 µA from an ideal source off vdd, so the supply current counts it |
 | vin | referred to the vcm source |
 | load | 2 pF from vout to vss |
@@ -443,15 +445,22 @@ are peak to peak, early from 0.6 to 2.0 µs and late from 2.0 to 3.4 µs.
 
 Read against the specification: the cut-off at tt (4.61 MHz, 4.5 to 5.5), the attenuation
 (48.97 dB and more, at least 40) and the noise (225.0 µVrms and less, at most 300) are met on the
-schematic netlist, and wait for the layout. The cut-off sits 2.4 % above the row's floor, so 12 of
-the 30 samples fall below 4.5 MHz (cutoff_mismatch). The capacitors are sized for 5 MHz at the
-cell's γ·gm at tt, and the port poles of the second cut (about −3.8° at 5 MHz for the Y
-transfers) and its k pull the cut-off down; the study's attempt 5, whose Y transfers turn
-−1.64° (schematic), read 5.06 MHz at tt with capacitors sized at its own γ·gm. The predistortion of Cd is build step 6. THD is far over its 1 %
-(DR-21, the linearity study of build step 3c), and at three corners the thd bench voids its
-figure because more than 0.1 % of the output lies between the harmonic bins. psrr misses 30 dB
-at ss_hot only. The stretch rows (supply current 5 mA, offset ±20 mV at 3σ, psrr 40 dB) are
-missed. Each of these stands in `signoff/pending`.
+schematic netlist. The cut-off sits 2.4 % above the row's floor, so 12 of the 30 samples fall
+below 4.5 MHz (cutoff_mismatch). The capacitors are sized for 5 MHz at the cell's γ·gm at tt, and
+the port poles of the second cut (about −3.8° at 5 MHz for the Y transfers) and its k pull the
+cut-off down; the study's attempt 5, whose Y transfers turn −1.64° (schematic), read 5.06 MHz at
+tt with capacitors sized at its own γ·gm. The cut-off row fails at tt once the extracted
+*dvcccta* replaces the schematic cell: the counts come from γ·gm alone, which extraction leaves
+unchanged, while the extracted wiring loads every integrating node and slows the Y transfers. The wave_lp4
+sign-off runs on the schematic netlist only, so it does not show this. The correction for Cz and
+wiring and the predistortion of Cd are build steps 5 and 6; attenuation and noise wait for the
+layout. The schematic netlist gives every transistor `m=` without the kit's `mult=`, so a device
+of several copies draws one mismatch value for all of them, and the spreads of the 30 samples
+(fc and offset) are overstated. THD is far over its 1 % (DR-21, the linearity study of build
+step 3c), and at three corners the thd bench voids its figure because more than 0.1 % of the
+output lies between the harmonic bins. psrr misses 30 dB at ss_hot only, with vcm held against
+vss (section Conditions of the benches). The stretch rows (supply current 5 mA, offset ±20 mV at
+3σ, psrr 40 dB) are missed. Each of these stands in `signoff/pending`.
 
 At 0.25 and 4 times nominal bias, at ss_hot and ff_cold, the network decays too. Run: the ac
 decks of the signoff run above (`run.sp` and `cells.spice` of `spec/ac/ss_hot` and
