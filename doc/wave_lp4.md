@@ -190,7 +190,7 @@ so the first cut keeps 2 µm. The error moves the tuning map, not a row.
 | condition | value |
 |---|---|
 | supply | vdd of the corner, drawn through the one source Vdd |
-| vcm | vdd/2 from an ideal source held against vss, which does not follow vdd, through Rvs = 1 Ω and Rvl = 1 Ω; a user's vcm must be such a reference, not a divider of vdd, and the psrr figures hold only so |
+| vcm | vdd/2 from an ideal source held against vss, which does not follow vdd, through Rvs = 1 Ω and Rvl = 1 Ω; the psrr figures hold only for a vcm made so, not from a divider of vdd (see Pins) |
 | iref | 15 µA from an ideal source off vdd, so the supply current counts it |
 | vin | referred to the vcm source |
 | load | 2 pF from vout to vss |
@@ -450,11 +450,10 @@ below 4.5 MHz (cutoff_mismatch). The capacitors are sized for 5 MHz at the cell'
 the port poles of the second cut (about −3.8° at 5 MHz for the Y transfers) and its k pull the
 cut-off down; the study's attempt 5, whose Y transfers turn −1.64° (schematic), read 5.06 MHz at
 tt with capacitors sized at its own γ·gm. The cut-off row fails at tt once the extracted
-*dvcccta* replaces the schematic cell: the counts come from γ·gm alone, which extraction leaves
-unchanged, while the extracted wiring loads every integrating node and slows the Y transfers. The wave_lp4
-sign-off runs on the schematic netlist only, so it does not show this. The correction for Cz and
-wiring and the predistortion of Cd are build steps 5 and 6; attenuation and noise wait for the
-layout. The schematic netlist gives every transistor `m=` without the kit's `mult=`, so a device
+*dvcccta* replaces the schematic cell: extraction leaves γ·gm, and so the counts, unchanged, while
+the extracted wiring loads every integrating node and slows the Y transfers. The wave_lp4 sign-off
+runs on the schematic netlist only, so it does not show this. The correction for Cz and wiring and
+the predistortion of Cd are build steps 5 and 6; attenuation and noise wait for the layout. The schematic netlist gives every transistor `m=` without the kit's `mult=`, so a device
 of several copies draws one mismatch value for all of them, and the spreads of the 30 samples
 (fc and offset) are overstated. THD is far over its 1 % (DR-21, the linearity study of build
 step 3c), and at three corners the thd bench voids its figure because more than 0.1 % of the
