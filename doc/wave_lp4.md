@@ -449,17 +449,18 @@ schematic netlist. The cut-off sits 2.4 % above the row's floor, so 12 of the 30
 below 4.5 MHz (cutoff_mismatch). The capacitors are sized for 5 MHz at the cell's γ·gm at tt, and
 the port poles of the second cut (about −3.8° at 5 MHz for the Y transfers) and its k pull the
 cut-off down; the study's attempt 5, whose Y transfers turn −1.64° (schematic), read 5.06 MHz at
-tt with capacitors sized at its own γ·gm. The cut-off row fails at tt once the extracted
-*dvcccta* replaces the schematic cell: extraction leaves γ·gm, and so the counts, unchanged, while
-the extracted wiring loads every integrating node and slows the Y transfers. The wave_lp4 sign-off
+tt with capacitors sized at its own γ·gm. The cut-off row fails at tt once the extracted *dvcccta*
+replaces the schematic cell: extraction leaves γ·gm, and so the counts, unchanged, while the
+extracted wiring loads every integrating node and slows the Y transfers. The wave_lp4 sign-off
 runs on the schematic netlist only, so it does not show this. The correction for Cz and wiring and
-the predistortion of Cd are build steps 5 and 6; attenuation and noise wait for the layout. The schematic netlist gives every transistor `m=` without the kit's `mult=`, so a device
-of several copies draws one mismatch value for all of them, and the spreads of the 30 samples
-(fc and offset) are overstated. THD is far over its 1 % (DR-21, the linearity study of build
-step 3c), and at three corners the thd bench voids its figure because more than 0.1 % of the
-output lies between the harmonic bins. psrr misses 30 dB at ss_hot only, with vcm held against
-vss (section Conditions of the benches). The stretch rows (supply current 5 mA, offset ±20 mV at
-3σ, psrr 40 dB) are missed. Each of these stands in `signoff/pending`.
+the predistortion of Cd are build steps 5 and 6; attenuation and noise wait for the layout. The
+schematic netlist gives every transistor `m=` without the kit's `mult=`, so a device of several
+copies draws one mismatch value for all of them, and the spreads of the 30 samples (fc and offset)
+are overstated. THD is far over its 1 % (DR-21, the linearity study of build step 3c), and at
+three corners the thd bench voids its figure because more than 0.1 % of the output lies between
+the harmonic bins. psrr misses 30 dB at ss_hot only, with vcm held against vss (section Conditions
+of the benches). The stretch rows (supply current 5 mA, offset ±20 mV at 3σ, psrr 40 dB) are
+missed. Each of these stands in `signoff/pending`.
 
 At 0.25 and 4 times nominal bias, at ss_hot and ff_cold, the network decays too. Run: the ac
 decks of the signoff run above (`run.sp` and `cells.spice` of `spec/ac/ss_hot` and
